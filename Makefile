@@ -1,0 +1,27 @@
+CONFIG := signoff/wta8.toml
+LISTS_LOG := build/signoff/wta8.sim.lists/spec/lists/tt/run.log
+
+-include mk/rtl.mk
+
+.PHONY: all lists netlists check-netlists unit test clean
+
+all: lists
+
+lists: rtl
+	signoff sim $(CONFIG) lists --corner tt
+	@grep -E '^ *(strobe|[0-9]+ +[0-9.]+ +[0-9]+ )' $(LISTS_LOG)
+
+netlists:
+	python3 scripts/netlists.py
+
+check-netlists:
+	python3 scripts/netlists.py --check
+
+unit:
+	python3 tests/run_unit.py
+
+test: rtl check-netlists unit
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,41 @@
+wta8 offset, trip point of in1 against in0 under mismatch
+.include $ROOT/circuits/wta8.spice
+
+Vdd vdd 0 {vdd}
+Vpix vpix 0 {vdd}
+Iref vpix iref 1n
+
+* in0 at 10 nA, in1 swept across it, the rest at 9 nA
+I0 vpix in0 10n
+I1 vpix in1 10n
+I2 vpix in2 9n
+I3 vpix in3 9n
+I4 vpix in4 9n
+I5 vpix in5 9n
+I6 vpix in6 9n
+I7 vpix in7 9n
+Cp0 in0 0 200f
+Cp1 in1 0 200f
+Cp2 in2 0 200f
+Cp3 in3 0 200f
+Cp4 in4 0 200f
+Cp5 in5 0 200f
+Cp6 in6 0 200f
+Cp7 in7 0 200f
+
+* analog core alone: the comparators and logic draw no dc current and set no level
+Xdut in0 in1 in2 in3 in4 in5 in6 in7 iref u0 u1 u2 u3 u4 u5 u6 u7 dhi dlo thr vdd 0 wta8_core
+
+.control
+save v(u0) v(u1) v(dhi) v(dlo)
+dc I1 8.5n 11.5n 0.01n
+let lead = v(u1) - v(u0)
+meas dc trip when lead=0 cross=1
+meas dc gap find v(dhi) at=10n
+meas dc floor find v(dlo) at=10n
+let offset_pct = (trip - 10n) / 10n * 100
+let gap_mv = (gap - floor) * 1000
+echo "offset_pct = $&offset_pct"
+echo "level_gap_mv = $&gap_mv"
+.endc
+.end
