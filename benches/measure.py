@@ -115,8 +115,11 @@ def sample(times, values, when):
     return values[low] + share * (values[high] - values[low])
 
 
-def segments(times, marker):
-    """Spans of constant expected code, from the bench's marker waveform."""
+def segments(times, marker, shortest_s=1e-6):
+    """Spans of constant expected code, from the bench's marker waveform.
+
+    The marker ramps between codes, so spans shorter than shortest_s are the ramp and are dropped.
+    """
     spans = []
     start, code = times[0], round(marker[0])
     for t, value in zip(times, marker):
@@ -124,7 +127,7 @@ def segments(times, marker):
             spans.append((start, t, code))
             start, code = t, round(value)
     spans.append((start, times[-1], code))
-    return [span for span in spans if 0 <= span[2] <= 7]
+    return [span for span in spans if 0 <= span[2] <= 7 and span[1] - span[0] >= shortest_s]
 
 
 def lists(table, vdd, hold_s=1e-6, before_s=10e-9):

@@ -27,14 +27,31 @@ Cp7 in7 0 200f
 Xdut in0 in1 in2 in3 in4 in5 in6 in7 iref u0 u1 u2 u3 u4 u5 u6 u7 dhi dlo thr vdd 0 wta8_core
 
 .control
-save v(u0) v(u1) v(dhi) v(dlo)
-dc I1 8.5n 11.5n 0.01n
+save v(u0) v(u1) v(dhi) v(dlo) v(thr)
+
+* coarse sweep over +-6 sigma, then 5 pA steps across the crossing it finds
+dc I1 8.5n 11.5n 0.1n
+let lead = v(u1) - v(u0)
+meas dc coarse when lead=0 cross=1
+meas dc upper find v(dhi) at=10n
+meas dc lower find v(dlo) at=10n
+meas dc middle find v(thr) at=10n
+let low = coarse - 0.1n
+let high = coarse + 0.1n
+set upper = "$&upper"
+set lower = "$&lower"
+set middle = "$&middle"
+dc I1 $&low $&high 5p
 let lead = v(u1) - v(u0)
 meas dc trip when lead=0 cross=1
-meas dc gap find v(dhi) at=10n
-meas dc floor find v(dlo) at=10n
+
+* a false operating point puts thr outside the two levels
+if $middle > $upper or $middle < $lower
+  echo "offset: thr $middle V lies outside dlo $lower V and dhi $upper V"
+  quit 1
+end
 let offset_pct = (trip - 10n) / 10n * 100
-let gap_mv = (gap - floor) * 1000
+let gap_mv = ($upper - $lower) * 1000
 echo "offset_pct = $&offset_pct"
 echo "level_gap_mv = $&gap_mv"
 .endc

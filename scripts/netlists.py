@@ -31,14 +31,18 @@ def wta_array():
         lines.append(f"\n* {title}")
         for k in range(cells):
             node = f"{prefix}{k}"
-            note = "400 um2 and l outside the 4-8 um bin for offset" if k == 0 else ""
-            lines.append(mos(f"T{tag}{k}", node, common, "vss", "vss", "nfet", 20, 20, note))
+            note = ("102 um2, l outside the 4-8 um bin; a larger t rings the winner loop up, "
+                    "its drain charge outweighs the u capacitance") if k == 0 else ""
+            lines.append(mos(f"T{tag}{k}", node, common, "vss", "vss", "nfet", 12, 8.5, note))
             for unit in range(units):
                 note = ""
                 if k == 0 and unit == 0:
-                    note = ("weak inversion at 75 nA a unit; main uses four units for its 300 nA tail"
+                    note = ("weak inversion at 75 nA a unit, four units carry the main 300 nA tail"
                             if units > 1 else "one unit at a quarter of the main tail, same density")
                 lines.append(mos(f"S{tag}{k}_{unit}", "vdd", node, common, "vss", "nfet", 2, 1, note))
+            note = "40 fF of damping for the winner loop" if k == 0 else ""
+            cap = f"XC{tag}{k} {node} vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4"
+            lines.append(cap + (f"  $ {note}" if note else ""))
     lines.append(".ends wta_array\n")
     return "\n".join(lines)
 

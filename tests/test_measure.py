@@ -149,6 +149,9 @@ def lists_rows(settle_after=(30e-6, 30e-6, 30e-6), glitch=None, dt=0.25e-6, swap
                     code, valid = codes[index], VDD
                 else:
                     code = codes[index - 1] if index else 3
+        if any(abs(t - step) < dt / 2 for step in STEPS[1:3]):
+            # the marker's ramp between two codes passes through the codes in between
+            expect = 4
         if glitch and glitch[0] <= t < glitch[1]:
             valid = 0.0
         bits = [(code >> b) & 1 for b in range(3)]
