@@ -1,7 +1,7 @@
 CONFIG := signoff/wta8.toml
-LISTS_LOG := build/signoff/wta8.sim.lists/spec/lists/tt/run.log
+LISTS_LOG := build/signoff/wta8.sim.lists/spec/lists/tt/post.log
 
--include mk/rtl.mk
+include mk/rtl.mk
 
 .PHONY: all lists netlists check-netlists unit test clean
 
@@ -9,7 +9,7 @@ all: lists
 
 lists: rtl
 	signoff sim $(CONFIG) lists --corner tt
-	@grep -E '^ *(strobe|[0-9]+ +[0-9.]+ +[0-9]+ )' $(LISTS_LOG)
+	@grep -E '^ *(strobe|[0-9]+ +[0-9.]+ +[0-9]+ |list )' $(LISTS_LOG)
 
 netlists:
 	python3 scripts/netlists.py

@@ -1,6 +1,16 @@
 wta8 offset, trip point of in1 against in0 under mismatch
 .include $ROOT/circuits/wta8.spice
 
+* the first direct solve can overflow inside the poly resistor model and void the run, so the
+* operating point is found by source stepping alone, from a guess along the divider at the tt levels
+.option noopiter gminsteps=0
+.nodeset v(dhi)=0.966 v(dlo)=0.204 v(thr)=0.585
+.nodeset v(xdut.xdiv.upper1)=0.918 v(xdut.xdiv.upper2)=0.871 v(xdut.xdiv.upper3)=0.823
+.nodeset v(xdut.xdiv.upper4)=0.776 v(xdut.xdiv.upper5)=0.728 v(xdut.xdiv.upper6)=0.680
+.nodeset v(xdut.xdiv.upper7)=0.633 v(xdut.xdiv.lower1)=0.538 v(xdut.xdiv.lower2)=0.490
+.nodeset v(xdut.xdiv.lower3)=0.442 v(xdut.xdiv.lower4)=0.395 v(xdut.xdiv.lower5)=0.347
+.nodeset v(xdut.xdiv.lower6)=0.300 v(xdut.xdiv.lower7)=0.252
+
 Vdd vdd 0 {vdd}
 Vpix vpix 0 {vdd}
 Iref vpix iref 1n
@@ -29,19 +39,19 @@ Xdut in0 in1 in2 in3 in4 in5 in6 in7 iref u0 u1 u2 u3 u4 u5 u6 u7 dhi dlo thr vd
 .control
 save v(u0) v(u1) v(dhi) v(dlo) v(thr)
 
-* coarse sweep over +-6 sigma, then 5 pA steps across the crossing it finds
-dc I1 8.5n 11.5n 0.1n
+* coarse sweep over +-6 sigma, then 10 pA steps across the crossing it finds
+dc I1 8.5n 11.5n 0.2n
 let lead = v(u1) - v(u0)
 meas dc coarse when lead=0 cross=1
 meas dc upper find v(dhi) at=10n
 meas dc lower find v(dlo) at=10n
 meas dc middle find v(thr) at=10n
-let low = coarse - 0.1n
-let high = coarse + 0.1n
+let low = coarse - 0.2n
+let high = coarse + 0.2n
 set upper = "$&upper"
 set lower = "$&lower"
 set middle = "$&middle"
-dc I1 $&low $&high 5p
+dc I1 $&low $&high 10p
 let lead = v(u1) - v(u0)
 meas dc trip when lead=0 cross=1
 
