@@ -3,6 +3,17 @@ wta8 levels, operating point for each test list
 .include $ROOT/circuits/logic.spice
 
 * supplies; pixel and reference currents come from their own rail
+* the first direct solve can leave the divider on a false state of the poly resistor model (thr at
+* kilovolts, dhi above the supply) under mismatch, so the operating point is found by source stepping
+* alone, from a guess along the divider at the tt levels, as in the stability bench
+.option noopiter gminsteps=0
+.nodeset v(dhi)=0.966 v(dlo)=0.204 v(thr)=0.585
+.nodeset v(xdut.xcore.xdiv.upper1)=0.918 v(xdut.xcore.xdiv.upper2)=0.871 v(xdut.xcore.xdiv.upper3)=0.823
+.nodeset v(xdut.xcore.xdiv.upper4)=0.776 v(xdut.xcore.xdiv.upper5)=0.728 v(xdut.xcore.xdiv.upper6)=0.680
+.nodeset v(xdut.xcore.xdiv.upper7)=0.633 v(xdut.xcore.xdiv.lower1)=0.538 v(xdut.xcore.xdiv.lower2)=0.490
+.nodeset v(xdut.xcore.xdiv.lower3)=0.442 v(xdut.xcore.xdiv.lower4)=0.395 v(xdut.xcore.xdiv.lower5)=0.347
+.nodeset v(xdut.xcore.xdiv.lower6)=0.300 v(xdut.xcore.xdiv.lower7)=0.252
+
 Vdd vdd 0 {vdd}
 Vpix vpix 0 {vdd}
 Iref vpix iref 1n

@@ -1,9 +1,13 @@
 wta8 offset, trip point of in1 against in0 under mismatch
 .include $ROOT/circuits/wta8.spice
 
-* the first direct solve can overflow inside the poly resistor model and void the run, so the
-* operating point is found by source stepping alone, from a guess along the divider at the tt levels
-.option noopiter gminsteps=0
+* the operating point starts from a guess along the divider at the tt levels and takes ngspice's own
+* chain of direct solve and gmin stepping; source stepping alone gave the transient a false start
+* with the bias and both levels far from their values, settling over milliseconds
+
+* gear integration, because trapezoidal steps rang the winner loop by hundreds of millivolts in a
+* third of the samples and made the u nodes cross several times
+.option method=gear
 .nodeset v(dhi)=0.966 v(dlo)=0.204 v(thr)=0.585
 .nodeset v(xdut.xdiv.upper1)=0.918 v(xdut.xdiv.upper2)=0.871 v(xdut.xdiv.upper3)=0.823
 .nodeset v(xdut.xdiv.upper4)=0.776 v(xdut.xdiv.upper5)=0.728 v(xdut.xdiv.upper6)=0.680
@@ -15,9 +19,10 @@ Vdd vdd 0 {vdd}
 Vpix vpix 0 {vdd}
 Iref vpix iref 1n
 
-* in0 at 10 nA, in1 swept across it, the rest at 9 nA
+* in0 at 10 nA and the rest at 9 nA; in1 held at 8.5 nA for 200 us, raised to 11.5 nA over 3 ms and
+* lowered again over 3 ms, 1 pA/us, so the lag of the crossing on the way up cancels the one on the way down
 I0 vpix in0 10n
-I1 vpix in1 10n
+I1 vpix in1 PWL(0 8.5n 200u 8.5n 3.2m 11.5n 6.2m 8.5n)
 I2 vpix in2 9n
 I3 vpix in3 9n
 I4 vpix in4 9n
@@ -39,30 +44,38 @@ Xdut in0 in1 in2 in3 in4 in5 in6 in7 iref u0 u1 u2 u3 u4 u5 u6 u7 dhi dlo thr vd
 .control
 save v(u0) v(u1) v(dhi) v(dlo) v(thr)
 
-* coarse sweep over +-6 sigma, then 10 pA steps across the crossing it finds
-dc I1 8.5n 11.5n 0.2n
+* a transient follows the operating point from one input to the next; a dc sweep restarted Newton at
+* every point, and a restart could end on a false state of the poly resistor model
+tran 1u 6.2m 0 2u
 let lead = v(u1) - v(u0)
-meas dc coarse when lead=0 cross=1
-meas dc upper find v(dhi) at=10n
-meas dc lower find v(dlo) at=10n
-meas dc middle find v(thr) at=10n
-let low = coarse - 0.2n
-let high = coarse + 0.2n
+let tup = -1
+let tdown = -1
+meas tran tup when lead=0 rise=1
+meas tran tdown when lead=0 fall=1
+if tup < 0 or tdown < 0
+  echo "offset: in1 does not cross in0 both ways between 8.5 and 11.5 nA"
+  quit 1
+end
+meas tran upper find v(dhi) when lead=0 rise=1
+meas tran lower find v(dlo) when lead=0 rise=1
+meas tran middle find v(thr) when lead=0 rise=1
 set upper = "$&upper"
 set lower = "$&lower"
 set middle = "$&middle"
-dc I1 $&low $&high 10p
-let lead = v(u1) - v(u0)
-meas dc trip when lead=0 cross=1
 
 * a false operating point puts thr outside the two levels
 if $middle > $upper or $middle < $lower
   echo "offset: thr $middle V lies outside dlo $lower V and dhi $upper V"
   quit 1
 end
+let rising = 8.5n + (tup - 200u) * 1n/1m
+let falling = 11.5n - (tdown - 3.2m) * 1n/1m
+let trip = (rising + falling) / 2
 let offset_pct = (trip - 10n) / 10n * 100
+let lag_pa = (rising - falling) / 2 * 1e12
 let gap_mv = ($upper - $lower) * 1000
 echo "offset_pct = $&offset_pct"
+echo "lag_pa = $&lag_pa"
 echo "level_gap_mv = $&gap_mv"
 .endc
 .end

@@ -33,15 +33,35 @@ design review's T area of 400 um2 (finding R1), which stands on the pending list
 model (vth0 only, 3.356 mV um) the pair sigma of a 102 um2 T is 0.47 mV, about 1.3% of I_M at tt. The voff
 term that R1 adds is not in the kit's combined library, so the offset bench cannot show it.
 
-Offset sweep takes minutes a sample
------------------------------------
+Offset sweep
+------------
 
 The offset bench first swept the whole circuit in 10 pA steps. Each of the 301 points fell back to gmin
 stepping, so one sample took 11 to 13 minutes. The comparators and logic carry no dc current, so the bench
-now sweeps the analog core alone. The fallback remained, and it went away only when the follower was
-replaced by an ideal amplifier (11 points in 3.4 s), so the follower's operating point is what Newton cannot
-track from one point to the next. The bench now sweeps 8.5 to 11.5 nA in 0.1 nA steps and then the crossing
-it finds in 5 pA steps, 72 points in all.
+sweeps the analog core alone. The fallback remained, and it went away only when the follower was replaced
+by an ideal amplifier (11 points in 3.4 s), so the follower's operating point is what Newton cannot track
+from one point to the next. The bench then swept 8.5 to 11.5 nA in 0.2 nA steps and the crossing it found
+in 10 pA steps, with source stepping alone (``noopiter gminsteps=0``).
+
+In the clean-clone CI run of that bench, 3 of 30 samples (16, 20 and 22) gave no value. Every sweep point
+fell back to source stepping from zero, and some climbs ended on false states: thr at 10^6 to 10^7 V, or dhi
+at 1.87 V. Raising ITL2 to 1000 kept the fallback at every point. With ngspice's own chain (direct solve,
+then gmin stepping) 29 of 30 samples gave a value and sample 14 still ended on a false point, thr at 2.2 kV.
+
+The bench now ramps in1 in a transient, 8.5 to 11.5 nA and back at 1 pA/us, and averages the currents at the
+two crossings; a transient carries the operating point from one input to the next and never restarts Newton.
+Two more faults met on the way:
+
+* With source stepping alone, the transient's own operating point started with vbp at 1.08 V instead of
+  0.89 V and both levels near 0.31 V, and the circuit was still drifting 1 ms later. ngspice's own chain
+  gives the same operating point as a separate ``op``.
+* Under trapezoidal integration 10 of 30 samples rang the winner loop by hundreds of millivolts and the u
+  nodes crossed several times, giving offsets up to 15% of I_M. With ``method=gear`` the u nodes move
+  smoothly.
+
+Result (``signoff sim`` of the offset bench at tt, schematic, 30 samples): sigma 1.03% of I_M, every sample
+with a value, the lag of each crossing 74 to 76 pA, 1 min 24 s on 8 cores. In the 29 samples where the dc
+sweep with ngspice's own chain gave a value, the two benches agree within 0.0052% of I_M.
 
 Follower nulling resistors joined
 ---------------------------------
@@ -56,6 +76,18 @@ In 1 of 30 mismatch samples of the stability bench, the res_xhigh_po divider and
 at a thr of 26 V to 4.8 kV. The stability bench finds its operating point by source stepping alone
 (``noopiter gminsteps=0``) from node sets along the divider, and checks that every divider node lies between
 dlo and dhi. The offset bench checks that thr lies between the two levels.
+
+False operating points of the levels bench under mismatch
+---------------------------------------------------------
+
+The levels bench found its operating point by ngspice's own chain. Run over 30 fixed-seed samples at tt
+(``signoff sim`` of the levels bench with ``--samples 30``), 3 samples were voided by an overflow inside the
+poly resistor model's voltage term ("out of range for ^") and sample 8 ended on a false state with thr at
+4.1 kV, dhi at 2.8 V and dlo at -0.96 V, which read as a dlo error of 1127 mV. Node sets along the divider
+alone left one void and the false state of sample 8. A pseudo-transient operating point (``optran``, 3 ms)
+took over 12 minutes for some samples and was stopped. The bench now uses source stepping alone from the
+node sets, as the stability bench does: 29 of 30 samples give a value, and sample 26 is still voided by the
+overflow. The figures without mismatch at tt moved by at most 0.3 mV.
 
 Comparator decisions
 --------------------
@@ -99,5 +131,6 @@ that. The margins still exceed 300 mV. The lower_tracking row is pending.
 The comparator's offset sigma is 11.8 mV in 30 samples of its own bench at tt (3 sigma 35.3 mV against a
 budget of 35 mV). A larger input pair would close it at the cost of more kickback.
 
-The offset bench needed source stepping alone (``noopiter gminsteps=0``) because in 8 of 30 samples the first
-direct solve overflowed inside the poly resistor model, and ngspice's error voids the run.
+The array attempts under "Winner loop rings up with a large T" ran with trapezoidal integration, which rang
+the winner loop in the offset bench (see "Offset sweep"). Whether the limit cycles of the larger T devices
+survive gear integration has not been run; the t_area item stays on the pending list.

@@ -24,7 +24,8 @@ Findings on the plan
      - T of at least 400 um2 with L of at least 8 um, outside the 4 to 8 um bin. The first circuit misses
        the area: a T of 400 um2 rings the winner loop up in the kit's model (design notes, winner loop), so
        T is 12/8.5 um (102 um2). The kit's combined library varies vth0 alone.
-     - offset bench, 30 samples at tt (offset row). The area rule stands on the pending list.
+     - offset bench, 30 samples at tt (offset row): sigma 1.03% of I_M in ``signoff sim`` at tt, met. The
+       area rule stands on the pending list.
    * - R2
      - The winner level at 1.62 V lies above the pfet pair's input range, so dhi's follower has no gain.
      - serious
@@ -55,7 +56,9 @@ Findings on the plan
      - Kickback of a 0.5 um2 input pfet on a 60 fF node is 40 to 100 mV against a 20 mV budget.
      - minor
      - Kickback budget of 100 mV, recovered before the next strobe.
-     - lists bench prints kickback_mv and u - thr at each strobe.
+     - lists bench prints kickback_mv and u - thr at each strobe; the comparator bench prints kickback_mv
+       and counts wrong decisions over its input ladder and on two losers held through 100 MOhm
+       (comparator_decisions row).
    * - R7
      - The CPU estimate was made for a shorter lists run.
      - minor
@@ -92,9 +95,11 @@ Three more cases were found by reading the plan and the specification.
        mismatch, so thr can sit 0.2 V below the midpoint at ss.
      - The seven losers are raised by pfet followers (lifter) and their highest is taken by nfet followers
        sharing one source, with a matched pair in dlo's feedback path.
-     - Built. The levels bench compares dlo with the highest of ub1 to ub7 (lower_tracking row). The nfet
-       followers share one tail, so dlo follows a soft maximum and reads 23 to 33 mV high in the stability
-       bench; that row is pending.
+     - Built. The levels bench compares dlo with the highest of ub1 to ub7 without mismatch
+       (lower_tracking row) and in 30 fixed-seed samples at tt (lower_tracking_mismatch row). The nfet
+       followers share one tail, so dlo follows a soft maximum: 78 to 95 mV high without mismatch at tt, ss
+       and ff, and 5.1 to 61 mV high in 29 of 30 samples (``signoff sim`` of the levels bench). The case's
+       error of about 0.4 V does not appear. Both rows are pending.
    * - S3
      - Only the 24 T devices were planned in the common-centroid pattern, so a gradient shifts the main T*
        devices against the replica T* devices.

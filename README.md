@@ -31,15 +31,20 @@ is from an extracted layout, and there is no model yet.
 | settling after a winner change | at most 200 us | 129 us | ss |
 | supply current, inputs and reference excluded | at most 2.6 uA | 1.68 uA | tt |
 | follower phase margin | at least 60 deg | 80.8 deg | tt, ss, ff |
-| input-referred offset sigma | at most 2% of I_M | OFFSET | tt, 30 samples |
-| replica lead, smallest of 30 samples | at least 0.4 nA | 0.60 nA | tt |
+| input-referred offset sigma | at most 2% of I_M (stretch 1.4%) | 1.03% | tt, 30 samples |
+| replica lead, smallest of 30 samples | at least 0.4 nA | A 0.60 nA, B 0.66 nA | tt |
 | dhi against replica A's highest node | at most 10 mV | 0.12 mV | tt, ss, ff |
 | dlo against replica B's highest loser | at most 10 mV | 95 mV, pending | tt, ss, ff |
+| the same under mismatch | at most 10 mV | 61 mV in 29 of 30 samples, one voided, pending | tt, 30 samples |
+| replica A's highest node against the main winner | at most 10 mV | 3.7 mV | tt, ss, ff |
+| replica B's highest loser against the main array's highest loser | at most 10 mV | 8.9 mV | tt, ss, ff |
+| winner's pin above its u node | at least 150 mV | 206 mV | tt, ss, ff |
+| wrong StrongARM decisions over an input ladder and on two high-impedance losers | 0 | COMPERR | tt, ss, ff |
 | logic bench failures, vectors, unknown bits after reset | 0, 256, 0 | 0, 256, 0 | Icarus |
 
-Rows not met and parts not built are listed in signoff/pending, which CI prints. The design notes in
-doc/design_notes.rst record each failure met on the way, and doc/design_review.rst keeps the review findings
-with the bench that covers each.
+Rows not met and parts not built are listed in signoff/pending, which CI prints. The design notes record each
+failure met on the way, and the design review keeps the review findings with the bench that covers each; both
+are under doc/.
 
 ## Use
 
