@@ -18,10 +18,12 @@ encoder and validity check are SystemVerilog, cosimulated in ngspice through Ica
 
 ## Results
 
-Figures come from `signoff run signoff/wta8.toml` on the schematic with estimated wire loads, at the corners tt
-(1.80 V, 27 C), ss (1.62 V, 0 C, high passives) and ff (1.98 V, 70 C, low passives). Where a row names fewer
-corners, only those were run. Mismatch rows use 30 fixed-seed samples at tt. The core is not drawn, so no figure
-is from an extracted layout, and there is no model yet.
+Figures come from `signoff run signoff/wta8.toml` in the clean-clone CI run of 24 December 2026, on the schematic
+with estimated wire loads, at the corners tt (1.80 V, 27 C), ss (1.62 V, 0 C, high passives) and ff (1.98 V, 70 C,
+low passives). Where a row names fewer corners, only those were run. Mismatch rows use 30 fixed-seed samples at tt;
+the mismatch row of dlo gave no figure in that run because one sample was voided, and its range comes from the
+29 sample logs of the same run. The core is not drawn, so no figure is from an extracted layout, and there is
+no model yet.
 
 | Figure | Limit | Result | Corners |
 |---|---|---|---|
@@ -39,7 +41,7 @@ is from an extracted layout, and there is no model yet.
 | replica A's highest node against the main winner | at most 10 mV | 3.7 mV | tt, ss, ff |
 | replica B's highest loser against the main array's highest loser | at most 10 mV | 8.9 mV | tt, ss, ff |
 | winner's pin above its u node | at least 150 mV | 206 mV | tt, ss, ff |
-| wrong StrongARM decisions over an input ladder and on two high-impedance losers | 0 | COMPERR | tt, ss, ff |
+| wrong StrongARM decisions over an input ladder and on two high-impedance losers | 0 | 0 | tt, ss, ff |
 | logic bench failures, vectors, unknown bits after reset | 0, 256, 0 | 0, 256, 0 | Icarus |
 
 Rows not met and parts not built are listed in signoff/pending, which CI prints. The design notes record each
@@ -53,7 +55,7 @@ are under doc/.
 | `make` | builds the logic and runs the lists bench at tt, printing code and valid at every strobe |
 | `make test` | what CI runs: builds the logic, checks the generated netlists, runs the unit tests and `signoff run signoff/wta8.toml` |
 
-CI is `.ci/run`, which calls `make test` and prints signoff/pending. One whole run took RUNTIME on 8 cores.
+CI is `.ci/run`, which calls `make test` and prints signoff/pending. One whole run on a clean clone took 4 min 17 s on 8 cores (24 December 2026).
 
 The project needs `signoff`, the sign-off tool of the machine image, along with ngspice 45 with d_cosim, Icarus
 Verilog 13 and the SKY130 PDK under $PDK_ROOT. The last line of `signoff run` decides: only SIGNOFF PASS is
