@@ -1,13 +1,13 @@
 wta8 offset, trip point of in1 against in0 under mismatch
 .include $ROOT/circuits/wta8.spice
 
-* the operating point starts from a guess along the divider at the tt levels and takes ngspice's own
-* chain of direct solve and gmin stepping; source stepping alone gave the transient a false start
-* with the bias and both levels far from their values, settling over milliseconds
-
 * gear integration, because trapezoidal steps rang the winner loop by hundreds of millivolts in a
 * third of the samples and made the u nodes cross several times
 .option method=gear
+
+* the operating point starts from a guess along the divider at the tt levels and takes ngspice's own
+* chain of direct solve and gmin stepping; source stepping alone gave the transient a false start
+* with the bias and both levels far from their values, settling over milliseconds
 .nodeset v(dhi)=0.966 v(dlo)=0.204 v(thr)=0.585
 .nodeset v(xdut.xdiv.upper1)=0.918 v(xdut.xdiv.upper2)=0.871 v(xdut.xdiv.upper3)=0.823
 .nodeset v(xdut.xdiv.upper4)=0.776 v(xdut.xdiv.upper5)=0.728 v(xdut.xdiv.upper6)=0.680
@@ -38,7 +38,9 @@ Cp5 in5 0 200f
 Cp6 in6 0 200f
 Cp7 in7 0 200f
 
-* analog core alone: the comparators and logic draw no dc current and set no level
+* analog core alone, with the clock stopped: an idle comparator draws no gate current and sets no level,
+* so the trip is static; comparator kickback is a strobe-time effect, measured by the comparator and lists
+* benches and not included here
 Xdut in0 in1 in2 in3 in4 in5 in6 in7 iref u0 u1 u2 u3 u4 u5 u6 u7 dhi dlo thr vdd 0 wta8_core
 
 .control
@@ -47,18 +49,18 @@ save v(u0) v(u1) v(dhi) v(dlo) v(thr)
 * a transient follows the operating point from one input to the next; a dc sweep restarted Newton at
 * every point, and a restart could end on a false state of the poly resistor model
 tran 1u 6.2m 0 2u
-let lead = v(u1) - v(u0)
+let ahead = v(u1) - v(u0)
 let tup = -1
 let tdown = -1
-meas tran tup when lead=0 rise=1
-meas tran tdown when lead=0 fall=1
+meas tran tup when ahead=0 rise=1
+meas tran tdown when ahead=0 fall=1
 if tup < 0 or tdown < 0
   echo "offset: in1 does not cross in0 both ways between 8.5 and 11.5 nA"
   quit 1
 end
-meas tran upper find v(dhi) when lead=0 rise=1
-meas tran lower find v(dlo) when lead=0 rise=1
-meas tran middle find v(thr) when lead=0 rise=1
+meas tran upper find v(dhi) when ahead=0 rise=1
+meas tran lower find v(dlo) when ahead=0 rise=1
+meas tran middle find v(thr) when ahead=0 rise=1
 set upper = "$&upper"
 set lower = "$&lower"
 set middle = "$&middle"

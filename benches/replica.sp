@@ -55,12 +55,12 @@ let ib[3] = i(Vb4)
 let ib[4] = i(Vb5)
 let ib[5] = i(Vb6)
 let ib[6] = i(Vb7)
-let lead_a = (i(Va0) - vecmax(ia)) * 1e9
-let lead_b = (i(Vb0) - vecmax(ib)) * 1e9
+let excess_a = (i(Va0) - vecmax(ia)) * 1e9
+let excess_b = (i(Vb0) - vecmax(ib)) * 1e9
 let ten_a = i(Va0) * 1e9
 let ten_b = i(Vb0) * 1e9
-echo "replica_lead_a_na = $&lead_a"
-echo "replica_lead_b_na = $&lead_b"
+echo "replica_excess_a_na = $&excess_a"
+echo "replica_excess_b_na = $&excess_b"
 echo "replica_ten_a_na = $&ten_a"
 echo "replica_ten_b_na = $&ten_b"
 .endc

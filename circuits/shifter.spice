@@ -1,4 +1,4 @@
-* nfet level shifter, highest input leads
+* nfet level shifter, the highest input wins
 .subckt shifter in0 in1 in2 in3 in4 in5 in6 in7 fb sh shfb vbn vdd vss
 
 * input followers

@@ -37,8 +37,8 @@ Findings on the plan
      - A 9 nA replica input can overtake the 10 nA one and collapse a decision level.
      - serious
      - D̄ is replica A's highest node through the shifter. The replica sources are unit mirrors sized for a
-       lead sigma of 0.15 nA.
-     - replica bench, 30 samples (replica_lead_a and replica_lead_b rows); offset bench prints
+       sigma of 0.15 nA for the excess of the 10 nA input over the 9 nA inputs.
+     - replica bench, 30 samples (replica_excess_a and replica_excess_b rows); offset bench prints
        level_gap_mv for every sample.
    * - R4
      - Replica inputs without cascodes shift D̲ by 20 to 190 mV at ss against the main losers.

@@ -59,7 +59,7 @@ def replica_sources():
             diode = f"d{tag}{k}"
             lines.append(f"\n* input {tag}{k}")
             for unit in range(units):
-                note = "unit of the iref diode, 100 um2 for the lead" if k == 0 and unit == 0 else ""
+                note = "unit of the iref diode, 100 um2 for the 10 nA input's excess over the 9 nA inputs" if k == 0 and unit == 0 else ""
                 lines.append(mos(f"N{tag}{k}_{unit}", diode, "vref", "vss", "vss", "nfet", 5, 20, note))
             for side, top in (("D", diode), ("O", f"p{tag}{k}")):
                 nodes = ["vdd"] + [f"{side.lower()}{tag}{k}_{j}" for j in range(1, stack)] + [top]

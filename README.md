@@ -34,7 +34,7 @@ no model yet.
 | supply current, inputs and reference excluded | at most 2.6 uA | 1.68 uA | tt |
 | follower phase margin | at least 60 deg | 80.8 deg | tt, ss, ff |
 | input-referred offset sigma | at most 2% of I_M (stretch 1.4%) | 1.03% | tt, 30 samples |
-| replica lead, smallest of 30 samples | at least 0.4 nA | A 0.60 nA, B 0.66 nA | tt |
+| replica excess (10 nA input over the highest 9 nA input), smallest of 30 samples | at least 0.4 nA | A 0.60 nA, B 0.66 nA | tt |
 | dhi against replica A's highest node | at most 10 mV | 0.12 mV | tt, ss, ff |
 | dlo against replica B's highest loser | at most 10 mV | 95 mV, pending | tt, ss, ff |
 | the same under mismatch | at most 10 mV | 61 mV in 29 of 30 samples, one voided, pending | tt, 30 samples |
