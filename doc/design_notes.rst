@@ -132,5 +132,8 @@ The comparator's offset sigma is 11.8 mV in 30 samples of its own bench at tt (3
 budget of 35 mV). A larger input pair would close it at the cost of more kickback.
 
 The array attempts under "Winner loop rings up with a large T" ran with trapezoidal integration, which rang
-the winner loop in the offset bench (see "Offset sweep"). Whether the limit cycles of the larger T devices
-survive gear integration has not been run; the t_area item stays on the pending list.
+the winner loop in the offset bench (see "Offset sweep"). A fourth attempt repeated the 20/20 um T (400 um2,
+40 fF on u) in the whole circuit under gear integration: ``signoff sim`` of the lists bench at tt, in a
+scratch copy with T and ``method=gear`` changed, gave 0 of 3 lists. From 48 us on, all eight u nodes sat at
+one level 260 to 600 mV below thr, with single nodes lifting briefly, so the collapse is not an artefact of
+trapezoidal steps. The t_area item stays on the pending list.
