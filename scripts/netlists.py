@@ -24,8 +24,8 @@ def wta_array():
     lines = [STAMP, f".subckt wta_array {' '.join(ports)} vdd vss"]
     arrays = (
         ("main array", "", "u", "vc", 4),
-        ("replica a, upper level", "a", "ua", "vca", 1),
-        ("replica b, lower level", "b", "ub", "vcb", 1),
+        ("replica a, upper level", "a", "ua", "vca", 4),
+        ("replica b, lower level", "b", "ub", "vcb", 4),
     )
     for title, tag, prefix, common, units in arrays:
         lines.append(f"\n* {title}")
@@ -37,8 +37,7 @@ def wta_array():
             for unit in range(units):
                 note = ""
                 if k == 0 and unit == 0:
-                    note = ("weak inversion at 75 nA a unit, four units carry the main 300 nA tail"
-                            if units > 1 else "one unit at a quarter of the main tail, same density")
+                    note = "weak inversion at 75 nA a unit, four units carry the 300 nA tail"
                 lines.append(mos(f"S{tag}{k}_{unit}", "vdd", node, common, "vss", "nfet", 2, 1, note))
             note = "40 fF of damping for the winner loop" if k == 0 else ""
             cap = f"XC{tag}{k} {node} vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4"
