@@ -21,10 +21,10 @@ Vdd vdd 0 {vdd}
 Vdd_hi vdd_hi 0 {vdd}
 Vdd_lo vdd_lo 0 {vdd}
 
-* bias lines
-Ibias_p vbp 0 25n
+* bias lines, with a 5% step of 2 us for the bump run
+Ibias_p vbp 0 dc 25n pulse(25n 26.25n 10u 10n 10n 2u 1)
 XBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Ibias_n vdd vbn 25n
+Ibias_n vdd vbn dc 25n pulse(25n 26.25n 10u 10n 10n 2u 1)
 XBN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * replica a levels
@@ -52,12 +52,14 @@ Xfollow_hi sh_hi inn_hi dhi vbp vbn vdd_hi 0 follower
 Vprobe_hi inn_hi shfb_hi dc 0 ac 0
 Iprobe_hi 0 shfb_hi dc 0 ac 0
 
-* lower level
-Xlift ub1 ub2 ub3 ub4 ub5 ub6 ub7 dlo lift1 lift2 lift3 lift4 lift5 lift6 lift7 liftfb vbp vdd_lo 0 lifter
-Xshift_lo lift1 lift2 lift3 lift4 lift5 lift6 lift7 0 liftfb sh_lo shfb_lo vbn vdd_lo 0 shifter
-Xfollow_lo sh_lo inn_lo dlo vbp vbn vdd_lo 0 follower
-Vprobe_lo inn_lo shfb_lo dc 0 ac 0
-Iprobe_lo 0 shfb_lo dc 0 ac 0
+* lower level, maximum loop broken at its feedback gates
+Xmax_lo ub1 ub2 ub3 ub4 ub5 ub6 ub7 max_lo maxfb_lo vbp vbn vdd_lo 0 lower_max
+Vprobe_max maxfb_lo max_lo dc 0 ac 0
+Iprobe_max 0 max_lo dc 0 ac 0
+Cmax_lo max_lo 0 10f
+Xfollow_lo max_lo inn_lo dlo vbp vbn vdd_lo 0 follower
+Vprobe_lo inn_lo dlo dc 0 ac 0
+Iprobe_lo 0 dlo dc 0 ac 0
 
 * threshold and comparator load
 Xdivider dhi dlo thr 0 divider
@@ -104,13 +106,13 @@ let tail_hi = 1e9*@m.xfollow_hi.xm1.msky130_fd_pr__pfet_01v8[id]
 let tail_lo = 1e9*@m.xfollow_lo.xm1.msky130_fd_pr__pfet_01v8[id]
 let supply_hi = -1e9*i(vdd_hi)
 let supply_lo = -1e9*i(vdd_lo)
-print v(dhi) v(dlo) v(thr) v(sh_hi) v(shfb_hi) v(sh_lo) v(shfb_lo)
+print v(dhi) v(dlo) v(thr) v(sh_hi) v(shfb_hi) v(max_lo)
 
 * the xhigh_po pieces can settle on a false point of hundreds of volts, so every divider node
 * must lie between the two levels and the levels inside the supply
 let rail_low = -0.05
 let rail_high = {vdd} + 0.05
-foreach node dhi dlo thr sh_hi shfb_hi sh_lo shfb_lo
+foreach node dhi dlo thr sh_hi shfb_hi max_lo
   if v($node) < rail_low
     echo "Error: node $node below the supply"
     quit 1
@@ -177,7 +179,7 @@ alter @iprobe_hi[acmag] = 0
 * lower loop, voltage then current injection
 alter @vprobe_lo[acmag] = 1
 ac dec 20 0.1 100meg
-let tv_lo = -v(shfb_lo)/v(inn_lo)
+let tv_lo = -v(dlo)/v(inn_lo)
 set plot_v = $curplot
 alter @vprobe_lo[acmag] = 0
 alter @iprobe_lo[acmag] = 1
@@ -200,6 +202,32 @@ set pm_lo = "$&pm_lo"
 set ugf_lo = "$&ugf_lo_khz"
 alter @iprobe_lo[acmag] = 0
 
+* lower maximum loop, voltage then current injection
+alter @vprobe_max[acmag] = 1
+ac dec 20 0.1 100meg
+let tv_max = -v(max_lo)/v(maxfb_lo)
+set plot_v = $curplot
+alter @vprobe_max[acmag] = 0
+alter @iprobe_max[acmag] = 1
+ac dec 20 0.1 100meg
+let load_max = -i(vprobe_max)
+let ti_max = (1 - load_max)/load_max
+let t_max = ({$plot_v}.tv_max*ti_max - 1)/({$plot_v}.tv_max + ti_max + 2)
+let gain_max = db(t_max)
+let phase_max = 180/pi*cph(t_max)
+meas ac ugf_max when gain_max=0 fall=1
+meas ac phase_ugf_max find phase_max at=ugf_max
+if length(phase_ugf_max) > 0
+else
+  echo "Error: lower maximum loop has no unity-gain crossing"
+  quit 1
+end
+let pm_max = 180 + phase_ugf_max
+let ugf_max_khz = ugf_max/1e3
+set pm_max = "$&pm_max"
+set ugf_max = "$&ugf_max_khz"
+alter @iprobe_max[acmag] = 0
+
 * the ac runs solve their own operating point, which must be the one checked above
 op
 let drift = 1000*(abs(v(dhi) - $dhi_op) + abs(v(dlo) - $dlo_op))
@@ -208,13 +236,42 @@ if drift > 2
   quit 1
 end
 
+* bump run, trapezoidal with short steps so that ringing is not damped away
+tran 0.1u 150u 0 0.1u
+foreach node dhi dlo max_lo
+  meas tran {$node}_rest find v($node) at=9u
+  meas tran {$node}_top max v($node) from=10u to=30u
+  meas tran {$node}_bottom min v($node) from=10u to=30u
+  meas tran {$node}_late_top max v($node) from=100u to=150u
+  meas tran {$node}_late_bottom min v($node) from=100u to=150u
+end
+let bump_dhi = 1000*(dhi_top - dhi_bottom)
+let bump_dlo = 1000*(dlo_top - dlo_bottom)
+let bump_max = 1000*(max_lo_top - max_lo_bottom)
+let ripple_dhi = 1000*(dhi_late_top - dhi_late_bottom)
+let ripple_dlo = 1000*(dlo_late_top - dlo_late_bottom)
+let ripple_max = 1000*(max_lo_late_top - max_lo_late_bottom)
+if bump_dlo < 0.1
+  echo "Error: the bump run shows no response on dlo"
+  quit 1
+end
+
 * figures
-let pm_min = ($pm_hi + $pm_lo - abs($pm_hi - $pm_lo))/2
+let pm_level = ($pm_hi + $pm_lo - abs($pm_hi - $pm_lo))/2
+let pm_min = (pm_level + $pm_max - abs(pm_level - $pm_max))/2
 echo "phase_margin_deg = $&pm_min"
 echo "phase_margin_dhi_deg = $pm_hi"
 echo "phase_margin_dlo_deg = $pm_lo"
+echo "phase_margin_lower_max_deg = $pm_max"
 echo "unity_gain_dhi_khz = $ugf_hi"
 echo "unity_gain_dlo_khz = $ugf_lo"
+echo "unity_gain_lower_max_khz = $ugf_max"
+echo "bump_dhi_mv = $&bump_dhi"
+echo "bump_dlo_mv = $&bump_dlo"
+echo "bump_lower_max_mv = $&bump_max"
+echo "ripple_dhi_mv = $&ripple_dhi"
+echo "ripple_dlo_mv = $&ripple_dlo"
+echo "ripple_lower_max_mv = $&ripple_max"
 echo "dhi_error_mv = $dhi_error"
 echo "dlo_error_mv = $dlo_error"
 echo "tail_dhi_na = $tail_hi"

@@ -17,15 +17,14 @@ Xshhi ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 dhi shhi shfbhi vbn vdd vss shifter
 Xfhi shhi shfbhi dhi vbp vbn vdd vss follower
 
 * lower level, highest loser of replica b
-Xlift ub1 ub2 ub3 ub4 ub5 ub6 ub7 dlo lb1 lb2 lb3 lb4 lb5 lb6 lb7 lbfb vbp vdd vss lifter
-Xshlo lb1 lb2 lb3 lb4 lb5 lb6 lb7 vss lbfb shlo shfblo vbn vdd vss shifter
-Xflo shlo shfblo dlo vbp vbn vdd vss follower
+Xmaxlo ub1 ub2 ub3 ub4 ub5 ub6 ub7 maxlo maxlo vbp vbn vdd vss lower_max
+Xflo maxlo dlo dlo vbp vbn vdd vss follower
 
 * threshold
 Xdiv dhi dlo thr vss divider
 
 * estimated wire loads
-* replica nodes: about 150 um to the shifter or lifter
+* replica nodes: about 150 um to the shifter or the lower maximum
 Cua0 ua0 vss 15f
 Cua1 ua1 vss 15f
 Cua2 ua2 vss 15f
@@ -46,6 +45,8 @@ Cub7 ub7 vss 15f
 Cvc vc vss 30f
 Cvca vca vss 30f
 Cvcb vcb vss 30f
+* lower maximum to its follower, about 100 um
+Cmaxlo maxlo vss 10f
 * thr, dhi, dlo: about 400 um along the comparator row and 200 um each from the followers
 Cthr thr vss 40f
 Cdhi dhi vss 20f
