@@ -2,6 +2,7 @@ CONFIG := signoff/wta8.toml
 LISTS_LOG := build/signoff/wta8.sim.lists/spec/lists/tt/post.log
 
 include mk/rtl.mk
+include mk/layout.mk
 
 .PHONY: all lists netlists check-netlists unit test clean
 
