@@ -4,6 +4,8 @@ LISTS_LOG := build/signoff/wta8.sim.lists/spec/lists/tt/post.log
 include mk/rtl.mk
 include mk/layout.mk
 
+.DEFAULT_GOAL := all
+
 .PHONY: all lists netlists check-netlists unit test clean
 
 all: lists

@@ -1,25 +1,16 @@
-wta8 levels, operating point for each test list
+wta8 levels, power-up transient through the three test lists
 .include $ROOT/circuits/wta8.spice
 .include $ROOT/circuits/logic.spice
 
-* supplies; pixel and reference currents come from their own rail
-* the first direct solve can leave the divider on a false state of the poly resistor model (thr at
-* kilovolts, dhi above the supply) under mismatch, so the operating point is found by source stepping
-* alone, from a guess along the divider at the tt levels, as in the stability bench
-.option noopiter gminsteps=0
-.nodeset v(dhi)=0.966 v(dlo)=0.204 v(thr)=0.585
-.nodeset v(xdut.xcore.xdiv.upper1)=0.918 v(xdut.xcore.xdiv.upper2)=0.871 v(xdut.xcore.xdiv.upper3)=0.823
-.nodeset v(xdut.xcore.xdiv.upper4)=0.776 v(xdut.xcore.xdiv.upper5)=0.728 v(xdut.xcore.xdiv.upper6)=0.680
-.nodeset v(xdut.xcore.xdiv.upper7)=0.633 v(xdut.xcore.xdiv.lower1)=0.538 v(xdut.xcore.xdiv.lower2)=0.490
-.nodeset v(xdut.xcore.xdiv.lower3)=0.442 v(xdut.xcore.xdiv.lower4)=0.395 v(xdut.xcore.xdiv.lower5)=0.347
-.nodeset v(xdut.xcore.xdiv.lower6)=0.300 v(xdut.xcore.xdiv.lower7)=0.252
-
-Vdd vdd 0 {vdd}
-Vpix vpix 0 {vdd}
+* supplies ramped from zero; pixel and reference currents come from their own rail
+Vdd vdd 0 pwl(0 0 10u {vdd})
+Vpix vpix 0 pwl(0 0 10u {vdd})
 Iref vpix iref 1n
 
 * list select: 0 upper (winner 2), 1 lower (winner 5), 2 permuted (winner 3)
-Vsel sel 0 0
+* the upper list is held for 12 ms because the reference gate line, about 50 pF of mirror gates
+* charged from the 1 nA diode, settles with a time constant of about 2 ms after power-up
+Vsel sel 0 pwl(0 0 12m 0 12.001m 1 12.6m 1 12.601m 2)
 B0 vpix in0 I = v(sel) < 0.5 ? 9n : v(sel) < 1.5 ? 9n : 4n
 B1 vpix in1 I = v(sel) < 0.5 ? 9n : v(sel) < 1.5 ? 9n : 1n
 B2 vpix in2 I = v(sel) < 0.5 ? 10n : v(sel) < 1.5 ? 9n : 6n
@@ -41,7 +32,7 @@ Cp7 in7 0 200f
 Rclk clkin clk 1k
 Vclk clkin 0 0
 Rrst rstin rst_n 1k
-Vrst rstin 0 {vdd}
+Vrst rstin 0 pwl(0 0 10u {vdd})
 
 Xdut in0 in1 in2 in3 in4 in5 in6 in7 iref clk rst_n code0 code1 code2 valid dhi dlo thr vdd 0 wta8
 Ccode0 code0 0 10f
@@ -50,10 +41,14 @@ Ccode2 code2 0 10f
 Cvalid valid 0 10f
 
 .control
-dc Vsel 0 2 1
+save v(sel) v(xdut.u0) v(xdut.u1) v(xdut.u2) v(xdut.u3) v(xdut.u4) v(xdut.u5) v(xdut.u6) v(xdut.u7)
++ v(xdut.xcore.ua0) v(xdut.xcore.ua1) v(xdut.xcore.ua2) v(xdut.xcore.ua3) v(xdut.xcore.ua4) v(xdut.xcore.ua5) v(xdut.xcore.ua6) v(xdut.xcore.ua7)
++ v(xdut.xcore.ub0) v(xdut.xcore.ub1) v(xdut.xcore.ub2) v(xdut.xcore.ub3) v(xdut.xcore.ub4) v(xdut.xcore.ub5) v(xdut.xcore.ub6) v(xdut.xcore.ub7)
++ v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(thr) v(dhi) v(dlo)
+tran 1u 13.2m 0 20u
 set wr_singlescale
 set wr_vecnames
-wrdata levels.dat v(xdut.u0) v(xdut.u1) v(xdut.u2) v(xdut.u3) v(xdut.u4) v(xdut.u5) v(xdut.u6) v(xdut.u7)
+wrdata levels.dat v(sel) v(xdut.u0) v(xdut.u1) v(xdut.u2) v(xdut.u3) v(xdut.u4) v(xdut.u5) v(xdut.u6) v(xdut.u7)
 + v(xdut.xcore.ua0) v(xdut.xcore.ua1) v(xdut.xcore.ua2) v(xdut.xcore.ua3) v(xdut.xcore.ua4) v(xdut.xcore.ua5) v(xdut.xcore.ua6) v(xdut.xcore.ua7)
 + v(xdut.xcore.ub0) v(xdut.xcore.ub1) v(xdut.xcore.ub2) v(xdut.xcore.ub3) v(xdut.xcore.ub4) v(xdut.xcore.ub5) v(xdut.xcore.ub6) v(xdut.xcore.ub7)
 + v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(thr) v(dhi) v(dlo)

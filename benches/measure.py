@@ -54,29 +54,40 @@ def node(table, name, index=None):
 
 # levels
 
+def held_rows(times, select):
+    """Last row of each list, from the bench's select waveform, which steps 0, 1, 2 between lists."""
+    rows = []
+    for index in range(len(LISTS)):
+        held = [k for k, value in enumerate(select) if abs(value - index) < 0.01]
+        if not held:
+            raise MeasureError(f"list {index} is never held")
+        if times[held[-1]] - times[held[0]] <= 0:
+            raise MeasureError(f"list {index} is held for no time")
+        rows.append(held[-1])
+    return rows
+
+
 def levels(table):
-    rows = len(column(table, "v-sweep"))
-    if rows != len(LISTS):
-        raise MeasureError(f"levels table has {rows} operating points, expected {len(LISTS)}")
+    rows = held_rows(column(table, "time"), node(table, "sel"))
     figures = {}
     winner_margins, loser_margins, headroom = [], [], []
     dhi_errors, dlo_errors, upper_match, lower_match = [], [], [], []
-    for index, (name, winner) in enumerate(LISTS):
-        u = [node(table, f"u{k}", index) for k in range(8)]
-        thr = node(table, "thr", index)
+    for row, (name, winner) in zip(rows, LISTS):
+        u = [node(table, f"u{k}", row) for k in range(8)]
+        thr = node(table, "thr", row)
         losers = [value for k, value in enumerate(u) if k != winner]
         winner_margins.append(u[winner] - thr)
         loser_margins.append(thr - max(losers))
-        headroom.append(node(table, f"in{winner}", index) - u[winner])
+        headroom.append(node(table, f"in{winner}", row) - u[winner])
         if name in ("upper", "lower"):
-            upper = max(node(table, f"ua{k}", index) for k in range(8))
-            lower = max(node(table, f"ub{k}", index) for k in range(1, 8))
-            dhi_errors.append(abs(node(table, "dhi", index) - upper))
-            dlo_errors.append(abs(node(table, "dlo", index) - lower))
+            upper = max(node(table, f"ua{k}", row) for k in range(8))
+            lower = max(node(table, f"ub{k}", row) for k in range(1, 8))
+            dhi_errors.append(abs(node(table, "dhi", row) - upper))
+            dlo_errors.append(abs(node(table, "dlo", row) - lower))
             upper_match.append(abs(upper - u[winner]))
             lower_match.append(abs(lower - max(losers)))
         print(f"{name}: winner u{winner} {u[winner]:.4f} V, highest loser {max(losers):.4f} V, "
-              f"thr {thr:.4f} V, dhi {node(table, 'dhi', index):.4f} V, dlo {node(table, 'dlo', index):.4f} V")
+              f"thr {thr:.4f} V, dhi {node(table, 'dhi', row):.4f} V, dlo {node(table, 'dlo', row):.4f} V")
     figures["winner_margin_mv"] = 1000 * min(winner_margins)
     figures["loser_margin_mv"] = 1000 * min(loser_margins)
     figures["dhi_error_mv"] = 1000 * max(dhi_errors)

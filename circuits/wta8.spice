@@ -41,10 +41,6 @@ Cub4 ub4 vss 15f
 Cub5 ub5 vss 15f
 Cub6 ub6 vss 15f
 Cub7 ub7 vss 15f
-* common nodes: about 300 um along each array
-Cvc vc vss 30f
-Cvca vca vss 30f
-Cvcb vcb vss 30f
 * lower maximum to its follower, about 100 um
 Cmaxlo maxlo vss 10f
 * thr, dhi, dlo: about 400 um along the comparator row and 200 um each from the followers

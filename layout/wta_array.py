@@ -3,11 +3,11 @@ import sys
 import klayout.db as db
 
 # sizes in um
-T_W, T_L = 12.0, 8.5
+T_W, T_L = 7.0, 8.5
 S_W, S_L, S_FINGERS = 2.0, 1.0, 4
 CAP_SIDE = 4.4
 SD = 0.6
-PITCH_X, PITCH_Y = 10.6, 19.0
+PITCH_X, PITCH_Y = 10.6, T_W + 7.0
 
 # placement, one letter a cell: main (m), replica a (a), replica b (b), dummy (d)
 # row 1 holds the letters of row 0 in reverse order. Every array then has four cells in each
@@ -18,11 +18,11 @@ GROUPS = [0, 4]
 
 # horizontal bands, from the row origin
 RAIL_VSS = (-1.1, -0.55)
-RAIL_VDD = (16.3, 16.9)
+RAIL_VDD = (T_W + 4.3, T_W + 4.9)
 BUS = {"vc": (1.0, 1.5), "vca": (2.2, 2.7), "vcb": (3.4, 3.9)}
-S_Y0 = 13.3
-BAR_Y = (15.5, 15.91)
-U_PAD_Y = 14.3
+S_Y0 = T_W + 1.3
+BAR_Y = (T_W + 3.5, T_W + 3.91)
+U_PAD_Y = T_W + 2.3
 
 # vertical connectors left of the rows
 CONNECTOR_X = {"vss": -1.6, "vdd": -2.8, "vc": -4.0, "vca": -5.2, "vcb": -6.4}
@@ -117,15 +117,15 @@ def cell(ox, oy, kind, u_net, c_net):
         else:
             r("li", x - 0.17, S_Y0 + 0.07, x + 0.17, s_y1 - 0.07)
             c("mcon", x - 0.085, S_Y0 + 0.15, x + 0.085, s_y1 - 0.15)
-            r("met1", x - 0.17, S_Y0 + 0.07, x + 0.17, 15.95 if dummy else RAIL_VDD[1])
+            r("met1", x - 0.17, S_Y0 + 0.07, x + 0.17, T_W + 3.95 if dummy else RAIL_VDD[1])
 
     # u node contact on the drain strap
     c("mcon", t_drain - 0.085, U_PAD_Y - 0.085, t_drain + 0.085, U_PAD_Y + 0.085)
 
     # a dummy ties every node to vss, so lvs drops it
     if dummy:
-        r("met1", t_drain - 0.3, U_PAD_Y - 0.3, t_drain + 0.3, 15.95)
-        r("met1", s_x0 + SD / 2 - 0.17, 15.6, t_drain + 0.3, 15.95)
+        r("met1", t_drain - 0.3, U_PAD_Y - 0.3, t_drain + 0.3, T_W + 3.95)
+        r("met1", s_x0 + SD / 2 - 0.17, T_W + 3.6, t_drain + 0.3, T_W + 3.95)
         return
     for layer in ("met1", "met2", "met4"):
         r(layer, t_drain - 0.3, U_PAD_Y - 0.3, t_drain + 0.3, U_PAD_Y + 0.3)
