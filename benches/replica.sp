@@ -2,7 +2,7 @@ wta8 replica sources under mismatch, each loaded by its cascodes and array
 Vdd vdd 0 {vdd}
 Iref vdd iref 1n
 
-Xbias iref vbp vbn vcas vc vca vcb vdd 0 bias
+Xbias iref vbp vbn vcas vped vc vca vcb vdd 0 bias
 Xrs iref pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 vdd 0 replica_sources
 
 * ammeters between the sources and the replica cascodes
@@ -22,11 +22,11 @@ Vb4 pb4 qb4 0
 Vb5 pb5 qb5 0
 Vb6 pb6 qb6 0
 Vb7 pb7 qb7 0
-Xina qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 vcas inputs
-Xinb qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 vcas inputs
+Xina qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 vcas vped vdd inputs
+Xinb qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 vcas vped vdd inputs
 
 * main array at the upper list, so the bias sees its usual load
-Xin in0 in1 in2 in3 in4 in5 in6 in7 u0 u1 u2 u3 u4 u5 u6 u7 vcas inputs
+Xin in0 in1 in2 in3 in4 in5 in6 in7 u0 u1 u2 u3 u4 u5 u6 u7 vcas vped vdd inputs
 I0 vdd in0 9n
 I1 vdd in1 9n
 I2 vdd in2 10n

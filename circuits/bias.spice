@@ -1,6 +1,6 @@
 * bias: every current a mirror of iref
 
-.subckt bias iref vbp vbn vcas vc vca vcb vdd vss
+.subckt bias iref vbp vbn vcas vped vc vca vcb vdd vss
 
 * reference
 XR0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ same unit as the replica sources
@@ -12,8 +12,31 @@ XP1 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2
 XN0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nfet unit diode, 25 nA
 
 * cascode gate
-XP2 vcas vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN1 vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 0.40 V at tt, pins 0.18 to 0.26 V above the winner
+* vcas is a replica winner level plus about 0.19 V, less a pfet diode matched to the cascodes, so
+* every pin stays that far above the winner through the nfet and pfet corners alike
+XP2 vwin vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two units, 25 nA to the stack and 25 nA to the pfet diode
+XP3 vwin vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK0 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=1 l=8.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ t's length at 30 times its density, most of the 0.19 V
+XK1 vwin vwin vtail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one t* unit at a third of its current, body effect as in the cell
+XK2 vcas vcas vwin vwin sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ cascode's length at a quarter of its density
+XN1 vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pedestal line, 1 nA
+XD0 vped iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one iref unit
+XD1 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ten copies of the pin device, since one wide diode falls in another model bin
+XD2 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD3 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD4 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD5 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD6 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD7 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD8 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD9 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD10 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the capacitor holds vped low while the supply rises, so the pedestals charge every pin at power-up.
+* Without it vped follows vdd, and a dark pin takes milliseconds to reach its level at 0.1 nA.
+XCD0 vped vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 2 pF with XCD1, a tenth of its charge for each pin's 200 fF
+XCD1 vped vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * main tail, 12 units for 300 nA
 XM0 vc vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ damping of the winner loop needs about 250 nA
