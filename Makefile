@@ -6,11 +6,11 @@ include mk/layout.mk
 
 .DEFAULT_GOAL := all
 
-.PHONY: all lists netlists check-netlists unit test clean
+.PHONY: all lists netlists check-netlists unit test crossings clean
 
 all: lists
 
-lists: rtl
+lists: rtl layout
 	signoff sim $(CONFIG) lists --corner tt
 	@grep -E '^ *(strobe|[0-9]+ +[0-9.]+ +[0-9]+ |list )' $(LISTS_LOG)
 
@@ -23,8 +23,12 @@ check-netlists:
 unit:
 	python3 tests/run_unit.py
 
-test: rtl check-netlists unit
+test: rtl layout check-netlists unit
+	signoff run signoff/wta_array.toml
 	signoff run $(CONFIG)
+
+crossings: rtl layout
+	python3 scripts/crossings.py
 
 clean:
 	rm -rf build

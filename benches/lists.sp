@@ -1,4 +1,4 @@
-wta8 lists, reset then the upper, lower and permuted lists
+wta8 lists, reset then the dark step and the upper, lower and permuted lists
 .include $ROOT/circuits/wta8.spice
 .include $ROOT/circuits/logic.spice
 
@@ -8,15 +8,16 @@ Vpix vpix 0 {vdd}
 Iref vpix iref 1n
 
 * pixel currents with their 200 fF shunt
-* permuted list before 20 us, then upper, lower and permuted for 260 us each
-I0 vpix in0 pwl(0 4n 20u 4n 20.01u 9n 280u 9n 280.01u 9n 540u 9n 540.01u 4n)
-I1 vpix in1 pwl(0 1n 20u 1n 20.01u 9n 280u 9n 280.01u 9n 540u 9n 540.01u 1n)
-I2 vpix in2 pwl(0 6n 20u 6n 20.01u 10n 280u 10n 280.01u 9n 540u 9n 540.01u 6n)
-I3 vpix in3 pwl(0 7n 20u 7n 20.01u 9n 280u 9n 280.01u 9n 540u 9n 540.01u 7n)
-I4 vpix in4 pwl(0 0 20u 0 20.01u 9n 280u 9n 280.01u 9n 540u 9n 540.01u 0)
-I5 vpix in5 pwl(0 3n 20u 3n 20.01u 9n 280u 9n 280.01u 10n 540u 10n 540.01u 3n)
-I6 vpix in6 pwl(0 5n 20u 5n 20.01u 9n 280u 9n 280.01u 9n 540u 9n 540.01u 5n)
-I7 vpix in7 pwl(0 2n 20u 2n 20.01u 9n 280u 9n 280.01u 9n 540u 9n 540.01u 2n)
+* in0 alone lit from the start and in1 dark until it takes over at 20 us, then the upper, lower
+* and permuted lists for 260 us each
+I0 vpix in0 pwl(0 1n 20u 1n 20.01u 0 280u 0 280.01u 9n 540u 9n 540.01u 9n 800u 9n 800.01u 4n)
+I1 vpix in1 pwl(0 0 20u 0 20.01u 1n 280u 1n 280.01u 9n 540u 9n 540.01u 9n 800u 9n 800.01u 1n)
+I2 vpix in2 pwl(0 0 20u 0 20.01u 0 280u 0 280.01u 10n 540u 10n 540.01u 9n 800u 9n 800.01u 6n)
+I3 vpix in3 pwl(0 0 20u 0 20.01u 0 280u 0 280.01u 9n 540u 9n 540.01u 9n 800u 9n 800.01u 7n)
+I4 vpix in4 pwl(0 0 20u 0 20.01u 0 280u 0 280.01u 9n 540u 9n 540.01u 9n 800u 9n 800.01u 0)
+I5 vpix in5 pwl(0 0 20u 0 20.01u 0 280u 0 280.01u 9n 540u 9n 540.01u 10n 800u 10n 800.01u 3n)
+I6 vpix in6 pwl(0 0 20u 0 20.01u 0 280u 0 280.01u 9n 540u 9n 540.01u 9n 800u 9n 800.01u 5n)
+I7 vpix in7 pwl(0 0 20u 0 20.01u 0 280u 0 280.01u 9n 540u 9n 540.01u 9n 800u 9n 800.01u 2n)
 Cp0 in0 0 200f
 Cp1 in1 0 200f
 Cp2 in2 0 200f
@@ -27,7 +28,7 @@ Cp6 in6 0 200f
 Cp7 in7 0 200f
 
 * expected code of each list, read by the measurement; -1 before the first list
-Vexpect expect 0 pwl(0 -1 20u -1 20.01u 2 280u 2 280.01u 5 540u 5 540.01u 3)
+Vexpect expect 0 pwl(0 -1 20u -1 20.01u 1 280u 1 280.01u 2 540u 2 540.01u 5 800u 5 800.01u 3)
 
 * 100 kHz strobe with 10 ns edges, rising at 3 us past each 10 us
 Vclk clkin 0 pulse(0 {vdd} 3u 10n 10n 4.99u 10u)
@@ -44,7 +45,7 @@ Cvalid valid 0 10f
 .control
 save v(clk) v(expect) v(code0) v(code1) v(code2) v(valid) v(thr) v(dhi) v(dlo)
 + v(xdut.u0) v(xdut.u1) v(xdut.u2) v(xdut.u3) v(xdut.u4) v(xdut.u5) v(xdut.u6) v(xdut.u7)
-tran 20n 800u 0 0.5u
+tran 20n 1060u 0 0.5u
 set wr_singlescale
 set wr_vecnames
 wrdata lists.dat v(clk) v(expect) v(code0) v(code1) v(code2) v(valid) v(thr) v(dhi) v(dlo)

@@ -7,6 +7,7 @@ import os
 import sys
 
 LISTS = (("upper", 2), ("lower", 5), ("permuted", 3))
+SEQUENCE = (("dark step", 1),) + LISTS
 SETTLE_LIMIT_US = 200.0
 
 
@@ -155,8 +156,8 @@ def lists(table, vdd, hold_s=1e-6, before_s=10e-9):
     if not falls or not rises:
         raise MeasureError("the clock never crosses half the supply")
     spans = segments(times, marker)
-    if len(spans) != len(LISTS):
-        raise MeasureError(f"marker gives {len(spans)} lists, expected {len(LISTS)}")
+    if len(spans) != len(SEQUENCE):
+        raise MeasureError(f"marker gives {len(spans)} lists, expected {len(SEQUENCE)}")
 
     figures = {"correct_lists": 0}
     settle_times = []

@@ -1,10 +1,6 @@
 wta8 offset, trip point of in1 against in0 under mismatch
 .include $ROOT/circuits/wta8.spice
 
-* gear integration, because trapezoidal steps rang the winner loop by hundreds of millivolts in a
-* third of the samples and made the u nodes cross several times
-.option method=gear
-
 * the operating point starts from a guess along the divider at the tt levels and takes ngspice's own
 * chain of direct solve and gmin stepping; source stepping alone gave the transient a false start
 * with the bias and both levels far from their values, settling over milliseconds
@@ -48,7 +44,9 @@ save v(u0) v(u1) v(dhi) v(dlo) v(thr)
 
 * a transient follows the operating point from one input to the next; a dc sweep restarted Newton at
 * every point, and a restart could end on a false state of the poly resistor model
-tran 1u 6.2m 0 2u
+* trapezoidal steps of at most 0.25 us, a tenth of the winner loop's period, so that a ringing loop
+* would show as a second crossing
+tran 0.1u 6.2m 0 0.25u
 let ahead = v(u1) - v(u0)
 let tup = -1
 let tdown = -1
@@ -56,6 +54,14 @@ meas tran tup when ahead=0 rise=1
 meas tran tdown when ahead=0 fall=1
 if tup < 0 or tdown < 0
   echo "offset: in1 does not cross in0 both ways between 8.5 and 11.5 nA"
+  quit 1
+end
+let tup_again = -1
+let tdown_again = -1
+meas tran tup_again when ahead=0 rise=2
+meas tran tdown_again when ahead=0 fall=2
+if tup_again > 0 or tdown_again > 0
+  echo "offset: u1 and u0 cross more than once each way"
   quit 1
 end
 meas tran upper find v(dhi) when ahead=0 rise=1

@@ -49,8 +49,8 @@ def run(argv):
 # levels
 
 def levels_rows(winner_level=0.95, loser_level=0.12, thr=0.53, worst_loser=None):
-    """Three operating points with known margins; worst_loser = (list, node, level)."""
-    names = ["v-sweep"] + [f"v(xdut.u{k})" for k in range(8)] + [f"v(xdut.ua{k})" for k in range(8)]
+    """Each list held over two time points, known margins at the second; worst_loser = (list, node, level)."""
+    names = ["time", "v(sel)"] + [f"v(xdut.u{k})" for k in range(8)] + [f"v(xdut.ua{k})" for k in range(8)]
     names += [f"v(xdut.ub{k})" for k in range(8)] + [f"v(in{k})" for k in range(8)]
     names += ["v(thr)", "v(dhi)", "v(dlo)"]
     rows = []
@@ -64,7 +64,10 @@ def levels_rows(winner_level=0.95, loser_level=0.12, thr=0.53, worst_loser=None)
         ub = [loser_level + 0.002] * 8
         ub[0] = winner_level
         pins = [winner_level + 0.2] * 8
-        rows.append([index] + u + ua + ub + pins + [thr, winner_level + 0.001, loser_level - 0.003])
+        values = u + ua + ub + pins + [thr, winner_level + 0.001, loser_level - 0.003]
+        # the first point of each list is still settling and must not be read
+        rows.append([1e-3 * index, index] + [0.6] * len(values))
+        rows.append([1e-3 * index + 5e-4, index] + values)
     return names, rows
 
 
@@ -114,12 +117,12 @@ class Levels(unittest.TestCase):
         self.assertEqual(status, 1)
         self.assertEqual(figures, {})
 
-    def test_wrong_point_count_fails(self):
+    def test_list_never_held_fails(self):
         names, rows = levels_rows()
-        path = write_table(names, rows[:2])
+        path = write_table(names, rows[:4])
         status, _, err = run(["levels", path])
         self.assertEqual(status, 1)
-        self.assertIn("operating points", err)
+        self.assertIn("never held", err)
 
 
 # lists
@@ -127,14 +130,15 @@ class Levels(unittest.TestCase):
 PERIOD = 10e-6
 RISE = 3e-6
 FALL = 8e-6
-STEPS = (20e-6, 280e-6, 540e-6, 800e-6)
+STEPS = (20e-6, 280e-6, 540e-6, 800e-6, 1060e-6)
 
 
-def lists_rows(settle_after=(30e-6, 30e-6, 30e-6), glitch=None, dt=0.25e-6, swap_bits=False):
+def lists_rows(settle_after=(30e-6, 30e-6, 30e-6, 30e-6), glitch=None, dt=0.25e-6, swap_bits=False):
     """A clean run: each list registers its code settle_after past its step."""
     names = ["time", "v(clk)", "v(expect)", "v(code0)", "v(code1)", "v(code2)", "v(valid)",
              "v(thr)", "v(dhi)", "v(dlo)"] + [f"v(xdut.u{k})" for k in range(8)]
-    codes = [winner for _, winner in measure.LISTS]
+    codes = [winner for _, winner in measure.SEQUENCE]
+    last = len(codes) - 1
     rows = []
     steps = int(STEPS[-1] / dt)
     for n in range(steps + 1):
@@ -142,14 +146,14 @@ def lists_rows(settle_after=(30e-6, 30e-6, 30e-6), glitch=None, dt=0.25e-6, swap
         phase = t % PERIOD
         clk = VDD if RISE <= phase < FALL else 0.0
         expect, code, valid = -1, 3, 0.0
-        for index in range(3):
-            if STEPS[index] <= t < STEPS[index + 1] or (index == 2 and t >= STEPS[3]):
+        for index in range(len(codes)):
+            if STEPS[index] <= t < STEPS[index + 1] or (index == last and t >= STEPS[-1]):
                 expect = codes[index]
                 if t >= STEPS[index] + settle_after[index]:
                     code, valid = codes[index], VDD
                 else:
                     code = codes[index - 1] if index else 3
-        if any(abs(t - step) < dt / 2 for step in STEPS[1:3]):
+        if any(abs(t - step) < dt / 2 for step in STEPS[1:-1]):
             # the marker's ramp between two codes passes through the codes in between
             expect = 4
         if glitch and glitch[0] <= t < glitch[1]:
@@ -172,27 +176,27 @@ class Lists(unittest.TestCase):
     def test_clean_run(self):
         status, figures, _ = run(["lists", self.clean, "--vdd", str(VDD)])
         self.assertEqual(status, 0)
-        self.assertEqual(figures["correct_lists"], 3)
+        self.assertEqual(figures["correct_lists"], 4)
         # steps at 20 us, first registering edge at 58 us, sampled 1 us later
         self.assertAlmostEqual(figures["settle_us"], 39.0, delta=0.3)
         self.assertAlmostEqual(figures["strobe_winner_margin_mv"], 450.0, delta=0.1)
         self.assertAlmostEqual(figures["strobe_loser_margin_mv"], 400.0, delta=0.1)
 
     def test_slowest_list_sets_settle(self):
-        for slow in range(3):
-            delays = [30e-6] * 3
+        for slow in range(4):
+            delays = [30e-6] * 4
             delays[slow] = 150e-6
             path = write_table(*lists_rows(settle_after=delays))
             status, figures, _ = run(["lists", path, "--vdd", str(VDD)])
             self.assertEqual(status, 0)
             self.assertAlmostEqual(figures["settle_us"], 159.0, delta=0.3)
-            self.assertEqual(figures["correct_lists"], 3)
+            self.assertEqual(figures["correct_lists"], 4)
 
     def test_late_list_is_not_correct(self):
-        path = write_table(*lists_rows(settle_after=(30e-6, 230e-6, 30e-6)))
+        path = write_table(*lists_rows(settle_after=(30e-6, 230e-6, 30e-6, 30e-6)))
         status, figures, _ = run(["lists", path, "--vdd", str(VDD)])
         self.assertEqual(status, 0)
-        self.assertEqual(figures["correct_lists"], 2)
+        self.assertEqual(figures["correct_lists"], 3)
         self.assertGreater(figures["settle_us"], 200)
 
     def test_glitch_after_settling_moves_settle(self):
