@@ -24,7 +24,6 @@ WORKERS = 4
 CROSSINGS = (
     ("ss_hot", "ss", 1.62, 70, "high"),
     ("ff_hot_low", "ff", 1.62, 70, "low"),
-    ("ff_cold", "ff", 1.98, 0, "low"),
     ("sf_cold_low", "sf", 1.62, 0, ""),
     ("ss_low_passives", "ss", 1.62, 0, "low"),
     ("ff_high_passives", "ff", 1.98, 70, "high"),
@@ -86,7 +85,8 @@ def write_table(results, started):
         "",
         f"Run on {started:%d %B %Y}, on the project as committed, with the drawn core extracted. Each block's "
         "shortest bench was run once, nominal (no mismatch samples), at each crossing: " + crossing_text + ".",
-        "The crossing fs, 1.62 V, 70 C with high passives is a corner of the configuration and is run by CI.",
+        "The crossings fs, 1.62 V, 70 C with high passives and ff, 1.98 V, 0 C with low passives are corners of "
+        "the configuration and are run by CI.",
         "",
         "Each run is ``signoff sim signoff/wta8.toml BENCH --corner CROSSING --samples 0`` in a copy of the project "
         "whose configuration holds the crossings as corners.",
