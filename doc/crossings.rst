@@ -3,8 +3,8 @@ Crossing runs
 
 This file is written by ``make crossings`` (scripts/crossings.py). Do not edit it by hand.
 
-Run on 25 December 2026, on the project as committed, with the drawn core extracted. Each block's shortest bench was run once, nominal (no mismatch samples), at each crossing: ss_hot (ss, 1.62 V, 70 C, high passives), ff_hot_low (ff, 1.62 V, 70 C, low passives), ff_cold (ff, 1.98 V, 0 C, low passives), sf_cold_low (sf, 1.62 V, 0 C, typical passives), ss_low_passives (ss, 1.62 V, 0 C, low passives), ff_high_passives (ff, 1.98 V, 70 C, high passives).
-The crossing fs, 1.62 V, 70 C with high passives is a corner of the configuration and is run by CI.
+Run on 25 December 2026, on the project as committed, with the drawn core extracted. Each block's shortest bench was run once, nominal (no mismatch samples), at each crossing: ss_hot (ss, 1.62 V, 70 C, high passives), ff_hot_low (ff, 1.62 V, 70 C, low passives), sf_cold_low (sf, 1.62 V, 0 C, typical passives), ss_low_passives (ss, 1.62 V, 0 C, low passives), ff_high_passives (ff, 1.98 V, 70 C, high passives).
+The crossings fs, 1.62 V, 70 C with high passives and ff, 1.98 V, 0 C with low passives are corners of the configuration and are run by CI.
 
 Each run is ``signoff sim signoff/wta8.toml BENCH --corner CROSSING --samples 0`` in a copy of the project whose configuration holds the crossings as corners.
 
@@ -18,51 +18,43 @@ Each run is ``signoff sim signoff/wta8.toml BENCH --corner CROSSING --samples 0`
    * - levels
      - ss_hot
      - pass
-     - winner_margin met 400.013 mV; loser_margin met 423.362 mV; upper_tracking met 0.0577213 mV; lower_tracking met 0.749571 mV; upper_match met 1.6632 mV; lower_match met 1.67125 mV; pin_headroom met 185.332 mV
+     - winner_margin met 400.014 mV; loser_margin met 423.359 mV; upper_tracking met 0.0577428 mV; lower_tracking met 0.747914 mV; upper_match met 1.65174 mV; lower_match met 1.67847 mV; pin_headroom met 229.305 mV
    * - levels
      - ff_hot_low
      - pass
-     - winner_margin met 366.015 mV; loser_margin met 389.492 mV; upper_tracking met 0.0974291 mV; lower_tracking met 0.849111 mV; upper_match met 2.14252 mV; lower_match met 1.3847 mV; pin_headroom met 168.776 mV
-   * - levels
-     - ff_cold
-     - FAIL
-     - winner_margin met 402.071 mV; loser_margin met 426.105 mV; upper_tracking met 0.0321351 mV; lower_tracking met 0.1283 mV; upper_match met 2.59744 mV; lower_match met 6.29264 mV; pin_headroom missed 148.851 mV
+     - winner_margin met 366.023 mV; loser_margin met 389.488 mV; upper_tracking met 0.0974457 mV; lower_tracking met 0.848548 mV; upper_match met 2.13963 mV; lower_match met 1.38436 mV; pin_headroom met 201.508 mV
    * - levels
      - sf_cold_low
      - pass
-     - winner_margin met 397.748 mV; loser_margin met 419.2 mV; upper_tracking met 0.0248647 mV; lower_tracking met 0.046068 mV; upper_match met 0.343979 mV; lower_match met 5.70658 mV; pin_headroom met 153.744 mV
+     - winner_margin met 397.753 mV; loser_margin met 419.201 mV; upper_tracking met 0.0248766 mV; lower_tracking met 0.0456303 mV; upper_match met 0.338746 mV; lower_match met 5.70716 mV; pin_headroom met 179.149 mV
    * - levels
      - ss_low_passives
      - pass
-     - winner_margin met 415.185 mV; loser_margin met 438.323 mV; upper_tracking met 0.0315033 mV; lower_tracking met 0.512093 mV; upper_match met 0.299617 mV; lower_match met 8.30697 mV; pin_headroom met 160.581 mV
+     - winner_margin met 415.072 mV; loser_margin met 438.421 mV; upper_tracking met 0.031006 mV; lower_tracking met 0.514164 mV; upper_match met 0.258599 mV; lower_match met 8.56291 mV; pin_headroom met 199.692 mV
    * - levels
      - ff_high_passives
      - pass
-     - winner_margin met 364.732 mV; loser_margin met 390.413 mV; upper_tracking met 0.0665305 mV; lower_tracking met 0.811109 mV; upper_match met 4.1858 mV; lower_match met 1.49577 mV; pin_headroom met 171.57 mV
+     - winner_margin met 364.736 mV; loser_margin met 390.409 mV; upper_tracking met 0.0665193 mV; lower_tracking met 0.808638 mV; upper_match met 4.184 mV; lower_match met 1.49315 mV; pin_headroom met 204.573 mV
    * - winner
      - ss_hot
      - FAIL
-     - winner_loop_margin missed 27.8749 deg; level_ripple met 0.000132907 mV
+     - winner_loop_margin missed 27.8608 deg; level_ripple met 0.000128947 mV
    * - winner
      - ff_hot_low
      - FAIL
-     - winner_loop_margin missed 21.7795 deg; level_ripple met 0.000352072 mV
-   * - winner
-     - ff_cold
-     - FAIL
-     - winner_loop_margin missed 16.6843 deg; level_ripple met 0.000212491 mV
+     - winner_loop_margin missed 21.7589 deg; level_ripple met 0.000130139 mV
    * - winner
      - sf_cold_low
      - FAIL
-     - winner_loop_margin missed 19.9985 deg; level_ripple met 0.000167994 mV
+     - winner_loop_margin missed 19.9812 deg; level_ripple met 0.000178275 mV
    * - winner
      - ss_low_passives
      - FAIL
-     - winner_loop_margin missed 17.5367 deg; level_ripple met 0.00015335 mV
+     - winner_loop_margin missed 17.5102 deg; level_ripple met 0.000218751 mV
    * - winner
      - ff_high_passives
      - FAIL
-     - winner_loop_margin missed 27.4128 deg; level_ripple met 0.000199117 mV
+     - winner_loop_margin missed 27.3991 deg; level_ripple met 0.000129017 mV
    * - stability
      - ss_hot
      - pass
@@ -71,10 +63,6 @@ Each run is ``signoff sim signoff/wta8.toml BENCH --corner CROSSING --samples 0`
      - ff_hot_low
      - pass
      - stability met 70.4132 deg
-   * - stability
-     - ff_cold
-     - pass
-     - stability met 70.5307 deg
    * - stability
      - sf_cold_low
      - pass
@@ -96,10 +84,6 @@ Each run is ``signoff sim signoff/wta8.toml BENCH --corner CROSSING --samples 0`
      - pass
      - comparator_decisions met 0 errors
    * - comparator
-     - ff_cold
-     - pass
-     - comparator_decisions met 0 errors
-   * - comparator
      - sf_cold_low
      - pass
      - comparator_decisions met 0 errors
@@ -114,26 +98,22 @@ Each run is ``signoff sim signoff/wta8.toml BENCH --corner CROSSING --samples 0`
    * - replica
      - ss_hot
      - pass
-     - no row judged (exit 0), figures replica_excess_a_na=1.0137, replica_excess_b_na=1.0137, replica_ten_a_na=10.246, replica_ten_b_na=10.246
+     - no row judged (exit 0), figures replica_excess_a_na=1.0134, replica_excess_b_na=1.0134, replica_ten_a_na=10.243, replica_ten_b_na=10.243
    * - replica
      - ff_hot_low
      - pass
-     - no row judged (exit 0), figures replica_excess_a_na=1.0206, replica_excess_b_na=1.0206, replica_ten_a_na=10.312, replica_ten_b_na=10.312
-   * - replica
-     - ff_cold
-     - pass
-     - no row judged (exit 0), figures replica_excess_a_na=1.0475, replica_excess_b_na=1.0475, replica_ten_a_na=10.585, replica_ten_b_na=10.585
+     - no row judged (exit 0), figures replica_excess_a_na=1.0205, replica_excess_b_na=1.0205, replica_ten_a_na=10.311, replica_ten_b_na=10.311
    * - replica
      - sf_cold_low
      - pass
-     - no row judged (exit 0), figures replica_excess_a_na=0.99446, replica_excess_b_na=0.99446, replica_ten_a_na=10.053, replica_ten_b_na=10.053
+     - no row judged (exit 0), figures replica_excess_a_na=0.99434, replica_excess_b_na=0.99434, replica_ten_a_na=10.052, replica_ten_b_na=10.052
    * - replica
      - ss_low_passives
      - pass
-     - no row judged (exit 0), figures replica_excess_a_na=0.9917, replica_excess_b_na=0.9917, replica_ten_a_na=10.029, replica_ten_b_na=10.029
+     - no row judged (exit 0), figures replica_excess_a_na=0.99098, replica_excess_b_na=0.99098, replica_ten_a_na=10.026, replica_ten_b_na=10.026
    * - replica
      - ff_high_passives
      - pass
-     - no row judged (exit 0), figures replica_excess_a_na=1.0588, replica_excess_b_na=1.0588, replica_ten_a_na=10.697, replica_ten_b_na=10.697
+     - no row judged (exit 0), figures replica_excess_a_na=1.0587, replica_excess_b_na=1.0587, replica_ten_a_na=10.697, replica_ten_b_na=10.697
 
-30 runs, 7 with a row missed or no result.
+25 runs, 5 with a row missed or no result.

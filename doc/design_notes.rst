@@ -189,6 +189,15 @@ whichever way the two corners go. The levels bench gave 207 mV at that crossing 
 corner and crossing (schematic core), with the pin at 1.25 V at ss, 1.62 V. The crossing is now a corner of
 the configuration (fs_hot_low).
 
+Pin headroom at ff, 1.98 V, 0 C
+-------------------------------
+
+With T at 7/8.5 um and the core extracted, the crossing runs (``make crossings``) gave 148.9 mV of pin
+headroom at ff, 1.98 V, 0 C against 150 mV, and the ss corner fell to 160.6 mV. The tail diode of the vcas
+stack was halved in width (0.5/8.5 um), which raises vcas by about 25 mV: 176.9 mV at that crossing and
+199.7 mV at ss (levels bench, extracted core), with the pin at 1.29 V at ss, 1.62 V. The crossing is now a
+corner of the configuration (ff_cold).
+
 Levels from a power-up transient
 --------------------------------
 

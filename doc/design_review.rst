@@ -5,7 +5,7 @@ The plan was reviewed before design work by readers who had only the requirement
 keeps each finding with its failing case, its severity, the fix taken and the bench or run that covers it,
 with the result of the circuit as it now stands. Results name the run. Whole-circuit figures come from
 ``signoff run signoff/wta8.toml`` with the core (wta_array) extracted from its layout and every other block
-on the schematic, at tt, ss, ff and the crossing fs, 1.62 V, 70 C (fs_hot_low).
+on the schematic, at tt, ss, ff and the crossings fs, 1.62 V, 70 C (fs_hot_low) and ff, 1.98 V, 0 C (ff_cold).
 
 Findings on the plan
 --------------------
@@ -144,8 +144,9 @@ simulation and the crossings run outside CI. Every finding has its repair and th
      - Pin headroom of 115 mV against 150 mV at fs, 1.62 V, 70 C.
      - serious
      - vcas from a copy of the winner level less a pfet diode matched to the cascodes.
-     - levels bench at the corner fs_hot_low, now part of the configuration: pin_headroom met at every
-       corner, worst 160.6 mV at ss.
+     - levels bench at the corner fs_hot_low, now part of the configuration: 223.5 mV. The crossing runs
+       found ff, 1.98 V, 0 C at 148.9 mV after T was cut; the vcas stack was raised and that crossing is
+       the corner ff_cold (design notes).
    * - F4
      - 1 or 2 of 30 levels samples voided at most corners by the poly resistor model.
      - serious
