@@ -1,15 +1,11 @@
 wta8 offset, trip point of in1 against in0 under mismatch
 .include $ROOT/circuits/wta8.spice
 
-* the operating point starts from a guess along the divider at the tt levels and takes ngspice's own
-* chain of direct solve and gmin stepping; source stepping alone gave the transient a false start
-* with the bias and both levels far from their values, settling over milliseconds
-.nodeset v(dhi)=0.966 v(dlo)=0.204 v(thr)=0.585
-.nodeset v(xdut.xdiv.upper1)=0.918 v(xdut.xdiv.upper2)=0.871 v(xdut.xdiv.upper3)=0.823
-.nodeset v(xdut.xdiv.upper4)=0.776 v(xdut.xdiv.upper5)=0.728 v(xdut.xdiv.upper6)=0.680
-.nodeset v(xdut.xdiv.upper7)=0.633 v(xdut.xdiv.lower1)=0.538 v(xdut.xdiv.lower2)=0.490
-.nodeset v(xdut.xdiv.lower3)=0.442 v(xdut.xdiv.lower4)=0.395 v(xdut.xdiv.lower5)=0.347
-.nodeset v(xdut.xdiv.lower6)=0.300 v(xdut.xdiv.lower7)=0.252
+* the operating point is found by source stepping alone from a guess along the divider, because ngspice's
+* own chain ended on a false state of the poly resistor model (thr at 4 kV) in one sample; a start away from
+* the settled bias is caught below by the drift of thr before the ramp
+.option noopiter gminsteps=0
+.include $ROOT/benches/core_start.inc
 
 Vdd vdd 0 {vdd}
 Vpix vpix 0 {vdd}
@@ -47,6 +43,12 @@ save v(u0) v(u1) v(dhi) v(dlo) v(thr)
 * trapezoidal steps of at most 0.25 us, a tenth of the winner loop's period, so that a ringing loop
 * would show as a second crossing
 tran 0.1u 6.2m 0 0.25u
+meas tran early find v(thr) at=50u
+meas tran late find v(thr) at=200u
+if abs(late - early) > 1m
+  echo "offset: thr drifts before the ramp, the operating point was not settled"
+  quit 1
+end
 let ahead = v(u1) - v(u0)
 let tup = -1
 let tdown = -1

@@ -223,6 +223,14 @@ The offset bench ran under gear integration with 2 us steps, which damps a ringi
 runs under trapezoidal integration with steps of at most 0.25 us, a tenth of the winner loop's period, and a
 sample whose u nodes cross more than once each way fails.
 
+In the clean-clone CI run after the cascode bias was raised, sample 10 of the offset bench ended its
+operating point on a false state of the poly resistor model (thr at 4.1 kV, dhi at 2.8 V, dlo at -0.96 V),
+which voided the offset row. The same deck gave a value when run in ngspice outside signoff, because
+signoff's start-up file sets HSPICE compatibility, which moves the operating-point search. The bench now
+uses source stepping alone from the node sets of the other core benches and fails a sample whose thr moves
+by more than 1 mV in the 150 us before the ramp. All 30 samples gave a value: sigma 1.53% of I_M, thr moving
+0.3 to 0.4 mV before the ramp (``signoff sim`` of the offset bench at tt, extracted core).
+
 Open items
 ----------
 

@@ -10,11 +10,14 @@ encoder and validity check are SystemVerilog, cosimulated in ngspice through Ica
 
 ```
  in0..in7 -> cascodes -> main array ---------- u0..u7 -------------------------> 8 StrongARM -> logic -> code[2:0]
- (200 fF pixel)             ^ tail                                                ^   ^ clk     (Icarus)  valid
- iref -> bias --------------+                                                     |
+ (200 fF pixel)  ^ pedestal  ^ tail                                               ^   ^ clk     (Icarus)  valid
+ iref -> bias ---+-----------+                                                    |
           +- replica sources -> cascodes -> replica A -> ua0..ua7 -> shifter -> follower -> dhi -+
-          +- replica sources -> cascodes -> replica B -> ub1..ub7 -> lifter, shifter -> follower -> dlo -+- divider -> thr
+          +- replica sources -> cascodes -> replica B -> ub1..ub7 -> lower maximum -> follower -> dlo -+- divider -> thr
 ```
+
+The three arrays (wta_array) are drawn as one common-centroid block by layout/wta_array.py. Every other
+block is a hand-written subcircuit in circuits/.
 
 ## Results
 
