@@ -26,7 +26,7 @@ Findings on the plan
      - The premise does not hold for the library that the sign-off simulates (finding F7), so the area rule
        was dropped. T is 7/8.5 um (60 um2), outside the 4 to 8 um bin, a size set by the winner loop's
        damping (finding F2).
-     - offset bench, 30 samples at tt (offset row): sigma 1.54% of I_M, met against 2%. The stretch row
+     - offset bench, 30 samples at tt (offset row): sigma 1.53% of I_M, met against 2%. The stretch row
        (1.4%) is missed and listed.
    * - R2
      - The winner level at 1.62 V lies above the pfet pair's input range, so dhi's follower has no gain.
@@ -170,7 +170,7 @@ simulation and the crossings run outside CI. Every finding has its repair and th
      - The T area rule was dropped. The offset row holds with the combined library, which varies vth0
        alone; the discrete library's voff term would raise the offset, and the datasheet gives that as an
        estimate.
-     - offset row, 1.54% of I_M in 30 samples at tt, met.
+     - offset row, 1.53% of I_M in 30 samples at tt, met.
    * - F8
      - upper_match_mv prints below 1 mV at some corners and read as a unit slip.
      - minor

@@ -21,47 +21,57 @@ block is a hand-written subcircuit in circuits/.
 
 ## Results
 
-Figures come from `signoff run signoff/wta8.toml` in the clean-clone CI run of 24 December 2026, on the schematic
-with estimated wire loads, at the corners tt (1.80 V, 27 C), ss (1.62 V, 0 C, high passives) and ff (1.98 V, 70 C,
-low passives). Where a row names fewer corners, only those were run. Mismatch rows use 30 fixed-seed samples at tt;
-the mismatch row of dlo gave no figure in that run because one sample was voided, and its range comes from the
-29 sample logs of the same run. The core is not drawn, so no figure is from an extracted layout, and there is
-no model yet.
+Figures come from `signoff run` in the clean-clone CI run of 25 December 2026. In signoff/wta8.toml the core
+(wta_array) is extracted from its layout and every other block is simulated from its schematic with estimated
+wire loads, at the corners tt (1.80 V, 27 C), ss (1.62 V, 0 C, high passives), ff (1.98 V, 70 C, low
+passives), fs_hot_low (fs, 1.62 V, 70 C, high passives) and ff_cold (ff, 1.98 V, 0 C, low passives). Where a
+row names fewer corners, only those were run. Mismatch rows use 30 fixed-seed samples. There is no model yet.
 
-| Figure | Limit | Result | Corners |
+| Figure | Limit | Result | Where |
 |---|---|---|---|
-| correct lists (upper, lower, permuted) | 3 | 3 | tt, ss, ff |
-| worst winner above thr (levels) | at least 100 mV | 304 mV | tt, ss, ff |
-| worst loser below thr (levels) | at least 100 mV | 424 mV | tt, ss, ff |
-| settling after a winner change | at most 200 us | 129 us | ss |
-| supply current, inputs and reference excluded | at most 2.6 uA | 1.68 uA | tt |
-| follower phase margin | at least 60 deg | 80.8 deg | tt, ss, ff |
-| input-referred offset sigma | at most 2% of I_M (stretch 1.4%) | 1.03% | tt, 30 samples |
-| replica excess (10 nA input over the highest 9 nA input), smallest of 30 samples | at least 0.4 nA | A 0.60 nA, B 0.66 nA | tt |
-| dhi against replica A's highest node | at most 10 mV | 0.12 mV | tt, ss, ff |
-| dlo against replica B's highest loser | at most 10 mV | 95 mV, pending | tt, ss, ff |
-| the same under mismatch | at most 10 mV | 61 mV in 29 of 30 samples, one voided, pending | tt, 30 samples |
-| replica A's highest node against the main winner | at most 10 mV | 3.7 mV | tt, ss, ff |
-| replica B's highest loser against the main array's highest loser | at most 10 mV | 8.9 mV | tt, ss, ff |
-| winner's pin above its u node | at least 150 mV | 206 mV | tt, ss, ff |
-| wrong StrongARM decisions over an input ladder and on two high-impedance losers | 0 | 0 | tt, ss, ff |
+| correct lists (dark step, upper, lower, permuted) | at least 3 | 4 | all five corners |
+| worst winner above thr (levels) | at least 100 mV | 364.8 mV | all five corners |
+| worst loser below thr (levels) | at least 100 mV | 390.4 mV | all five corners |
+| worst winner above thr, each of 30 samples | at least 100 mV | 131.3 mV | tt, ss, ff |
+| worst loser below thr, each of 30 samples | at least 100 mV | 112.6 mV | tt, ss, ff |
+| settling after a winner change, dark step included | at most 200 us | 179 us | ss |
+| supply current, inputs and reference excluded | at most 2.6 uA | 2.13 uA | tt |
+| follower and lower-maximum phase margin | at least 60 deg | 70.5 deg | all five corners |
+| winner-loop phase margin, from the closed-loop damping | at least 45 deg | 16.7 deg, pending | all five corners |
+| ripple 300 to 400 us after a 5% iref bump | at most 1 mV | 0.0063 mV | all five corners |
+| input-referred offset sigma | at most 2% of I_M (stretch 1.4%) | 1.53%, stretch missed | tt, 30 samples |
+| replica excess (10 nA input over the highest 9 nA input), smallest of 30 samples | at least 0.4 nA | A 0.63 nA, B 0.72 nA | tt |
+| dhi against replica A's highest node | at most 10 mV | 0.09 mV | all five corners |
+| dlo against replica B's highest loser | at most 10 mV | 0.87 mV | all five corners |
+| the same, each of 30 samples | at most 10 mV | 6.3 mV | tt |
+| replica A's highest node against the main winner | at most 10 mV | 4.1 mV | all five corners |
+| replica B's highest loser against the main array's highest loser | at most 10 mV | 8.6 mV | all five corners |
+| winner's pin above its u node | at least 150 mV | 176.9 mV | all five corners |
+| wrong StrongARM decisions over an input ladder and on two high-impedance losers | 0 | 0 | all five corners |
 | logic bench failures, vectors, unknown bits after reset | 0, 256, 0 | 0, 256, 0 | Icarus |
 
+The core alone (signoff/wta_array.toml) passes DRC in the KLayout deck and in Magic's full rules, LVS, and
+its core_match row on the extracted netlist at tt, ss and ff (replica levels against the main array's with
+equal bench currents, at most 10 mV). It covers 4445 um2. Its layout is doc/wta_array_layout.png, made by
+`make layout-png`.
+
 Rows not met and parts not built are listed in signoff/pending, which CI prints. The design notes record each
-failure met on the way, and the design review keeps the review findings with the bench that covers each; both
-are under doc/.
+failure met on the way, the design review keeps the review findings with the bench that covers each, and the
+crossing runs (`make crossings`) are tabled with their date and commands; all are under doc/.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic and runs the lists bench at tt, printing code and valid at every strobe |
-| `make test` | what CI runs: builds the logic, checks the generated netlists, runs the unit tests and `signoff run signoff/wta8.toml` |
+| `make` | builds the logic and the core's layout and runs the lists bench at tt, printing code and valid at every strobe |
+| `make test` | what CI runs: builds the logic and the layout, checks the generated netlists, runs the unit tests, `signoff run signoff/wta_array.toml` and `signoff run signoff/wta8.toml` |
+| `make crossings` | runs each block's shortest bench at the crossings outside CI and writes doc/crossings.rst |
+| `make layout`, `make layout-png` | draws build/gds/wta_array.gds, and its picture in doc/ |
 
-CI is `.ci/run`, which calls `make test` and prints signoff/pending. One whole run on a clean clone took 4 min 17 s on 8 cores (24 December 2026).
+CI is `.ci/run`, which calls `make test` and prints signoff/pending. One whole run on a clean clone took 17 min 25 s on 8 cores (25 December 2026).
 
 The project needs `signoff`, the sign-off tool of the machine image, along with ngspice 45 with d_cosim, Icarus
-Verilog 13 and the SKY130 PDK under $PDK_ROOT. The last line of `signoff run` decides: only SIGNOFF PASS is
+Verilog 13, the SKY130 PDK under $PDK_ROOT, and a Python with KLayout's module named by $PYTHON_EXE. The last line of `signoff run` decides: only SIGNOFF PASS is
 signed off, and SIGNOFF OPEN means that everything failing is on the pending list.
 
 ## Files
@@ -71,5 +81,9 @@ signed off, and SIGNOFF OPEN means that everything failing is on the pending lis
 | circuits/ | one subcircuit a block; wta_array and replica_sources are typed out by scripts/netlists.py |
 | rtl/ | encoder and validity check |
 | benches/ | ngspice decks, the Icarus bench and the measurement script of the levels and lists benches |
-| signoff/ | the locked limits, the configuration with the project's own rows, and the pending list |
+| signoff/ | the locked limits, the configuration of the whole block with the project's own rows, the core's configuration, and the pending list |
 | tests/ | unit tests of the measurement script, their cases, and planted faults |
+| layout/ | the klayout.db script that draws wta_array, and its picture script |
+| scripts/ | the netlist generator and the crossing runs |
+| mk/ | the Makefile's logic and layout rules |
+| doc/ | design notes, design review, crossing runs and the layout picture |
