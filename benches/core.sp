@@ -1,12 +1,11 @@
 wta_array core alone, the three arrays on one list
 * every array takes the upper list (input 2 wins) from ideal sources, and each common node
 * a 300 nA tail from an ideal sink
-* the levels are read at the operating point. A transient from a supply ramp ends in a limit
-* cycle of the winner loop with these ideal sources (vc swinging 0.06 to 0.48 V at tt), and
-* it gives no level to compare.
+* the levels are read at the end of a power-up transient, which needs no operating point and
+* fails if a winner loop still rings
 .param iwin = 10n ilose = 9n itail = 300n
 
-Vdd vdd 0 {vdd}
+Vdd vdd 0 pwl(0 0 10u {vdd})
 
 * inputs
 Im0 vdd u0 {ilose}
@@ -34,6 +33,32 @@ Ib5 vdd ub5 {ilose}
 Ib6 vdd ub6 {ilose}
 Ib7 vdd ub7 {ilose}
 
+* next-stage load of every node, the 20 fF of wire that the top level estimates for a u node
+Cu0 u0 0 20f
+Cu1 u1 0 20f
+Cu2 u2 0 20f
+Cu3 u3 0 20f
+Cu4 u4 0 20f
+Cu5 u5 0 20f
+Cu6 u6 0 20f
+Cu7 u7 0 20f
+Cua0 ua0 0 20f
+Cua1 ua1 0 20f
+Cua2 ua2 0 20f
+Cua3 ua3 0 20f
+Cua4 ua4 0 20f
+Cua5 ua5 0 20f
+Cua6 ua6 0 20f
+Cua7 ua7 0 20f
+Cub0 ub0 0 20f
+Cub1 ub1 0 20f
+Cub2 ub2 0 20f
+Cub3 ub3 0 20f
+Cub4 ub4 0 20f
+Cub5 ub5 0 20f
+Cub6 ub6 0 20f
+Cub7 ub7 0 20f
+
 * tails
 Itc vc 0 {itail}
 Ita vca 0 {itail}
@@ -44,15 +69,27 @@ Xdut u0 u1 u2 u3 u4 u5 u6 u7 vc ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 vca ub0 ub1 ub2 
 .save v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7) v(ua0) v(ua1) v(ua2) v(ua3) v(ua4) v(ua5) v(ua6) v(ua7)
 + v(ub0) v(ub1) v(ub2) v(ub3) v(ub4) v(ub5) v(ub6) v(ub7) v(vc) v(vca) v(vcb)
 
+* gear integration: trapezoidal steps rang the loser nodes at half the step rate (a 0.2 us period) at ss,
+* a numerical ringing of nodes driven by ideal sources; the winner loops' own ringing is for the winner bench
+.option method=gear
+
 .control
-op
+tran 0.05u 600u 0 0.1u
+foreach common vc vca vcb
+  meas tran ring pp v($common) from=500u to=600u
+  if ring > 100u
+    echo "Error: $common still moves by $&ring V at the end of the run"
+    quit 1
+  end
+end
 
 * highest and second highest node of each array
 foreach array u ua ub
   let high = 0
   let second = 0
   foreach k 0 1 2 3 4 5 6 7
-    let node = v($array$k)
+    let wave = v($array$k)
+    let node = wave[length(wave) - 1]
     if node > high
       let second = high
       let high = node

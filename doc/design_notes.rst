@@ -212,9 +212,15 @@ Core drawing
 ------------
 
 The first drawing failed Magic's latch-up rule LU.2 in 70 places, because the T* diffusion of the top row was
-more than 15 um from a substrate tap. A third tap row above the top row closed it. A bench of the core alone
-from a supply ramp, with ideal inputs and tails, ended in a limit cycle of the winner loop with T of
-12/8.5 um, so the core bench reads the operating point.
+more than 15 um from a substrate tap. A third tap row above the top row closed it.
+
+The core bench (signoff/wta_array.toml) powers the extracted core up with ideal inputs and tails and reads
+the levels at the end of the run. With T of 12/8.5 um that run ended in a limit cycle of the winner loop
+(vc swinging 0.06 to 0.48 V at tt). With T of 7/8.5 um it settles at tt, but at ss the loser nodes swung
+3.5 mV at a period of 0.2 us, twice the largest step, which is the trapezoidal rule ringing on nodes that
+ideal sources drive, and the mean did not move. The bench runs under gear integration and fails if a common
+node still moves by more than 0.1 mV in its last 100 us. The winner loops' own ringing is measured by the
+winner bench under trapezoidal integration.
 
 Offset bench steps
 ------------------
