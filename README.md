@@ -68,7 +68,7 @@ crossing runs (`make crossings`) are tabled with their date and commands; all ar
 | `make crossings` | runs each block's shortest bench at the crossings outside CI and writes doc/crossings.rst |
 | `make layout`, `make layout-png` | draws build/gds/wta_array.gds, and its picture in doc/ |
 
-CI is `.ci/run`, which calls `make test` and prints signoff/pending. One whole run on a clean clone took 17 min 25 s on 8 cores (25 December 2026).
+CI is `.ci/run`, which calls `make test` and prints signoff/pending. One whole run on a clean clone took 14 min 34 s on 8 cores (25 December 2026).
 
 The project needs `signoff`, the sign-off tool of the machine image, along with ngspice 45 with d_cosim, Icarus
 Verilog 13, the SKY130 PDK under $PDK_ROOT, and a Python with KLayout's module named by $PYTHON_EXE. The last line of `signoff run` decides: only SIGNOFF PASS is
