@@ -47,10 +47,12 @@ Cu5 u5 0 20f
 Cu6 u6 0 20f
 Cu7 u7 0 20f
 
-* probes, one array at a time
-Iprobe_main 0 xdut.vc dc 0 ac 0
-Iprobe_a 0 xdut.vca dc 0 ac 0
-Iprobe_b 0 xdut.vcb dc 0 ac 0
+* probes, one array at a time in the ac runs
+* the bump reaches the tails only through the reference gate line, about 50 pF, which moves vc by a few
+* microvolts, so the probes also draw 5% of each tail for the same 2 us to disturb every winner loop
+Iprobe_main 0 xdut.vc dc 0 ac 0 pwl(0 0 20u 0 20.01u 15n 22u 15n 22.01u 0)
+Iprobe_a 0 xdut.vca dc 0 ac 0 pwl(0 0 20u 0 20.01u 15n 22u 15n 22.01u 0)
+Iprobe_b 0 xdut.vcb dc 0 ac 0 pwl(0 0 20u 0 20.01u 15n 22u 15n 22.01u 0)
 
 .control
 op
@@ -60,6 +62,12 @@ else
   quit 1
 end
 print v(u2) v(xdut.ua0) v(xdut.ub0) v(xdut.vc) v(xdut.vca) v(xdut.vcb) v(thr)
+
+* a false state of the poly resistor model puts thr outside the two levels
+if v(thr) > v(dhi) or v(thr) < v(dlo) or v(dhi) > v(vdd)
+  echo "Error: false operating point, thr outside dlo and dhi"
+  quit 1
+end
 
 * the loop closes inside wta_array, so no port breaks it: the winner's u against a current into the
 * common node is a second-order low pass, and its gain where the phase has turned by 90 degrees is
@@ -149,14 +157,28 @@ foreach node u0 u1 u2 u3 u4 u5 u6 u7 xdut.ua0 xdut.ua1 xdut.ua2 xdut.ua3 xdut.ua
     let ripple = swing
   end
 end
-meas tran kick pp v(xdut.vc) from=19u to=40u
-if kick < 1e-6
+meas tran kick_vc pp v(xdut.vc) from=19u to=40u
+if kick_vc < 1e-3
   echo "Error: the bump does not show on vc"
   quit 1
 end
+let kick_vc_mv = 1000*kick_vc
+echo "bump_vc_mv = $&kick_vc_mv"
+meas tran kick_vca pp v(xdut.vca) from=19u to=40u
+if kick_vca < 1e-3
+  echo "Error: the bump does not show on vca"
+  quit 1
+end
+let kick_vca_mv = 1000*kick_vca
+echo "bump_vca_mv = $&kick_vca_mv"
+meas tran kick_vcb pp v(xdut.vcb) from=19u to=40u
+if kick_vcb < 1e-3
+  echo "Error: the bump does not show on vcb"
+  quit 1
+end
+let kick_vcb_mv = 1000*kick_vcb
+echo "bump_vcb_mv = $&kick_vcb_mv"
 let ripple_mv = 1000*ripple
-let kick_mv = 1000*kick
-echo "bump_vc_mv = $&kick_mv"
 echo "level_ripple_mv = $&ripple_mv"
 .endc
 .end

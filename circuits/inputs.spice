@@ -15,7 +15,7 @@ XC7 u7 vcas p7 p7 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.5
 * pedestals
 * about 0.1 nA into every pin keeps a dark input's cascode on, so that its pin stays near the lit
 * ones instead of falling to its u node, which a 1 nA input takes hundreds of microseconds to recharge
-XE0 p0 vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one of the ten in the pedestal diode, spread about 9 % of 0.1 nA
+XE0 p0 vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one of the ten in the pedestal diode; its area gives an estimated 9% spread of the 0.1 nA
 XE1 p1 vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XE2 p2 vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XE3 p3 vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

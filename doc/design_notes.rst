@@ -149,8 +149,10 @@ T 7/8.5 um (60 um2), 41 fF on u                      26, 50 and 22 deg for the m
                                                      replica B (winner bench at tt, extracted core)
 ===================================================  ====================================================
 
-The circuit keeps T at 7/8.5 um. Every loop settles: the ripple 300 to 400 us after a 5% bump of iref is
-below 1 uV at tt (winner bench, extracted core), against the 1 mV row. The row winner_loop_margin stays on
+The circuit keeps T at 7/8.5 um. Every loop settles. The 5% bump of iref for 2 us moved vc by only 4.5 uV
+at tt, because the reference gate line of about 50 pF filters it, so the winner bench also draws 5% of each
+tail for the same 2 us, which moves every common node by about 3 mV. The ripple 300 to 400 us later is
+0.5, 6.3 and 0.5 uV at tt, ss and ff, 1.98 V, 0 C (winner bench, extracted core), against the 1 mV row. The row winner_loop_margin stays on
 the pending list with the last figure. Replica A is damped by the gates of the shifter's input followers on
 its nodes. The offset of a 60 um2 T is about 1.35% of I_M by scaling from the 102 um2 device.
 

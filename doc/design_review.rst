@@ -137,8 +137,8 @@ simulation and the crossings run outside CI. Every finding has its repair and th
      - Replica cells equal to the main cell, tail and capacitor included, and T cut to 60 um2.
      - winner bench: phase margin from the damping of each array's closed loop, 21.6 to 27.9 deg against 45
        (winner_loop_margin, pending after three attempts in the design notes); ripple on every u node,
-       dhi, dlo and thr 300 to 400 us after a 5% iref bump of 2 us with 0.1 us steps, at most 0.36 uV
-       (level_ripple, met). The offset bench now runs with trapezoidal steps of 0.25 us and fails a sample
+       dhi, dlo and thr 300 to 400 us after a 5% iref bump of 2 us, with 5% of each tail drawn for the same
+       2 us so that every loop sees about 3 mV, under 0.1 us steps (level_ripple, met). The offset bench now runs with trapezoidal steps of 0.25 us and fails a sample
        whose u nodes cross twice.
    * - F3
      - Pin headroom of 115 mV against 150 mV at fs, 1.62 V, 70 C.

@@ -31,7 +31,7 @@ def wta_array():
         lines.append(f"\n* {title}")
         for k in range(cells):
             node = f"{prefix}{k}"
-            note = ("60 um2 for about 1.35% offset, l outside the 4-8 um bin; a larger gate "
+            note = ("60 um2 and 1.53% offset sigma, l outside the 4-8 um bin; a larger gate "
                     "loads the common node and rings the winner loop") if k == 0 else ""
             lines.append(mos(f"T{tag}{k}", node, common, "vss", "vss", "nfet", 7, 8.5, note))
             for unit in range(units):
