@@ -51,8 +51,8 @@ Findings on the plan
      - With 400 um2 gates the winner loop's damping falls to about 0.23 at 150 nA.
      - serious
      - Tails of 300 nA in all three arrays, 41 fF on every u node and a T of 60 um2 (findings F2 and F7).
-     - winner bench: phase margin 21.6 to 27.9 deg against 45 (winner_loop_margin, pending), ripple below
-       1 uV after a bump (level_ripple, met); lists bench: 4 of 4 lists, settle 179 us at ss; supply
+     - winner bench: phase margin 16.7 to 27.9 deg against 45 (winner_loop_margin, pending), ripple below
+       10 uV after a bump (level_ripple, met); lists bench: 4 of 4 lists, settle 179 us at ss; supply
        2.13 uA at tt.
    * - R6
      - Kickback of a 0.5 um2 input pfet on a 60 fF node is 40 to 100 mV against a 20 mV budget.
@@ -135,11 +135,12 @@ simulation and the crossings run outside CI. Every finding has its repair and th
      - Replica B's winner loop ran into a limit cycle of about 185 kHz, moving dlo by 50 to 90 mV.
      - serious
      - Replica cells equal to the main cell, tail and capacitor included, and T cut to 60 um2.
-     - winner bench: phase margin from the damping of each array's closed loop, 21.6 to 27.9 deg against 45
-       (winner_loop_margin, pending after three attempts in the design notes); ripple on every u node,
-       dhi, dlo and thr 300 to 400 us after a 5% iref bump of 2 us, with 5% of each tail drawn for the same
-       2 us so that every loop sees about 3 mV, under 0.1 us steps (level_ripple, met). The offset bench now runs with trapezoidal steps of 0.25 us and fails a sample
-       whose u nodes cross twice.
+     - winner bench: phase margin from the damping of each array's closed loop, 16.7 to 27.9 deg against 45
+       at the five corners (winner_loop_margin, pending after three attempts in the design notes); ripple
+       on every u node, dhi, dlo and thr 300 to 400 us after a 5% iref bump of 2 us, with 5% of each tail
+       drawn for the same 2 us so that every loop sees about 3 mV, under 0.1 us steps (level_ripple,
+       met). The offset bench now runs with trapezoidal steps of 0.25 us and fails a sample whose u nodes
+       cross twice.
    * - F3
      - Pin headroom of 115 mV against 150 mV at fs, 1.62 V, 70 C.
      - serious

@@ -38,7 +38,7 @@ row names fewer corners, only those were run. Mismatch rows use 30 fixed-seed sa
 | supply current, inputs and reference excluded | at most 2.6 uA | 2.13 uA | tt |
 | follower and lower-maximum phase margin | at least 60 deg | 70.5 deg | all five corners |
 | winner-loop phase margin, from the closed-loop damping | at least 45 deg | 16.7 deg, pending | all five corners |
-| ripple 300 to 400 us after a 5% iref bump | at most 1 mV | 0.0063 mV | all five corners |
+| ripple 300 to 400 us after a 5% bump of iref and of each tail | at most 1 mV | 0.0063 mV | all five corners |
 | input-referred offset sigma | at most 2% of I_M (stretch 1.4%) | 1.53%, stretch missed | tt, 30 samples |
 | replica excess (10 nA input over the highest 9 nA input), smallest of 30 samples | at least 0.4 nA | A 0.63 nA, B 0.72 nA | tt |
 | dhi against replica A's highest node | at most 10 mV | 0.09 mV | all five corners |
@@ -68,7 +68,7 @@ crossing runs (`make crossings`) are tabled with their date and commands; all ar
 | `make crossings` | runs each block's shortest bench at the crossings outside CI and writes doc/crossings.rst |
 | `make layout`, `make layout-png` | draws build/gds/wta_array.gds, and its picture in doc/ |
 
-CI is `.ci/run`, which calls `make test` and prints signoff/pending. One whole run on a clean clone took 14 min 34 s on 8 cores (25 December 2026).
+CI is `.ci/run`, which calls `make test` and prints signoff/pending. One whole run on a clean clone took 12 min 40 s on 8 cores (25 December 2026).
 
 The project needs `signoff`, the sign-off tool of the machine image, along with ngspice 45 with d_cosim, Icarus
 Verilog 13, the SKY130 PDK under $PDK_ROOT, and a Python with KLayout's module named by $PYTHON_EXE. The last line of `signoff run` decides: only SIGNOFF PASS is
