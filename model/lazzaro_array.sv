@@ -1,0 +1,78 @@
+`timescale 1ns / 1ps
+
+module lazzaro_array
+    import wta8_params::*;
+(
+    input  real i0, i1, i2, i3, i4, i5, i6, i7,
+    output real u0, u1, u2, u3, u4, u5, u6, u7,
+    output real v
+);
+    localparam int STEPS = 32;
+
+    // equation numbers follow section 3 of "Designing a Winner-Loser Gap for WTA in Subthreshold.
+    // Resolution Performance Revisited" (Marinov and Costea)
+
+    // T, equation 12 with the barrier lowering of its drain
+    function automatic real t_current(input real gate, input real drain);
+        return T_I0 * $exp(T_KAPPA * gate / VT) * (1.0 - $exp(-drain / VT)) * $exp(T_ETA * drain / VT);
+    endfunction
+
+    // T*, four units, equation 11 with the source on the common node
+    function automatic real star_current(input real gate, input real source);
+        return S_I0 * $exp(S_KAPPA * gate / VT) * ($exp(-source / VT) - $exp(-VDD / VT));
+    endfunction
+
+    function automatic real tail_current(input real common);
+        return TAIL_I + TAIL_G * (common - TAIL_V);
+    endfunction
+
+    // equation 18, solved for the drain since the barrier lowering leaves no closed form;
+    // a current that T cannot sink below VDD returns VDD
+    function automatic real level(input real current, input real common);
+        real low, high, middle;
+        if (current <= 0.0)
+            return 0.0;
+        if (t_current(common, VDD) <= current)
+            return VDD;
+        low = 0.0;
+        high = VDD;
+        repeat (STEPS) begin
+            middle = 0.5 * (low + high);
+            if (t_current(common, middle) < current)
+                low = middle;
+            else
+                high = middle;
+        end
+        return 0.5 * (low + high);
+    endfunction
+
+    // equations 19 and 20: G(V) falls with V, so bisect for G(V) = I_C
+    function automatic real common_node(input real c0, c1, c2, c3, c4, c5, c6, c7);
+        real low, high, middle, drive;
+        low = 0.0;
+        high = VDD;
+        repeat (STEPS) begin
+            middle = 0.5 * (low + high);
+            drive = star_current(level(c0, middle), middle) + star_current(level(c1, middle), middle)
+                  + star_current(level(c2, middle), middle) + star_current(level(c3, middle), middle)
+                  + star_current(level(c4, middle), middle) + star_current(level(c5, middle), middle)
+                  + star_current(level(c6, middle), middle) + star_current(level(c7, middle), middle);
+            if (drive > tail_current(middle))
+                low = middle;
+            else
+                high = middle;
+        end
+        return 0.5 * (low + high);
+    endfunction
+
+    assign v  = common_node(i0, i1, i2, i3, i4, i5, i6, i7);
+    assign u0 = level(i0, v);
+    assign u1 = level(i1, v);
+    assign u2 = level(i2, v);
+    assign u3 = level(i3, v);
+    assign u4 = level(i4, v);
+    assign u5 = level(i5, v);
+    assign u6 = level(i6, v);
+    assign u7 = level(i7, v);
+
+endmodule
