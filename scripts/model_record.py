@@ -1,10 +1,15 @@
 #!/usr/bin/env python3
-"""Long record of the model: random lists of the family at every corner, with the offset bench's sigma on each input."""
+"""Long record of the model: random lists of the family at every corner, with the offset bench's sigma on each input.
+
+The offset bench's sigma is that of the trip point of one input against another, so each input draws
+sigma / sqrt(2).
+"""
 
 import argparse
 import concurrent.futures
 import csv
 import datetime
+import math
 import os
 import re
 import subprocess
@@ -93,10 +98,12 @@ def table(records, sigma_pct, sigma_where, lists, seed, command):
         "",
         f"The real-number model ran {lists} random lists of the family at each corner (eight inputs drawn",
         "uniformly in 0 to 10 nA and redrawn until the two largest are at least 1 nA apart). Each input carries",
-        f"an offset drawn from a normal distribution with the offset bench's sigma of {sigma_pct:.3f}% of I_M",
-        f"({sigma_where}, core extracted), at every corner. The model's parameters come from the model bench's",
-        "block simulations at the same corner. A list counts as wrong when valid is set with another code,",
-        "and as invalid when valid is clear. The margins are the model's worst over the record.",
+        "an offset drawn from a normal distribution whose sigma is that of the offset bench divided by the square",
+        f"root of 2, because the bench's {sigma_pct:.3f}% of I_M ({sigma_where}, core extracted) is the spread of",
+        "one input's trip point against another's. The same sigma is used at every corner. The model's",
+        "parameters come from the model bench's block simulations at the same corner. A list counts as wrong",
+        "when valid is set with another code, and as invalid when valid is clear. The margins are the model's",
+        "worst over the record.",
         "",
         f"Run on {today} with ``{command}``, seed {seed}.",
         "",
@@ -125,15 +132,16 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--workers", type=int, default=3)
     parser.add_argument("--out", default="doc/model_record.rst")
+    parser.add_argument("offset_values", help="values.csv of a signoff sim run of the offset bench at tt")
     args = parser.parse_args(argv)
     folder = os.path.join(ROOT, "build", "record")
     os.makedirs(folder, exist_ok=True)
     try:
-        signoff_sim("offset", "tt", os.path.join(folder, "offset"))
-        sigma_pct, sigma_where = offset_sigma(os.path.join(folder, "offset", "spec", "values.csv"))
-        print(f"offset sigma {sigma_pct:.3f}% of I_M ({sigma_where})")
+        sigma_pct, sigma_where = offset_sigma(args.offset_values)
+        sigma_input = sigma_pct / 100 / math.sqrt(2)
+        print(f"offset sigma {sigma_pct:.3f}% of I_M ({sigma_where}), {100 * sigma_input:.3f}% on each input")
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.workers) as pool:
-            jobs = {corner: pool.submit(run_corner, corner, args.lists, args.seed, sigma_pct / 100, folder)
+            jobs = {corner: pool.submit(run_corner, corner, args.lists, args.seed, sigma_input, folder)
                     for corner in CORNERS}
             records = {corner: job.result() for corner, job in jobs.items()}
     except RecordError as error:

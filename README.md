@@ -8,6 +8,9 @@ node) and the largest loser level (dlo, from replica B's highest loser). A resis
 as the threshold of eight StrongARM comparators, so the threshold follows process, supply and temperature. The
 encoder and validity check are SystemVerilog, cosimulated in ngspice through Icarus.
 
+The reference manual is doc/datasheet.rst: pins, operating conditions, results against corner, the model,
+the logic's timing and the estimates that the sign-off cannot measure.
+
 ```
  in0..in7 -> cascodes -> main array ---------- u0..u7 -------------------------> 8 StrongARM -> logic -> code[2:0]
  (200 fF pixel)  ^ pedestal  ^ tail                                               ^   ^ clk     (Icarus)  valid
@@ -67,11 +70,15 @@ crossing runs (`make crossings`) are tabled with their date and commands; all ar
 | `make test` | what CI runs: builds the logic and the layout, checks the generated netlists, runs the unit tests, `signoff run signoff/wta_array.toml` and `signoff run signoff/wta8.toml` |
 | `make crossings` | runs each block's shortest bench at the crossings outside CI and writes doc/crossings.rst |
 | `make layout`, `make layout-png` | draws build/gds/wta_array.gds, and its picture in doc/ |
+| `make flow` | runs the PDK's stock OpenROAD flow on the logic for sky130hd into build/flow and prints its slack and routing violations |
+| `make model-record` | runs 10,000 random lists at each corner on the real-number model and writes doc/model_record.rst (about 20 minutes) |
+| `make plots` | runs the benches behind the datasheet's plots and draws them into doc/ (installs python3-matplotlib if it is missing) |
 
 CI is `.ci/run`, which calls `make test` and prints signoff/pending. One whole run on a clean clone took 12 min 40 s on 8 cores (25 December 2026).
 
 The project needs `signoff`, the sign-off tool of the machine image, along with ngspice 45 with d_cosim, Icarus
-Verilog 13, the SKY130 PDK under $PDK_ROOT, and a Python with KLayout's module named by $PYTHON_EXE. The last line of `signoff run` decides: only SIGNOFF PASS is
+Verilog 13, the SKY130 PDK under $PDK_ROOT, a Python with KLayout's module named by $PYTHON_EXE, and
+OpenROAD, Yosys and OpenROAD-flow-scripts under $FLOW_HOME for the flow bench. The last line of `signoff run` decides: only SIGNOFF PASS is
 signed off, and SIGNOFF OPEN means that everything failing is on the pending list.
 
 ## Files
@@ -80,10 +87,12 @@ signed off, and SIGNOFF OPEN means that everything failing is on the pending lis
 |---|---|
 | circuits/ | one subcircuit a block; wta_array and replica_sources are typed out by scripts/netlists.py |
 | rtl/ | encoder and validity check |
-| benches/ | ngspice decks, the Icarus bench and the measurement script of the levels and lists benches |
+| model/ | the real-number SystemVerilog model, one module a file |
+| flow/ | the OpenROAD flow's configuration, constraints and per-corner slack report for the logic |
+| benches/ | ngspice decks, the Icarus benches, the model bench and the measurement scripts |
 | signoff/ | the locked limits, the configuration of the whole block with the project's own rows, the core's configuration, and the pending list |
-| tests/ | unit tests of the measurement script, their cases, and planted faults |
+| tests/ | unit tests of the measurement scripts, their cases, and planted faults |
 | layout/ | the klayout.db script that draws wta_array, and its picture script |
-| scripts/ | the netlist generator and the crossing runs |
-| mk/ | the Makefile's logic and layout rules |
-| doc/ | design notes, design review, crossing runs and the layout picture |
+| scripts/ | the netlist generator, the crossing runs, the flow script, the model record and the plots |
+| mk/ | the Makefile's rules for the logic, layout, flow, model record and plots |
+| doc/ | datasheet, design notes, design review, crossing runs, model record and the plots |
