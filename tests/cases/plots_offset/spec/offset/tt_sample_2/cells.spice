@@ -1,0 +1,2 @@
+* The cells of bench offset
+* wta_array, extracted by Magic
