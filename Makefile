@@ -5,6 +5,7 @@ include mk/rtl.mk
 include mk/layout.mk
 include mk/model.mk
 include mk/flow.mk
+include mk/plots.mk
 
 .DEFAULT_GOAL := all
 
