@@ -3,9 +3,9 @@ LISTS_LOG := build/signoff/wta8.sim.lists/spec/lists/tt/post.log
 
 include mk/rtl.mk
 include mk/layout.mk
+include mk/plots.mk
 include mk/model.mk
 include mk/flow.mk
-include mk/plots.mk
 
 .DEFAULT_GOAL := all
 

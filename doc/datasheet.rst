@@ -222,17 +222,92 @@ Decision levels against corner
 
 .. image:: levels_corners.png
 
-LEVELS_TABLE
+The table gives the levels at the end of the levels bench's three lists (upper, lower, permuted) at each
+corner, nominal, with the core extracted (``signoff sim signoff/wta8.toml levels --corner
+tt,ss,ff,fs_hot_low,ff_cold --samples 0``, 25 December 2026, the run of the plot above). dhi, dlo and thr
+differ by at most 0.2 mV between the lists.
 
-The margins are smallest at ff, where the winner level falls most. Under mismatch the worst margins fall to
-131.3 mV (winner) and 112.6 mV (loser), both at ss.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst winner (V)
+     - dhi (V)
+     - thr (V)
+     - dlo (V)
+     - Highest loser (V)
+     - Winner margin (mV)
+     - Loser margin (mV)
+   * - tt
+     - 0.9746
+     - 0.9934
+     - 0.5610
+     - 0.1284
+     - 0.1242
+     - 413.6
+     - 436.8
+   * - ss
+     - 1.0731
+     - 1.0888
+     - 0.6581
+     - 0.2272
+     - 0.2203
+     - 415.0
+     - 437.8
+   * - ff
+     - 0.8411
+     - 0.8644
+     - 0.4763
+     - 0.0882
+     - 0.0860
+     - 364.8
+     - 390.4
+   * - fs_hot_low
+     - 0.9449
+     - 0.9662
+     - 0.5333
+     - 0.1004
+     - 0.0978
+     - 411.7
+     - 435.5
+   * - ff_cold
+     - 0.9969
+     - 1.0149
+     - 0.5948
+     - 0.1746
+     - 0.1687
+     - 402.1
+     - 426.1
+
+The winner level falls most at ff, 70 C, and thr follows it, so the margins are smallest there. Both margins
+stay within 50 mV of each other at every corner because thr is the midpoint of levels that move with the
+main array's own.
+
+The loser level is set by the barrier lowering of T. A loser at 9 nA against a 10 nA winner sits where T's
+current has fallen by 10% from the winner's drain voltage to its own, and that fall is small for a long T,
+so dlo moves strongly with the ratio of replica B's two largest currents. Under mismatch, dlo spreads from
+0.10 to 0.63 V over 30 samples at tt (offset bench, extracted core), with dhi between 0.98 and 1.00 V. The
+levels bench's mismatch rows hold every sample: the worst winner margin is 131.3 mV and the worst loser
+margin 112.6 mV, both at ss.
 
 Settling
 --------
 
 .. image:: lists_ss.png
 
-LISTS_TEXT
+The plot follows the lists bench at ss (``signoff sim signoff/wta8.toml lists --corner ss --samples 0``,
+25 December 2026, extracted core). The bench applies a dark step first (in0 at 1 nA, then in1 at 1 nA as well
+from 20 µs), then the upper, lower and permuted lists, each through a 200 fF pixel node. The u nodes and the
+pixel nodes are charged by the input currents themselves, so settling is slowest at ss, 0 C, where the
+levels are highest. The last list to settle takes 179 µs at ss against the 200 µs row, and every later
+strobe is correct.
+
+At the first correct strobe after a change, the old winner lies only 22.4 mV below thr (the lists bench's
+strobe_loser_margin_mv at ss), so a comparator with an offset beyond that would take one more strobe (10 µs).
+The comparator's own offset sigma is 11.8 mV (comparator bench, 30 samples at tt). The static margins of the
+levels bench are unaffected. The StrongARM's kickback moves a u node by at most 19.3 mV at ss and 42.8 mV at
+ff during a decision (lists bench). The margins at the strobes are read 10 ns before each rising edge, so
+they include whatever is left of the last decision's kickback.
 
 Offset
 ------
