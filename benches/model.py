@@ -129,7 +129,8 @@ def run_spice(folder, name, text):
     if result.returncode != 0:
         raise ModelError(f"ngspice {name} returned {result.returncode}, see {log}")
     for line in output.splitlines():
-        if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "simulation(s) aborted" in line:
+        if (re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "simulation(s) aborted" in line
+                or "Unable to open" in line):
             raise ModelError(f"ngspice {name}: {line.strip()}")
     return output
 
@@ -263,9 +264,34 @@ def path_params(points, upper, lower):
     }
 
 
-def levels_deck(env):
-    with open(os.path.join(ROOT, "benches", "levels.sp")) as handle:
+def inline(path, folder):
+    """A deck with every .include of the project typed in, and the cosimulated logic linked into the run folder.
+
+    The logic's image gets a name of its own in each run folder, as in signoff's own runs, and a missing image
+    is an error here because ngspice goes on without it and then waits for it for ever.
+    """
+    with open(path) as handle:
         lines = handle.read().replace("$ROOT", ROOT).splitlines()
+    out = []
+    for line in lines:
+        match = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match and match.group(1).startswith(ROOT):
+            out.extend(inline(match.group(1), folder).splitlines())
+            continue
+        for image in re.findall(r'sim_args=\["([^"]+\.vvp)"\]', line):
+            if not os.path.exists(image):
+                raise ModelError(f"{image} is missing; run make rtl")
+            link = os.path.join(folder, f"cosim{os.getpid()}.vvp")
+            if os.path.lexists(link):
+                os.remove(link)
+            os.symlink(image, link)
+            line = line.replace(image, link)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def levels_deck(env):
+    lines = inline(os.path.join(ROOT, "benches", "levels.sp"), env["dir"]).splitlines()
     return "\n".join([lines[0], header(env).rstrip()] + lines[1:]) + "\n"
 
 

@@ -155,6 +155,17 @@ class Package(unittest.TestCase):
             model.package({"T_I0": float("nan")}, "tt")
 
 
+class Inline(unittest.TestCase):
+
+    def test_include_is_typed_in(self):
+        text = model.inline(os.path.join(CASES, "model_inline_plain.sp"), CASES)
+        self.assertEqual(text.splitlines(), ["model inline case with no logic", "R1 a 0 1k", ".end"])
+
+    def test_missing_logic_image_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.inline(os.path.join(CASES, "model_inline.sp"), CASES)
+
+
 class Record(unittest.TestCase):
 
     def test_record_line(self):

@@ -1,0 +1,3 @@
+model inline case with no logic
+.include $ROOT/tests/cases/model_inline_plain.spice
+.end
