@@ -149,7 +149,7 @@ fixed-seed samples.
      - tt, supply bench
    * - model's worst winner margin against the transistors'
      - at most 15 mV
-     - MODEL_AGREEMENT
+     - 6.7 mV
      - every corner, model bench
    * - follower and lower-maximum phase margin
      - at least 60 deg
@@ -298,14 +298,13 @@ Settling
 The plot follows the lists bench at ss (``signoff sim signoff/wta8.toml lists --corner ss --samples 0``,
 25 December 2026, extracted core). The bench applies a dark step first (in0 at 1 nA, then in1 at 1 nA as well
 from 20 µs), then the upper, lower and permuted lists, each through a 200 fF pixel node. The u nodes and the
-pixel nodes are charged by the input currents themselves, so settling is slowest at ss, 0 C, where the
-levels are highest. The last list to settle takes 179 µs at ss against the 200 µs row, and every later
-strobe is correct.
+pixel nodes are charged by the input currents themselves. The settling row is judged at ss (1.62 V, 0 C),
+where the last list settles in 179 µs against 200 µs, and every later strobe is correct.
 
-At the first correct strobe after a change, the old winner lies only 22.4 mV below thr (the lists bench's
-strobe_loser_margin_mv at ss), so a comparator with an offset beyond that would take one more strobe (10 µs).
-The comparator's own offset sigma is 11.8 mV (comparator bench, 30 samples at tt). The static margins of the
-levels bench are unaffected. The StrongARM's kickback moves a u node by at most 19.3 mV at ss and 42.8 mV at
+At the first correct strobe after a change, the old winner lies only 6.4 mV (ff) to 22.4 mV (ss) below thr
+(the lists bench's strobe_loser_margin_mv), so a comparator with an offset beyond that would take one more
+strobe (10 µs). The comparator's offset sigma is 11.8 mV (30 samples of the comparator bench at tt, recorded
+in the design notes). The static margins of the levels bench are unaffected. The StrongARM's kickback moves a u node by at most 19.3 mV at ss and 42.8 mV at
 ff during a decision (lists bench). The margins at the strobes are read 10 ns before each rising edge, so
 they include whatever is left of the last decision's kickback.
 
@@ -322,8 +321,8 @@ almost all of it: a threshold spread of 3.356 mV·µm over the 60 µm² of T giv
 Supply current
 --------------
 
-The block draws 2.13 µA from vdd at tt with the upper list applied, the input and reference currents
-excluded (supply bench). The three array tails take about 1.0 µA of it (0.33 µA each at tt in the model
+The block draws 2.13 µA from vdd at tt with the upper list applied and the clock running, the input and
+reference currents excluded (supply bench). The three array tails take about 1.0 µA of it (0.33 µA each at tt in the model
 bench's bias run), and the followers, the lower maximum and the replica sources most of the rest.
 
 Logic timing
@@ -361,10 +360,60 @@ synthesisable logic at each strobe. Its parameters come from block simulations t
 the same corner: T and T* of the extracted core's cell 0, the tail and pin currents of the bias, cascode and
 replica-source blocks, and the two level paths with the divider.
 
-MODEL_TABLE
+The model bench (``model`` in signoff/wta8.toml) then runs the levels bench's three lists on the model,
+and the levels bench itself on the transistors, at the same corner. The agreement row compares the worst
+winner margin of the two (clean-clone CI run, 25 December 2026).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model (mV)
+     - Transistors (mV)
+     - Difference (mV)
+     - Fit error of T, T* (ln I)
+   * - tt
+     - 416.6
+     - 413.6
+     - 3.0
+     - 0.025, 0.39
+   * - ss
+     - 413.6
+     - 415.0
+     - 1.4
+     - 0.022, 0.50
+   * - ff
+     - 358.1
+     - 364.8
+     - 6.7
+     - 0.040, 0.35
+   * - fs_hot_low
+     - 406.6
+     - 411.7
+     - 5.0
+     - 0.039, 0.37
+   * - ff_cold
+     - 407.9
+     - 402.1
+     - 5.8
+     - 0.022, 0.51
+
+The fit error is the largest difference in ln I over the fit window. T is fitted where it carries 1 to 20 nA,
+at drains of 0.08 to 1.3 V. T* leaves weak inversion near its working current of about 80 nA a unit, so it is
+fitted only from a third to three times the tail current, which is where the winner's T* works. The model
+codes every list correctly, and its own margins are at least 358.1 mV (winner) and 383.3 mV (loser), both at
+ff.
+
+The model bench also serves as a check of the replica sources. With one of replica B's 9 nA inputs built
+from ten unit mirrors (the planted fault tests/faults/replica_b_ten_units_at_nine.patch), replica B has two
+10 nA inputs, dlo rises to the winner level, and the model's winner margin falls below zero.
 
 The long record (``make model-record``, doc/model_record.rst) runs 10,000 random lists of the family at
-each corner on the model, with the offset bench's sigma drawn on every input. RECORD_TEXT
+each corner on the model, with the offset bench's sigma drawn on every input. No list gave a wrong or invalid code at any corner, so
+the rate of wrong or invalid codes is below 3 in 10,000 with 95% confidence. The worst winner margin over the
+record is 325.0 mV (ff). The worst loser margin falls to 69.4 mV (ss) and 74.8 mV (ff_cold), below that of
+the test lists, because an offset can bring the two largest inputs closer than Δ and the loser level rises
+steeply as their ratio approaches 1.
 
 Estimates
 ---------
@@ -374,8 +423,10 @@ These figures cannot be measured by the sign-off, so they are estimates and are 
 Comparator noise. ngspice has no periodic noise analysis, and its devices are silent in a transient. The
 comparator_noise bench freezes a StrongARM with clk high and both inputs at 0.56 V, which holds its latch at
 the metastable point, and integrates the input-referred noise from .noise between 1 kHz and 1/(2 t_d), where
-t_d is the decision time at 1 mV overdrive (13 ns at tt). The estimate is NOISE_TEXT, against the smallest
-margin of 112.6 mV under mismatch.
+t_d is the decision time at 1 mV overdrive. At tt, t_d is 13.0 ns and the estimate is 8.6 mV rms
+(``signoff sim signoff/wta8.toml comparator_noise --corner tt``, 25 December 2026), against the smallest
+static margin of 112.6 mV under mismatch. The sign-off does not run this bench, because no row uses its
+figures.
 
 Offset under the discrete library. The sign-off simulates the PDK's combined library, whose nfet_01v8 varies
 the threshold alone (3.356 mV·µm). The older discrete library adds a voff term of 7.0 mV·µm, which acts as a

@@ -246,13 +246,20 @@ The model (model/) solves equations 18 to 20 of section 3 of "Designing a Winner
 Subthreshold. Resolution Performance Revisited" for each array, with a barrier-lowering factor exp(eta U/Vt)
 on T. Its parameters are fitted by the model bench to a sweep of cell 0 of the extracted core at the same
 corner. A first fit of T* over every point of 2 nA to 2 uA gave a largest error of 0.96 in ln I, because T*
-leaves weak inversion near its working current of 75 nA a unit. In the model only the winner's T* carries
+leaves weak inversion near its working current of about 80 nA a unit. In the model only the winner's T* carries
 current, and it carries the tail current, so T* is now fitted from a third to three times the tail current
 (0.39 in ln I at tt). T is fitted where it carries 1 to 20 nA at drains of 0.08 to 1.3 V (0.025 in ln I).
 The loser level is set by eta alone, since a 9 nA loser against a 10 nA winner needs T's current to fall by
 10% over the 0.87 V between them, so eta is fitted over that whole range. With these windows the model's
 worst winner margin is within 1.4 to 6.7 mV of the transistors' at the five corners (``signoff sim`` of the
 model bench at each corner, extracted core).
+
+In the first clean-clone CI run with the model bench, its transistor run at tt never ended. The bench had
+replaced $ROOT in the levels deck but not in the logic's subcircuit that the deck includes, so vvp could not
+open the logic's image, ngspice went on without it, and it then waited for the logic for ever. At the other
+corners the run had ended with the levels right and the logic absent. The bench now types every included file
+of the project into its deck, links the logic's image into its run folder, and fails when ngspice cannot
+open a file.
 
 Two Icarus traps were met. A wildcard package import is not seen in a port connection's expression, so
 wta8_model names the package in its connections. An always_comb block that assigns a real draws a warning

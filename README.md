@@ -28,7 +28,8 @@ Figures come from `signoff run` in the clean-clone CI run of 25 December 2026. I
 (wta_array) is extracted from its layout and every other block is simulated from its schematic with estimated
 wire loads, at the corners tt (1.80 V, 27 C), ss (1.62 V, 0 C, high passives), ff (1.98 V, 70 C, low
 passives), fs_hot_low (fs, 1.62 V, 70 C, high passives) and ff_cold (ff, 1.98 V, 0 C, low passives). Where a
-row names fewer corners, only those were run. Mismatch rows use 30 fixed-seed samples. There is no model yet.
+row names fewer corners, only those were run. Mismatch rows use 30 fixed-seed samples. The model's figures come from the real-number model with
+parameters from block simulations at the same corner.
 
 | Figure | Limit | Result | Where |
 |---|---|---|---|
@@ -52,6 +53,10 @@ row names fewer corners, only those were run. Mismatch rows use 30 fixed-seed sa
 | winner's pin above its u node | at least 150 mV | 176.9 mV | all five corners |
 | wrong StrongARM decisions over an input ladder and on two high-impedance losers | 0 | 0 | all five corners |
 | logic bench failures, vectors, unknown bits after reset | 0, 256, 0 | 0, 256, 0 | Icarus |
+| model's worst winner margin against the transistors' | at most 15 mV | 6.7 mV | all five corners, model bench |
+| model's worst winner and loser margins, and wrong codes | at least 100 mV, 0 | 358.1 mV, 383.3 mV, 0 | all five corners, model bench |
+| setup and hold slack of the logic, slow and fast libraries, 5% derate | at least 0 ns | 2500.14 ns, 0.27 ns | OpenROAD flow on sky130hd |
+| violations after detailed routing | 0 | 0 | OpenROAD flow on sky130hd |
 
 The core alone (signoff/wta_array.toml) passes DRC in the KLayout deck and in Magic's full rules, LVS, and
 its core_match row on the extracted netlist at tt, ss and ff (replica levels against the main array's with
@@ -74,7 +79,7 @@ crossing runs (`make crossings`) are tabled with their date and commands; all ar
 | `make model-record` | runs 10,000 random lists at each corner on the real-number model and writes doc/model_record.rst (about 20 minutes) |
 | `make plots` | runs the benches behind the datasheet's plots and draws them into doc/ (installs python3-matplotlib if it is missing) |
 
-CI is `.ci/run`, which calls `make test` and prints signoff/pending. One whole run on a clean clone took 12 min 40 s on 8 cores (25 December 2026).
+CI is `.ci/run`, which calls `make test` and prints signoff/pending. One whole run on a clean clone took 12 min 47 s on 8 cores (25 December 2026).
 
 The project needs `signoff`, the sign-off tool of the machine image, along with ngspice 45 with d_cosim, Icarus
 Verilog 13, the SKY130 PDK under $PDK_ROOT, a Python with KLayout's module named by $PYTHON_EXE, and
