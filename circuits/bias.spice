@@ -38,7 +38,7 @@ XD10 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd
 XCD0 vped vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 2 pF with XCD1, a tenth of its charge for each pin's 200 fF
 XCD1 vped vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* main tail, 12 units for 300 nA
+* main tail, 12 units of 25 nA, 330 to 340 nA at tt for vc of 0.3 to 0.41 V (model bench)
 XM0 vc vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ damping of the winner loop needs about 250 nA
 XM1 vc vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2 vc vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -82,7 +82,8 @@ has no trim.
 Operation
 ---------
 
-After the supply and iref are applied, the reference gate line settles with a time constant of about 2 ms,
+After the supply and iref are applied, the reference gate line settles with a time constant of about 2 ms
+(a 20 ms run of the levels bench, recorded in the design notes),
 so the first valid codes should not be used until about 10 ms after power-up. While rst_n is low, code is 0
 and valid is low.
 
@@ -399,8 +400,8 @@ winner margin of the two (clean-clone CI run, 25 December 2026).
      - 0.022, 0.51
 
 The fit error is the largest difference in ln I over the fit window. T is fitted where it carries 1 to 20 nA,
-at drains of 0.08 to 1.3 V. T* leaves weak inversion near its working current of about 80 nA a unit, so it is
-fitted only from a third to three times the tail current, which is where the winner's T* works. The model
+at drains of 0.08 to 1.3 V. T* bends toward moderate inversion above its working current of about 80 nA a unit, so
+it is fitted only from a third to three times the tail current, which is where the winner's T* works. The model
 codes every list correctly, and its own margins are at least 358.1 mV (winner) and 383.3 mV (loser), both at
 ff.
 

@@ -246,7 +246,7 @@ The model (model/) solves equations 18 to 20 of section 3 of "Designing a Winner
 Subthreshold. Resolution Performance Revisited" for each array, with a barrier-lowering factor exp(eta U/Vt)
 on T. Its parameters are fitted by the model bench to a sweep of cell 0 of the extracted core at the same
 corner. A first fit of T* over every point of 2 nA to 2 uA gave a largest error of 0.96 in ln I, because T*
-leaves weak inversion near its working current of about 80 nA a unit. In the model only the winner's T* carries
+bends toward moderate inversion above its working current of about 80 nA a unit. In the model only the winner's T* carries
 current, and it carries the tail current, so T* is now fitted from a third to three times the tail current
 (0.39 in ln I at tt). T is fitted where it carries 1 to 20 nA at drains of 0.08 to 1.3 V (0.025 in ln I).
 The loser level is set by eta alone, since a 9 nA loser against a 10 nA winner needs T's current to fall by

@@ -37,7 +37,7 @@ def wta_array():
             for unit in range(units):
                 note = ""
                 if k == 0 and unit == 0:
-                    note = "weak inversion at 75 nA a unit, four units carry the 300 nA tail"
+                    note = "four units carry the tail, about 85 nA a unit at tt, near the top of weak inversion"
                 lines.append(mos(f"S{tag}{k}_{unit}", "vdd", node, common, "vss", "nfet", 2, 1, note))
             note = "40 fF of damping for the winner loop" if k == 0 else ""
             cap = f"XC{tag}{k} {node} vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4"
