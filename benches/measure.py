@@ -6,8 +6,8 @@ import math
 import os
 import sys
 
-LISTS = (("upper", 2), ("lower", 5), ("permuted", 3))
-SEQUENCE = (("dark step", 1),) + LISTS
+LISTS = (("upper", 2), ("lower", 5), ("permuted", 3), ("dim", 6))
+SEQUENCE = (("dark step", 1),) + LISTS[:3]
 SETTLE_LIMIT_US = 200.0
 
 
@@ -56,7 +56,7 @@ def node(table, name, index=None):
 # levels
 
 def held_rows(times, select):
-    """Last row of each list, from the bench's select waveform, which steps 0, 1, 2 between lists."""
+    """Last row of each list, from the bench's select waveform, which steps 0, 1, 2, 3 between lists."""
     rows = []
     for index in range(len(LISTS)):
         held = [k for k, value in enumerate(select) if abs(value - index) < 0.01]

@@ -2,7 +2,7 @@ wta8 replica sources under mismatch, each loaded by its cascodes and array
 Vdd vdd 0 {vdd}
 Iref vdd iref 1n
 
-Xbias iref vbp vbn vcas vped vc vca vcb vdd 0 bias
+Xbias iref vbp vbn vcas vcn vped vc vca vcb vdd 0 bias
 Xrs iref pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 vdd 0 replica_sources
 
 * ammeters between the sources and the replica cascodes
@@ -35,7 +35,7 @@ I4 vdd in4 9n
 I5 vdd in5 9n
 I6 vdd in6 9n
 I7 vdd in7 9n
-Xarr u0 u1 u2 u3 u4 u5 u6 u7 vc ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 vca ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 vcb vdd 0 wta_array
+Xarr u0 u1 u2 u3 u4 u5 u6 u7 vc ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 vca ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 vcb vcn vdd 0 wta_array
 
 .control
 op

@@ -16,32 +16,59 @@ def mos(name, drain, gate, source, body, kind, width, length, note=""):
     return line + (f"  $ {note}" if note else "")
 
 
+# cell sizes, um
+T_SIZE = (7, 8.5)
+CASCODE_SIZE = (2, 1)
+STAR_SIZE, STAR_UNITS = (2, 1), 4
+DIODE_SIZE, DIODE_FINGERS = (10, 1), 8
+MAIN_CAP = 4.4
+REPLICA_CAP = 8.6
+
+
+def cell(tag, node, common, k, cap, first):
+    drain = f"x{tag}{k}"
+    notes = {
+        "T": "60 um2 and 1.53% offset sigma, l outside the 4-8 um bin; a larger gate loads the common node "
+             "and rings the winner loop",
+        "K": "holds t's drain near x_w, so a loser's level no longer rides on t's barrier lowering",
+        "S": "four units carry the tail, about 85 nA a unit at tt, near the top of weak inversion",
+        "C": "damping of the winner loop",
+    } if first else {}
+    lines = [mos(f"T{tag}{k}", drain, common, "vss", "vss", "nfet", *T_SIZE, notes.get("T", "")),
+             mos(f"K{tag}{k}", node, "vcn", drain, "vss", "nfet", *CASCODE_SIZE, notes.get("K", ""))]
+    for unit in range(STAR_UNITS):
+        lines.append(mos(f"S{tag}{k}_{unit}", "vdd", node, common, "vss", "nfet", *STAR_SIZE,
+                         notes.get("S", "") if unit == 0 else ""))
+    line = f"XC{tag}{k} {node} vss sky130_fd_pr__cap_mim_m3_1 w={cap} l={cap}"
+    lines.append(line + (f"  $ {notes['C']}" if "C" in notes else ""))
+    return lines
+
+
+def damping_diode(tag, common):
+    lines = []
+    for finger in range(DIODE_FINGERS):
+        note = ("scaled copy of t at the common node, its conductance damps the winner loop and its current "
+                "follows the winner's") if finger == 0 else ""
+        lines.append(mos(f"D{tag}_{finger}", common, common, "vss", "vss", "nfet", *DIODE_SIZE, note))
+    return lines
+
+
 def wta_array():
     cells = 8
     ports = []
     for prefix, common in (("u", "vc"), ("ua", "vca"), ("ub", "vcb")):
         ports += [f"{prefix}{k}" for k in range(cells)] + [common]
-    lines = [STAMP, f".subckt wta_array {' '.join(ports)} vdd vss"]
+    lines = [STAMP, f".subckt wta_array {' '.join(ports)} vcn vdd vss"]
     arrays = (
-        ("main array", "", "u", "vc", 4),
-        ("replica a, upper level", "a", "ua", "vca", 4),
-        ("replica b, lower level", "b", "ub", "vcb", 4),
+        ("main array", "", "u", "vc", MAIN_CAP),
+        ("replica a, upper level", "a", "ua", "vca", REPLICA_CAP),
+        ("replica b, lower level", "b", "ub", "vcb", REPLICA_CAP),
     )
-    for title, tag, prefix, common, units in arrays:
+    for title, tag, prefix, common, cap in arrays:
         lines.append(f"\n* {title}")
         for k in range(cells):
-            node = f"{prefix}{k}"
-            note = ("60 um2 and 1.53% offset sigma, l outside the 4-8 um bin; a larger gate "
-                    "loads the common node and rings the winner loop") if k == 0 else ""
-            lines.append(mos(f"T{tag}{k}", node, common, "vss", "vss", "nfet", 7, 8.5, note))
-            for unit in range(units):
-                note = ""
-                if k == 0 and unit == 0:
-                    note = "four units carry the tail, about 85 nA a unit at tt, near the top of weak inversion"
-                lines.append(mos(f"S{tag}{k}_{unit}", "vdd", node, common, "vss", "nfet", 2, 1, note))
-            note = "40 fF of damping for the winner loop" if k == 0 else ""
-            cap = f"XC{tag}{k} {node} vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4"
-            lines.append(cap + (f"  $ {note}" if note else ""))
+            lines += cell(tag, f"{prefix}{k}", common, k, cap, first=k == 0)
+        lines += damping_diode(tag, common)
     lines.append(".ends wta_array\n")
     return "\n".join(lines)
 

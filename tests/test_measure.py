@@ -48,15 +48,15 @@ def run(argv):
 
 # levels
 
-def levels_rows(winner_level=0.95, loser_level=0.12, thr=0.53, worst_loser=None):
+def levels_rows(winner_level=0.95, loser_level=0.12, thr=0.53, worst_loser=None, dim_level=None):
     """Each list held over two time points, known margins at the second; worst_loser = (list, node, level)."""
     names = ["time", "v(sel)"] + [f"v(xdut.u{k})" for k in range(8)] + [f"v(xdut.ua{k})" for k in range(8)]
     names += [f"v(xdut.ub{k})" for k in range(8)] + [f"v(in{k})" for k in range(8)]
     names += ["v(thr)", "v(dhi)", "v(dlo)"]
     rows = []
-    for index, (_, winner) in enumerate(measure.LISTS):
+    for index, (name, winner) in enumerate(measure.LISTS):
         u = [loser_level] * 8
-        u[winner] = winner_level
+        u[winner] = dim_level if dim_level is not None and name == "dim" else winner_level
         if worst_loser and worst_loser[0] == index:
             u[worst_loser[1]] = worst_loser[2]
         ua = [loser_level] * 8
@@ -85,12 +85,19 @@ class Levels(unittest.TestCase):
         self.assertAlmostEqual(figures["pin_headroom_mv"], 200.0, places=3)
 
     def test_worst_loser_in_either_list(self):
-        for index, winner in ((0, 2), (2, 3)):
+        for index, winner in ((0, 2), (2, 3), (3, 6)):
             node = 7 if winner != 7 else 6
             path = write_table(*levels_rows(worst_loser=(index, node, 0.40)))
             status, figures, _ = run(["levels", path])
             self.assertEqual(status, 0)
             self.assertAlmostEqual(figures["loser_margin_mv"], 130.0, places=3)
+
+    def test_dim_winner_sets_the_winner_margin(self):
+        path = write_table(*levels_rows(dim_level=0.70))
+        status, figures, _ = run(["levels", path])
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["winner_margin_mv"], 170.0, places=3)
+        self.assertAlmostEqual(figures["pin_headroom_mv"], 200.0, places=3)
 
     def test_winner_below_threshold_is_negative(self):
         path = write_table(*levels_rows(winner_level=0.50))

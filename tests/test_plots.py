@@ -33,7 +33,7 @@ def write(text, name="post.log"):
     return path
 
 
-def levels_text(winners=(0.95, 0.95, 0.95), losers=(0.10, 0.10, 0.10), thr=0.55, figures=True):
+def levels_text(winners=(0.95, 0.95, 0.95, 0.85), losers=(0.10, 0.10, 0.10, 0.06), thr=0.55, figures=True):
     lines = []
     for (name, index), winner, loser in zip(plots.measure.LISTS, winners, losers):
         lines.append(f"{name}: winner u{index} {winner:.4f} V, highest loser {loser:.4f} V, thr {thr:.4f} V, "
@@ -59,18 +59,18 @@ class Levels(unittest.TestCase):
     def test_known_answer(self):
         lists, figures = plots.read_levels(LEVELS_CASE)
         summary = plots.summarize_levels(lists)
-        self.assertAlmostEqual(summary["worst_winner"], 0.9746, places=6)
-        self.assertAlmostEqual(summary["highest_loser"], 0.1242, places=6)
-        self.assertAlmostEqual(summary["thr"], (0.5610 + 0.5610 + 0.5609) / 3, places=6)
-        self.assertAlmostEqual(summary["dhi"], (0.9935 + 0.9934 + 0.9934) / 3, places=6)
-        self.assertAlmostEqual(summary["dlo"], 0.1284, places=6)
+        self.assertAlmostEqual(summary["worst_winner"], 0.8371, places=6)
+        self.assertAlmostEqual(summary["highest_loser"], 0.0560, places=6)
+        self.assertAlmostEqual(summary["thr"], (0.5295 + 0.5294 * 3) / 4, places=6)
+        self.assertAlmostEqual(summary["dhi"], (1.0016 + 1.0015 + 1.0014 * 2) / 4, places=6)
+        self.assertAlmostEqual(summary["dlo"], 0.0572, places=6)
         self.assertAlmostEqual(summary["thr_spread"], 0.0001, places=6)
-        self.assertAlmostEqual(figures["winner_margin_mv"], 413.632, places=3)
-        self.assertAlmostEqual(figures["loser_margin_mv"], 436.762, places=3)
+        self.assertAlmostEqual(figures["winner_margin_mv"], 307.743, places=3)
+        self.assertAlmostEqual(figures["loser_margin_mv"], 473.504, places=3)
 
     def test_worst_winner_and_highest_loser_in_either_order(self):
-        for winners, losers in (((0.90, 0.95, 0.97), (0.20, 0.10, 0.05)),
-                                ((0.97, 0.95, 0.90), (0.05, 0.10, 0.20))):
+        for winners, losers in (((0.90, 0.95, 0.97, 0.93), (0.20, 0.10, 0.05, 0.07)),
+                                ((0.97, 0.95, 0.93, 0.90), (0.05, 0.10, 0.07, 0.20))):
             lists, _ = plots.read_levels(write(levels_text(winners, losers)))
             summary = plots.summarize_levels(lists)
             self.assertAlmostEqual(summary["worst_winner"], 0.90, places=6)
