@@ -26,7 +26,7 @@ XN1 vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 * winner's t drain sits about 0.1 V below its common node at every corner
 XP4 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a quarter unit, about 6 nA
 XJ1 vcn vcn vxn vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ cascode at 2.5 times its width
-XJ0 vxn vxn vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=8.5 ad=5.075 as=5.075 pd=35.58 ps=35.58  $ t at 2.5 times its width
+XJ0 vxn vxn vss vss sky130_fd_pr__nfet_01v8 w=15 l=8.5 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ t at 2.5 times its width
 
 * pedestal line, 1 nA
 XD0 vped iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one iref unit
@@ -45,12 +45,10 @@ XD10 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd
 XCD0 vped vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 2 pF with XCD1, a tenth of its charge for each pin's 200 fF
 XCD1 vped vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* fixed tails, 2 units of 25 nA each; the damping diode in each array carries the rest in proportion
-* to the winner, and the fixed part keeps an array biased when every input is dark
+* fixed tails, one unit each
+* the damping diode in each array carries the rest of the tail in proportion to the winner, so the fixed
+* unit is what keeps an array biased when every input is dark
 XM0 vc vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the loop of a dark array
-XM1 vc vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XA0 vca vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XA1 vca vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XB0 vcb vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB1 vcb vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias

@@ -17,7 +17,7 @@ def mos(name, drain, gate, source, body, kind, width, length, note=""):
 
 
 # cell sizes, um
-T_SIZE = (7, 8.5)
+T_SIZE = (6, 8.5)
 CASCODE_SIZE = (2, 1)
 STAR_SIZE, STAR_UNITS = (2, 1), 4
 DIODE_SIZE, DIODE_FINGERS = (10, 1), 8
