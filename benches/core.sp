@@ -1,37 +1,40 @@
 wta_array core alone, the three arrays on one list
-* every array takes the upper list (input 2 wins) from ideal sources, and each common node
-* a 300 nA tail from an ideal sink
+* every array takes the upper list (input 2 wins) from ideal sources, and each common node the
+* fixed part of bias's tail, 2 units of 25 nA, from an ideal sink; each array's own diode carries
+* the rest
 * the levels are read at the end of a power-up transient, which needs no operating point and
 * fails if a winner loop still rings
-.param iwin = 10n ilose = 9n itail = 300n
+.param iwin = 10n ilose = 9n iunit = 25n itail = {2*iunit}
 
+* every ideal current ramps with the supply: at t = 0 the cascodes leave a u node no path, and a
+* fixed input charges it to kilovolts, which the run cannot discharge
 Vdd vdd 0 pwl(0 0 10u {vdd})
 
 * inputs
-Im0 vdd u0 {ilose}
-Im1 vdd u1 {ilose}
-Im2 vdd u2 {iwin}
-Im3 vdd u3 {ilose}
-Im4 vdd u4 {ilose}
-Im5 vdd u5 {ilose}
-Im6 vdd u6 {ilose}
-Im7 vdd u7 {ilose}
-Ia0 vdd ua0 {ilose}
-Ia1 vdd ua1 {ilose}
-Ia2 vdd ua2 {iwin}
-Ia3 vdd ua3 {ilose}
-Ia4 vdd ua4 {ilose}
-Ia5 vdd ua5 {ilose}
-Ia6 vdd ua6 {ilose}
-Ia7 vdd ua7 {ilose}
-Ib0 vdd ub0 {ilose}
-Ib1 vdd ub1 {ilose}
-Ib2 vdd ub2 {iwin}
-Ib3 vdd ub3 {ilose}
-Ib4 vdd ub4 {ilose}
-Ib5 vdd ub5 {ilose}
-Ib6 vdd ub6 {ilose}
-Ib7 vdd ub7 {ilose}
+Im0 vdd u0 pwl(0 0 10u {ilose})
+Im1 vdd u1 pwl(0 0 10u {ilose})
+Im2 vdd u2 pwl(0 0 10u {iwin})
+Im3 vdd u3 pwl(0 0 10u {ilose})
+Im4 vdd u4 pwl(0 0 10u {ilose})
+Im5 vdd u5 pwl(0 0 10u {ilose})
+Im6 vdd u6 pwl(0 0 10u {ilose})
+Im7 vdd u7 pwl(0 0 10u {ilose})
+Ia0 vdd ua0 pwl(0 0 10u {ilose})
+Ia1 vdd ua1 pwl(0 0 10u {ilose})
+Ia2 vdd ua2 pwl(0 0 10u {iwin})
+Ia3 vdd ua3 pwl(0 0 10u {ilose})
+Ia4 vdd ua4 pwl(0 0 10u {ilose})
+Ia5 vdd ua5 pwl(0 0 10u {ilose})
+Ia6 vdd ua6 pwl(0 0 10u {ilose})
+Ia7 vdd ua7 pwl(0 0 10u {ilose})
+Ib0 vdd ub0 pwl(0 0 10u {ilose})
+Ib1 vdd ub1 pwl(0 0 10u {ilose})
+Ib2 vdd ub2 pwl(0 0 10u {iwin})
+Ib3 vdd ub3 pwl(0 0 10u {ilose})
+Ib4 vdd ub4 pwl(0 0 10u {ilose})
+Ib5 vdd ub5 pwl(0 0 10u {ilose})
+Ib6 vdd ub6 pwl(0 0 10u {ilose})
+Ib7 vdd ub7 pwl(0 0 10u {ilose})
 
 * next-stage load of every node, the 20 fF of wire that the top level estimates for a u node
 Cu0 u0 0 20f
@@ -60,11 +63,16 @@ Cub6 ub6 0 20f
 Cub7 ub7 0 20f
 
 * tails
-Itc vc 0 {itail}
-Ita vca 0 {itail}
-Itb vcb 0 {itail}
+Itc vc 0 pwl(0 0 10u {itail})
+Ita vca 0 pwl(0 0 10u {itail})
+Itb vcb 0 pwl(0 0 10u {itail})
 
-Xdut u0 u1 u2 u3 u4 u5 u6 u7 vc ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 vca ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 vcb vdd 0 wta_array
+* cascode gate, bias's copies of the cascode (XJ1) and t (XJ0) under a quarter unit, as XP4 gives
+Icn vdd vcn pwl(0 0 10u {iunit/4})
+XJ1 vcn vcn vxn 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XJ0 vxn vxn 0 0 sky130_fd_pr__nfet_01v8 w=17.5 l=8.5 ad=5.075 as=5.075 pd=35.58 ps=35.58
+
+Xdut u0 u1 u2 u3 u4 u5 u6 u7 vc ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 vca ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 vcb vcn vdd 0 wta_array
 
 .save v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7) v(ua0) v(ua1) v(ua2) v(ua3) v(ua4) v(ua5) v(ua6) v(ua7)
 + v(ub0) v(ub1) v(ub2) v(ub3) v(ub4) v(ub5) v(ub6) v(ub7) v(vc) v(vca) v(vcb)

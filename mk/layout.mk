@@ -5,7 +5,7 @@ LAYOUT_PNG := doc/wta_array_layout.png
 .PHONY: layout layout-png
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/wta_array.py
+$(LAYOUT_GDS): layout/wta_array.py scripts/netlists.py
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) $< $@
 
