@@ -12,7 +12,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, levels, read_table  # noqa: E402
+from measure import LISTS, MeasureError, levels, read_table  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BOLTZMANN = 1.380649e-23
@@ -22,9 +22,11 @@ MODEL_SOURCES = ["model/lazzaro_array.sv", "model/decision_level.sv", "model/com
                  "model/wta8_model.sv", "rtl/wta8_logic.sv"]
 
 # fit windows
-T_WINDOW_NA = (1.0, 20.0)       # T near the inputs of the family
-T_DRAIN_V = (0.08, 1.3)         # losers to winners
-STAR_SPAN = 3.0                 # T* within this factor of the tail current
+T_WINDOW_NA = (0.5, 20.0)       # T and the cascode near the inputs of the family, the dim list's 1 nA included
+SATURATED_V = 0.4               # drain at which the gate windows are read
+T_DRAIN_V = (0.04, 0.6)         # losers' x to winners' x
+K_DRAIN_V = (0.02, 1.0)         # cascode from a loser's few millivolts to a winner's u - x
+STAR_SPAN = 2.0                 # T* within this factor of the tail current at its source
 
 
 class ModelError(Exception):
@@ -50,7 +52,7 @@ def solve_linear(matrix, vector):
 
 def least_squares(basis, values):
     """Coefficients c minimising sum (values - basis . c)^2, and the largest residual."""
-    if len(values) < 2 * len(basis[0]):
+    if not basis or len(values) < 2 * len(basis[0]):
         raise ModelError(f"fit window holds {len(values)} points, too few")
     size = len(basis[0])
     normal = [[sum(row[i] * row[j] for row in basis) for j in range(size)] for i in range(size)]
@@ -60,16 +62,21 @@ def least_squares(basis, values):
     return coefficients, worst
 
 
-def fit_t(gate, drain, current, vt):
-    """I0, kappa and eta of I = I0 exp(kappa Vg/Vt) (1 - exp(-Vd/Vt)) exp(eta Vd/Vt)."""
+def fit_channel(gate, drain, current, vt, name):
+    """I0, kappa and eta of I = I0 exp(kappa Vg/Vt) (1 - exp(-Vd/Vt)) exp(eta Vd/Vt), source and body at ground.
+
+    The level solve bisects on the drain, so a fit whose current falls with the drain is refused.
+    """
     basis, values = [], []
     for vg, vd, i in zip(gate, drain, current):
         if i <= 0 or vd <= 0:
-            raise ModelError(f"T sweep point Vg={vg:.3f} Vd={vd:.3f} has no current")
+            raise ModelError(f"{name} sweep point Vg={vg:.3f} Vd={vd:.3f} has no current")
         basis.append((1.0, vg / vt, vd / vt))
         values.append(math.log(i) - math.log(1.0 - math.exp(-vd / vt)))
     (log_i0, kappa, eta), worst = least_squares(basis, values)
-    return {"T_I0": math.exp(log_i0), "T_KAPPA": kappa, "T_ETA": eta}, worst
+    if eta <= 0:
+        raise ModelError(f"{name}'s barrier lowering fitted as {eta:.3g}, so its current would fall with its drain")
+    return (math.exp(log_i0), kappa, eta), worst
 
 
 def fit_star(gate, source, current, vt, vdd):
@@ -84,33 +91,84 @@ def fit_star(gate, source, current, vt, vdd):
     return {"S_I0": math.exp(log_i0), "S_KAPPA": kappa}, worst
 
 
-def device_fits(table, tail, vt, vdd):
-    """Fits of T and T* of cell 0 from the device sweep, each in the window that the arrays use."""
-    drain = table["v-sweep"]
-    t_current = [-value for value in table["i(vu0)"]]
-    star_current = [-value for value in table["i(vdd)"]]
-    gate = table["v(vc)"]
+def fit_diode(voltage, current, vt):
+    """I0 and kappa of I = I0 exp(kappa V/Vt) (1 - exp(-V/Vt)); kappa takes the barrier lowering too."""
+    basis, values = [], []
+    for v, i in zip(voltage, current):
+        if i <= 0 or v <= 0:
+            raise ModelError(f"diode sweep point V={v:.3f} has no current")
+        basis.append((1.0, v / vt))
+        values.append(math.log(i) - math.log(1.0 - math.exp(-v / vt)))
+    (log_i0, kappa), worst = least_squares(basis, values)
+    return {"D_I0": math.exp(log_i0), "D_KAPPA": kappa}, worst
 
-    # gate window: where T at a 1 V drain carries the family's currents
-    saturated = [(vg, i) for vg, vd, i in zip(gate, drain, t_current) if abs(vd - 1.0) < 1e-6]
+
+def diode_current(params, common):
+    vt = params["VT"]
+    return params["D_I0"] * math.exp(params["D_KAPPA"] * common / vt) * (1.0 - math.exp(-common / vt))
+
+
+def tail_current(params, common):
+    fixed = params["FIXED_TAIL_I"] + params["FIXED_TAIL_G"] * (common - params["FIXED_TAIL_V"])
+    return fixed + diode_current(params, common)
+
+
+def gate_window(gate, drain, current, name):
+    """Gate steps at which the device, its drain at SATURATED_V, carries the family's currents."""
+    saturated = [(vg, i) for vg, vd, i in zip(gate, drain, current) if abs(vd - SATURATED_V) < 1e-6]
     if not saturated:
-        raise ModelError("device sweep has no point at a 1 V drain")
+        raise ModelError(f"{name} sweep has no point at a {SATURATED_V} V drain")
     window = [vg for vg, i in saturated if T_WINDOW_NA[0] <= i * 1e9 <= T_WINDOW_NA[1]]
     if len(window) < 3:
-        raise ModelError(f"only {len(window)} gate steps carry {T_WINDOW_NA[0]} to {T_WINDOW_NA[1]} nA")
-    low, high = min(window) - 1e-6, max(window) + 1e-6
+        raise ModelError(f"only {len(window)} {name} gate steps carry {T_WINDOW_NA[0]} to {T_WINDOW_NA[1]} nA")
+    return min(window) - 1e-6, max(window) + 1e-6
 
-    picked = [k for k, (vg, vd) in enumerate(zip(gate, drain))
-              if low <= vg <= high and T_DRAIN_V[0] <= vd <= T_DRAIN_V[1]]
-    t_params, t_worst = fit_t([gate[k] for k in picked], [drain[k] for k in picked],
-                              [t_current[k] for k in picked], vt)
 
-    picked = [k for k, vg in enumerate(gate)
-              if low - 0.05 <= vg <= high + 0.05 and tail / STAR_SPAN <= star_current[k] <= tail * STAR_SPAN]
-    s_params, s_worst = fit_star([drain[k] for k in picked], [gate[k] for k in picked],
-                                 [star_current[k] for k in picked], vt, vdd)
-    return {**t_params, **s_params}, {"t_fit_error": t_worst, "star_fit_error": s_worst,
-                                      "gate_low": low, "gate_high": high}
+def device_fits(cell, cascode, diode, params):
+    """Fits of T, the cascode and T* of cell 0 and of the damping diode, each in the window that the arrays use.
+
+    params holds VT, VDD and the fixed tail. The T* window follows the tail, so the diode is fitted first.
+    """
+    vt, vdd = params["VT"], params["VDD"]
+    fitted, quality = {}, {}
+
+    # T, its drain on u0 through the cascode held on
+    t_current = [-value for value in cell["i(vu0)"]]
+    low, high = gate_window(cell["v(vc)"], cell["v-sweep"], t_current, "T")
+    rows = [k for k, (vg, vd) in enumerate(zip(cell["v(vc)"], cell["v-sweep"]))
+            if low <= vg <= high and T_DRAIN_V[0] <= vd <= T_DRAIN_V[1]]
+    (fitted["T_I0"], fitted["T_KAPPA"], fitted["T_ETA"]), quality["t_fit_error"] = fit_channel(
+        [cell["v(vc)"][k] for k in rows], [cell["v-sweep"][k] for k in rows], [t_current[k] for k in rows],
+        vt, "T")
+    quality["gate_low"], quality["gate_high"] = low, high
+
+    # cascode, its source on ground through T held on
+    k_current = [-value for value in cascode["i(vu0)"]]
+    k_low, k_high = gate_window(cascode["v(vcn)"], cascode["v-sweep"], k_current, "cascode")
+    rows = [k for k, (vg, vd) in enumerate(zip(cascode["v(vcn)"], cascode["v-sweep"]))
+            if k_low <= vg <= k_high and K_DRAIN_V[0] <= vd <= K_DRAIN_V[1]]
+    (fitted["K_I0"], fitted["K_KAPPA"], fitted["K_ETA"]), quality["k_fit_error"] = fit_channel(
+        [cascode["v(vcn)"][k] for k in rows], [cascode["v-sweep"][k] for k in rows], [k_current[k] for k in rows],
+        vt, "cascode")
+    quality["cascode_low"], quality["cascode_high"] = k_low, k_high
+
+    # diode over the common node's window
+    d_current = [-value for value in diode["i(vvc)"]]
+    rows = [k for k, v in enumerate(diode["v-sweep"]) if low <= v <= high]
+    diode_params, quality["diode_fit_error"] = fit_diode(
+        [diode["v-sweep"][k] for k in rows], [d_current[k] for k in rows], vt)
+    fitted.update(diode_params)
+
+    # T*: only the winner's conducts, and it carries the tail at its source
+    s_current = [-value for value in cell["i(vdd)"]]
+    tail = [tail_current({**params, **diode_params}, vs) for vs in cell["v(vc)"]]
+    rows = [k for k, vs in enumerate(cell["v(vc)"])
+            if low <= vs <= high and tail[k] / STAR_SPAN <= s_current[k] <= tail[k] * STAR_SPAN]
+    star_params, quality["star_fit_error"] = fit_star(
+        [cell["v-sweep"][k] for k in rows], [cell["v(vc)"][k] for k in rows], [s_current[k] for k in rows],
+        vt, vdd)
+    fitted.update(star_params)
+    return fitted, quality
 
 
 # simulations
@@ -156,17 +214,26 @@ def header(env):
 
 
 def device_deck(env, vdd):
-    return f"""* T and T* of the main array's cell 0
+    """Cell 0 of the main array and its damping diode, the other cells dark."""
+    return f"""* T, cascode, T* and diode of the main array
 {header(env)}
 Vdd vdd 0 {vdd}
-Vu0 u0 0 0.5
+Vu0 u0 0 0
 Vvc vc 0 0.3
-Xarr u0 0 0 0 0 0 0 0 vc 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 wta_array
+Vvcn vcn 0 {vdd}
+Xarr u0 0 0 0 0 0 0 0 vc 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vcn vdd 0 wta_array
 .control
-dc Vu0 0 1.4 0.02 Vvc 0.2 0.65 0.01
 set wr_singlescale
 set wr_vecnames
-wrdata devices.dat i(Vu0) i(Vdd) v(vc)
+* the cascode's gate on the supply makes it a switch, so T's drain is u0 within a millivolt
+dc Vu0 0 1.4 0.02 Vvc 0.15 0.65 0.01
+wrdata cell.dat i(Vu0) i(Vdd) v(vc)
+dc Vvc 0.1 0.7 0.005
+wrdata diode.dat i(Vvc)
+* the same with T's gate on the supply puts the cascode's source on ground
+alter Vvc {vdd}
+dc Vu0 0 1.4 0.02 Vvcn 0.2 1.0 0.01
+wrdata cascode.dat i(Vu0) v(vcn)
 .endc
 .end
 """
@@ -175,14 +242,14 @@ wrdata devices.dat i(Vu0) i(Vdd) v(vc)
 def bias_deck(env, vdd, common):
     held = []
     for k in range(8):
-        level = 1.0 if k == 0 else 0.13
+        level = 1.0 if k == 0 else 0.06
         held += [f"Vu{k} u{k} 0 0.5", f"Vua{k} ua{k} 0 {level}", f"Vub{k} ub{k} 0 {level}"]
-    names = " ".join([f"i(Vua{k})" for k in range(8)] + [f"i(Vub{k})" for k in range(8)] + ["i(Vu0)"])
-    return f"""* pin currents and tails with the array nodes held
+    names = " ".join([f"i(Vua{k})" for k in range(8)] + [f"i(Vub{k})" for k in range(8)] + ["i(Vu0)", "v(vcn)"])
+    return f"""* pin currents, cascode gate and fixed tails with the array nodes held
 {header(env)}
 Vdd vdd 0 {vdd}
 Iref vdd iref 1n
-Xbias iref vbp vbn vcas vped vc vca vcb vdd 0 bias
+Xbias iref vbp vbn vcas vcn vped vc vca vcb vdd 0 bias
 Xin p0 p1 p2 p3 p4 p5 p6 p7 u0 u1 u2 u3 u4 u5 u6 u7 vcas vped vdd inputs
 Xina pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 vcas vped vdd inputs
 Xinb pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 vcas vped vdd inputs
@@ -206,7 +273,7 @@ print i(Vvc) i(Vvca) i(Vvcb)
 
 def path_deck(env, vdd, upper, lower):
     """Both followers into the divider, at two upper and two lower levels."""
-    losers = "\n".join(f"Vla{k} ua{k} 0 0.13" for k in range(1, 8))
+    losers = "\n".join(f"Vla{k} ua{k} 0 0.06" for k in range(1, 8))
     lower_inputs = "\n".join(f"Vlb{k} ub{k} lo 0" for k in range(1, 8))
     steps = []
     for hi, lo in ((upper[0], lower[0]), (upper[1], lower[0]), (upper[0], lower[1])):
@@ -215,7 +282,7 @@ def path_deck(env, vdd, upper, lower):
 {header(env)}
 Vdd vdd 0 {vdd}
 Iref vdd iref 1n
-Xbias iref vbp vbn vcas vped vc vca vcb vdd 0 bias
+Xbias iref vbp vbn vcas vcn vped vc vca vcb vdd 0 bias
 Vvc vc 0 0.4
 Vvca vca 0 0.4
 Vvcb vcb 0 0.4
@@ -264,34 +331,30 @@ def path_params(points, upper, lower):
     }
 
 
-def inline(path, folder):
-    """A deck with every .include of the project typed in, and the cosimulated logic linked into the run folder.
-
-    The logic's image gets a name of its own in each run folder, as in signoff's own runs, and a missing image
-    is an error here because ngspice goes on without it and then waits for it for ever.
-    """
+def inline(path):
+    """A deck with every .include of the project typed in."""
     with open(path) as handle:
         lines = handle.read().replace("$ROOT", ROOT).splitlines()
     out = []
     for line in lines:
         match = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
         if match and match.group(1).startswith(ROOT):
-            out.extend(inline(match.group(1), folder).splitlines())
-            continue
-        for image in re.findall(r'sim_args=\["([^"]+\.vvp)"\]', line):
-            if not os.path.exists(image):
-                raise ModelError(f"{image} is missing; run make rtl")
-            link = os.path.join(folder, f"cosim{os.getpid()}.vvp")
-            if os.path.lexists(link):
-                os.remove(link)
-            os.symlink(image, link)
-            line = line.replace(image, link)
-        out.append(line)
+            out.extend(inline(match.group(1)).splitlines())
+        else:
+            out.append(line)
     return "\n".join(out) + "\n"
 
 
-def levels_deck(env):
-    lines = inline(os.path.join(ROOT, "benches", "levels.sp"), env["dir"]).splitlines()
+def levels_deck(env, path=os.path.join(ROOT, "benches", "levels.sp")):
+    """The levels bench's deck, refused if it holds cosimulated logic.
+
+    ngspice's Icarus shim can deadlock at t = 0 of a transient with no error, so a d_cosim model here could
+    hang the bench instead of failing it.
+    """
+    lines = inline(path).splitlines()
+    for line in lines[1:]:
+        if not line.lstrip().startswith("*") and re.search(r"\bd_cosim\b", line, re.IGNORECASE):
+            raise ModelError(f"the levels deck holds cosimulated logic: {line.strip()}")
     return "\n".join([lines[0], header(env).rstrip()] + lines[1:]) + "\n"
 
 
@@ -348,6 +411,13 @@ def model_lists(text):
     return found
 
 
+def check_lists(entries):
+    """The model must run the levels bench's lists, in its order and with its winners."""
+    ran = [(entry["name"], entry["winner"]) for entry in entries]
+    if ran != list(LISTS):
+        raise ModelError(f"model ran lists {ran}, expected {list(LISTS)}")
+
+
 def model_figures(entries):
     """Worst winner and loser margins over the lists, and the count of wrong or invalid codes."""
     winner_margin, loser_margin, wrong = math.inf, math.inf, 0
@@ -366,43 +436,68 @@ def margin_error(model_margin, transistor_margin):
     return abs(model_margin - transistor_margin)
 
 
+SWEEP_COLUMNS = {"cell": ("v-sweep", "i(vu0)", "i(vdd)", "v(vc)"), "diode": ("v-sweep", "i(vvc)"),
+                 "cascode": ("v-sweep", "i(vu0)", "v(vcn)")}
+
+
+def bias_params(output, common, vdd):
+    """Replica pin currents, pedestal, cascode gate and fixed tail from the bias deck's two operating points."""
+    names = [f"i(vua{k})" for k in range(8)] + [f"i(vub{k})" for k in range(8)] + ["i(vu0)", "v(vcn)"]
+    pins = printed(output, names)
+    tails = [match for match in (re.match(r"^\s*i\(vvc\)\s*=\s*(\S+)\s*$", line) for line in output.splitlines())
+             if match]
+    if len(tails) != 2:
+        raise ModelError(f"bias printed {len(tails)} tail currents, expected 2")
+    try:
+        tail = [-float(match.group(1)) for match in tails]
+    except ValueError:
+        raise ModelError(f"bias printed a tail current that is not a number: {tails[0].group(1)}, {tails[1].group(1)}")
+    params = {}
+    for k in range(8):
+        params[f"REPLICA_A{k}"] = pins[f"i(vua{k})"]
+        params[f"REPLICA_B{k}"] = pins[f"i(vub{k})"]
+    params["PEDESTAL"] = pins["i(vu0)"]
+    params["FIXED_TAIL_I"] = tail[0]
+    params["FIXED_TAIL_G"] = (tail[1] - tail[0]) / (common[1] - common[0])
+    params["FIXED_TAIL_V"] = common[0]
+    for name in [n for n in params if n.startswith(("REPLICA", "PEDESTAL", "FIXED_TAIL_I"))]:
+        if not 0 < params[name] < 1e-6:
+            raise ModelError(f"{name} is {params[name]} A, outside the block's range")
+    params["VCN"] = pins["v(vcn)"]
+    if not 0 < params["VCN"] < vdd:
+        raise ModelError(f"vcn is {params['VCN']} V, outside the supply")
+    return params
+
+
+def sweep_tables(folder):
+    """The device deck's three tables, each with the columns that the fits read."""
+    tables = {}
+    for name, columns in SWEEP_COLUMNS.items():
+        table = {key.lower(): values for key, values in read_table(os.path.join(folder, f"{name}.dat")).items()}
+        missing = [column for column in columns if column not in table]
+        if missing:
+            raise ModelError(f"{name}.dat has no column {', '.join(missing)}")
+        tables[name] = table
+    return tables
+
+
 def characterise(env, corner, vdd, temp):
     folder = env["dir"]
     vt = BOLTZMANN * (temp + 273.15) / CHARGE
     params = {"VT": vt, "VDD": vdd}
 
-    # pin currents and tails
+    # pin currents, cascode gate and fixed tails
     common = (0.3, 0.5)
-    output = run_spice(folder, "bias", bias_deck(env, vdd, common))
-    names = [f"i(vua{k})" for k in range(8)] + [f"i(vub{k})" for k in range(8)] + ["i(vu0)"]
-    pins = printed(output, names)
-    tails = [value for line in output.splitlines()
-             for value in [re.match(r"^\s*i\(vvc\)\s*=\s*(\S+)", line)] if value]
-    if len(tails) != 2:
-        raise ModelError(f"bias printed {len(tails)} tail currents, expected 2")
-    tail = [-float(match.group(1)) for match in tails]
-    for k in range(8):
-        params[f"REPLICA_A{k}"] = pins[f"i(vua{k})"]
-        params[f"REPLICA_B{k}"] = pins[f"i(vub{k})"]
-    params["PEDESTAL"] = pins["i(vu0)"]
-    params["TAIL_I"] = tail[0]
-    params["TAIL_G"] = (tail[1] - tail[0]) / (common[1] - common[0])
-    params["TAIL_V"] = common[0]
-    for name in [n for n in params if n.startswith(("REPLICA", "PEDESTAL", "TAIL_I"))]:
-        if not 0 < params[name] < 1e-6:
-            raise ModelError(f"{name} is {params[name]} A, outside the block's range")
+    params.update(bias_params(run_spice(folder, "bias", bias_deck(env, vdd, common)), common, vdd))
 
-    # T and T*
+    # T, cascode, diode and T*
     run_spice(folder, "devices", device_deck(env, vdd))
-    table = {name.lower(): values for name, values in read_table(os.path.join(folder, "devices.dat")).items()}
-    for name in ("v-sweep", "i(vu0)", "i(vdd)", "v(vc)"):
-        if name not in table:
-            raise ModelError(f"devices.dat has no column {name}")
-    fitted, quality = device_fits(table, params["TAIL_I"], vt, vdd)
+    tables = sweep_tables(folder)
+    fitted, quality = device_fits(tables["cell"], tables["cascode"], tables["diode"], params)
     params.update(fitted)
 
     # followers and divider
-    upper, lower = (0.9, 1.05), (0.09, 0.17)
+    upper, lower = (0.9, 1.05), (0.04, 0.1)
     output = run_spice(folder, "path", path_deck(env, vdd, upper, lower))
     params.update(path_params(op_points(output, 3), upper, lower))
     return params, quality
@@ -423,14 +518,15 @@ def main(argv=None):
         params, quality = characterise(env, env["corner"], vdd, temp)
         for name, value in params.items():
             print(f"parameter {name} = {value:.6g}")
-        print(f"fit: T within {quality['t_fit_error']:.4f} and T* within {quality['star_fit_error']:.4f} in ln I, "
-              f"gate {quality['gate_low']:.3f} to {quality['gate_high']:.3f} V")
+        print(f"fit in ln I: T within {quality['t_fit_error']:.4f}, cascode within {quality['k_fit_error']:.4f}, "
+              f"T* within {quality['star_fit_error']:.4f}, diode within {quality['diode_fit_error']:.4f}; "
+              f"common node {quality['gate_low']:.3f} to {quality['gate_high']:.3f} V, "
+              f"cascode gate {quality['cascode_low']:.3f} to {quality['cascode_high']:.3f} V")
 
         text = run_model(env["dir"], params, env["corner"])
         print(text.rstrip())
         entries = model_lists(text)
-        if [entry["name"] for entry in entries] != ["upper", "lower", "permuted"]:
-            raise ModelError(f"model ran lists {[entry['name'] for entry in entries]}, expected upper, lower, permuted")
+        check_lists(entries)
         model = model_figures(entries)
 
         figures = dict(model)

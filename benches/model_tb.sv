@@ -38,6 +38,7 @@ module model_tb;
         apply("upper", 2, 9, 9, 10, 9, 9, 9, 9, 9);
         apply("lower", 5, 9, 9, 9, 9, 9, 10, 9, 9);
         apply("permuted", 3, 4, 1, 6, 7, 0, 3, 5, 2);
+        apply("dim", 6, 0, 0, 0, 0, 0, 0, 1, 0);
         $finish;
     end
 

@@ -17,60 +17,153 @@ def t_current(gate, drain, i0=3e-13, kappa=0.66, eta=0.0028):
     return i0 * math.exp(kappa * gate / VT) * (1 - math.exp(-drain / VT)) * math.exp(eta * drain / VT)
 
 
-def star_current(gate, source, i0=6e-14, kappa=0.81):
+def k_current(gate, drain, i0=1.1e-13, kappa=0.69, eta=0.0056):
+    return i0 * math.exp(kappa * gate / VT) * (1 - math.exp(-drain / VT)) * math.exp(eta * drain / VT)
+
+
+def star_current(gate, source, i0=4e-13, kappa=0.76):
     return i0 * math.exp(kappa * gate / VT) * (math.exp(-source / VT) - math.exp(-VDD / VT))
 
 
-def sweep_table(t=t_current, star=star_current):
-    """A device sweep as the model bench's deck writes it: drain inner, gate outer, currents into the sources."""
-    table = {"v-sweep": [], "i(vu0)": [], "i(vdd)": [], "v(vc)": []}
-    for g in range(46):
+def diode_current(voltage, i0=6.4e-12, kappa=0.68):
+    return i0 * math.exp(kappa * voltage / VT) * (1 - math.exp(-voltage / VT))
+
+
+FIXED = {"VT": VT, "VDD": VDD, "FIXED_TAIL_I": 55e-9, "FIXED_TAIL_G": 1.1e-8, "FIXED_TAIL_V": 0.3}
+
+
+def sweeps(t=t_current, k=k_current, star=star_current, diode=diode_current):
+    """The device deck's tables: drain inner, gate outer, currents into the sources as ngspice reports them."""
+    cell = {"v-sweep": [], "i(vu0)": [], "i(vdd)": [], "v(vc)": []}
+    for g in range(51):
+        gate = 0.15 + 0.01 * g
+        for d in range(71):
+            drain = 0.02 * d
+            cell["v-sweep"].append(drain)
+            cell["v(vc)"].append(gate)
+            cell["i(vu0)"].append(-t(gate, drain) if drain > 0 else 0.0)
+            cell["i(vdd)"].append(-star(drain, gate))
+    cascode = {"v-sweep": [], "i(vu0)": [], "v(vcn)": []}
+    for g in range(81):
         gate = 0.2 + 0.01 * g
         for d in range(71):
             drain = 0.02 * d
-            table["v-sweep"].append(drain)
-            table["v(vc)"].append(gate)
-            table["i(vu0)"].append(-t(gate, drain) if drain > 0 else 0.0)
-            table["i(vdd)"].append(-star(drain, gate))
-    return table
+            cascode["v-sweep"].append(drain)
+            cascode["v(vcn)"].append(gate)
+            cascode["i(vu0)"].append(-k(gate, drain) if drain > 0 else 0.0)
+    voltages = [0.1 + 0.005 * n for n in range(121)]
+    diode_table = {"v-sweep": voltages, "i(vvc)": [-diode(v) for v in voltages]}
+    return {"cell": cell, "cascode": cascode, "diode": diode_table}
+
+
+def fits(tables, params=FIXED):
+    return model.device_fits(tables["cell"], tables["cascode"], tables["diode"], params)
 
 
 def list_line(name, winner, code, valid, thr, u):
     return f"list {name} {winner} {code} {valid} {thr:.6f} 0.99 0.12 " + " ".join(f"{v:.6f}" for v in u)
 
 
+def bias_output(vcn=0.8037, tail=(-5.5e-8, -5.72e-8)):
+    lines = [f"i(vua{k}) = {1.0e-08 if k == 0 else 9.0e-09:.6e}" for k in range(8)]
+    lines += [f"i(vub{k}) = {1.0e-08 if k == 0 else 9.0e-09:.6e}" for k in range(8)]
+    lines += ["i(vu0) = 1.097e-10", f"v(vcn) = {vcn}", f"i(vvc) = {tail[0]}", "i(vvca) = -5.5e-08",
+              "i(vvcb) = -5.5e-08", f"i(vvc) = {tail[1]}", "i(vvca) = -5.7e-08", "i(vvcb) = -5.7e-08"]
+    return "\n".join(lines) + "\n"
+
+
 class DeviceFit(unittest.TestCase):
 
     def test_known_parameters_come_back(self):
-        params, quality = model.device_fits(sweep_table(), 330e-9, VT, VDD)
-        self.assertAlmostEqual(params["T_I0"] / 3e-13, 1, places=6)
-        self.assertAlmostEqual(params["T_KAPPA"], 0.66, places=6)
-        self.assertAlmostEqual(params["T_ETA"], 0.0028, places=7)
-        self.assertAlmostEqual(params["S_I0"] / 6e-14, 1, places=6)
-        self.assertAlmostEqual(params["S_KAPPA"], 0.81, places=6)
-        self.assertLess(quality["t_fit_error"], 1e-9)
+        params, quality = fits(sweeps())
+        expected = {"T_I0": 3e-13, "T_KAPPA": 0.66, "T_ETA": 0.0028, "K_I0": 1.1e-13, "K_KAPPA": 0.69,
+                    "K_ETA": 0.0056, "S_I0": 4e-13, "S_KAPPA": 0.76, "D_I0": 6.4e-12, "D_KAPPA": 0.68}
+        for name, value in expected.items():
+            self.assertAlmostEqual(params[name] / value, 1, places=6, msg=name)
+        for name in ("t_fit_error", "k_fit_error", "star_fit_error", "diode_fit_error"):
+            self.assertLess(quality[name], 1e-9, msg=name)
 
     def test_gate_window_follows_the_current(self):
         # twice the current moves the window down by about Vt ln 2 / kappa, 27 mV
-        _, base = model.device_fits(sweep_table(), 330e-9, VT, VDD)
-        _, double = model.device_fits(sweep_table(t=lambda g, d: 2 * t_current(g, d)), 330e-9, VT, VDD)
+        _, base = fits(sweeps())
+        _, double = fits(sweeps(t=lambda g, d: 2 * t_current(g, d)))
         self.assertAlmostEqual(base["gate_low"] - double["gate_low"], 0.03, delta=0.011)
 
-    def test_swapped_drain_sign_is_caught(self):
-        table = sweep_table(t=lambda g, d: t_current(g, d, eta=-0.0028))
-        params, _ = model.device_fits(table, 330e-9, VT, VDD)
-        self.assertLess(params["T_ETA"], 0)
+    def test_twice_the_cascode_current_doubles_its_i0(self):
+        base, _ = fits(sweeps())
+        double, _ = fits(sweeps(k=lambda g, d: 2 * k_current(g, d)))
+        self.assertAlmostEqual(double["K_I0"] / base["K_I0"], 2, places=5)
+        self.assertAlmostEqual(double["K_KAPPA"], base["K_KAPPA"], places=6)
+        self.assertAlmostEqual(double["T_I0"], base["T_I0"], delta=1e-6 * base["T_I0"])
+
+    def test_twice_the_diode_current_doubles_its_i0(self):
+        base, _ = fits(sweeps())
+        double, _ = fits(sweeps(diode=lambda v: 2 * diode_current(v)))
+        self.assertAlmostEqual(double["D_I0"] / base["D_I0"], 2, places=6)
+
+    def test_tail_is_fixed_part_plus_diode(self):
+        params = dict(FIXED, D_I0=6.4e-12, D_KAPPA=0.68)
+        expected = 55e-9 + 1.1e-8 * 0.1 + diode_current(0.4)
+        self.assertAlmostEqual(model.tail_current(params, 0.4) / expected, 1, places=12)
+        self.assertAlmostEqual(model.tail_current(params, 0.4) - model.tail_current(params, 0.3),
+                               1.1e-9 + diode_current(0.4) - diode_current(0.3), delta=1e-18)
+
+    def test_star_window_follows_the_tail(self):
+        # a tail four times larger moves the window past T* currents of a quarter of it; the fit is still exact
+        params, quality = fits(sweeps(), dict(FIXED, FIXED_TAIL_I=220e-9))
+        self.assertAlmostEqual(params["S_KAPPA"], 0.76, places=6)
+        self.assertLess(quality["star_fit_error"], 1e-9)
+
+    def test_swapped_drain_sign_fails(self):
+        with self.assertRaises(model.ModelError):
+            fits(sweeps(t=lambda g, d: t_current(g, d, eta=-0.0028)))
+        with self.assertRaises(model.ModelError):
+            fits(sweeps(k=lambda g, d: k_current(g, d, eta=-0.0056)))
+
+    def test_swapped_diode_sign_fails(self):
+        tables = sweeps()
+        tables["diode"]["i(vvc)"] = [-value for value in tables["diode"]["i(vvc)"]]
+        with self.assertRaises(model.ModelError):
+            fits(tables)
 
     def test_empty_window_fails(self):
-        table = sweep_table(t=lambda g, d: 1e-6 * t_current(g, d))
         with self.assertRaises(model.ModelError):
-            model.device_fits(table, 330e-9, VT, VDD)
+            fits(sweeps(t=lambda g, d: 1e-6 * t_current(g, d)))
+        with self.assertRaises(model.ModelError):
+            fits(sweeps(k=lambda g, d: 1e-12 * k_current(g, d)))
 
     def test_dead_device_fails(self):
-        table = sweep_table()
-        table["i(vu0)"] = [0.0] * len(table["i(vu0)"])
-        with self.assertRaises(model.ModelError):
-            model.device_fits(table, 330e-9, VT, VDD)
+        for table, column in (("cell", "i(vu0)"), ("cascode", "i(vu0)"), ("cell", "i(vdd)")):
+            tables = sweeps()
+            tables[table][column] = [0.0] * len(tables[table][column])
+            with self.assertRaises(model.ModelError, msg=f"{table} {column}"):
+                fits(tables)
+
+    def test_sweep_tables_need_every_file_and_column(self):
+        tables = model.sweep_tables(os.path.join(CASES, "model_sweeps"))
+        self.assertEqual(tables["cascode"]["v(vcn)"], [0.3, 0.3, 0.31, 0.31])
+        for folder in ("model_sweeps_no_column", "model_sweeps_no_diode"):
+            with self.assertRaises((model.ModelError, model.MeasureError), msg=folder):
+                model.sweep_tables(os.path.join(CASES, folder))
+
+
+class Bias(unittest.TestCase):
+
+    def test_known_values(self):
+        params = model.bias_params(bias_output(), (0.3, 0.5), VDD)
+        self.assertAlmostEqual(params["VCN"], 0.8037)
+        self.assertAlmostEqual(params["FIXED_TAIL_I"], 5.5e-8)
+        self.assertAlmostEqual(params["FIXED_TAIL_G"], 1.1e-8)
+        self.assertEqual(params["FIXED_TAIL_V"], 0.3)
+        self.assertAlmostEqual(params["REPLICA_A0"], 1e-8)
+        self.assertAlmostEqual(params["PEDESTAL"], 1.097e-10)
+
+    def test_missing_or_garbled_output_fails(self):
+        cases = (bias_output().replace("v(vcn)", "v(vcx)"), bias_output(vcn=2.1), bias_output(tail=(-5.5e-8, "nan?")),
+                 bias_output(tail=(5.5e-8, 5.7e-8)), "\n".join(bias_output().splitlines()[:-3]))
+        for output in cases:
+            with self.assertRaises(model.ModelError):
+                model.bias_params(output, (0.3, 0.5), VDD)
 
 
 class LevelPath(unittest.TestCase):
@@ -138,6 +231,17 @@ class ModelLists(unittest.TestCase):
         with self.assertRaises(model.ModelError):
             model.model_lists("nothing here")
 
+    def test_lists_follow_the_levels_bench(self):
+        u = [0.05] * 8
+        lines = {name: list_line(name, winner, winner, 1, 0.5, u) for name, winner in model.LISTS}
+        model.check_lists(model.model_lists("\n".join(lines.values())))
+        for broken in (["upper", "lower", "permuted"], ["upper", "lower", "dim", "permuted"]):
+            with self.assertRaises(model.ModelError, msg=broken):
+                model.check_lists(model.model_lists("\n".join(lines[name] for name in broken)))
+        wrong_winner = "\n".join(list(lines.values())[:3] + [list_line("dim", 5, 5, 1, 0.5, u)])
+        with self.assertRaises(model.ModelError):
+            model.check_lists(model.model_lists(wrong_winner))
+
     def test_margin_error_both_orders(self):
         self.assertAlmostEqual(model.margin_error(416.6, 413.6), 3.0, places=9)
         self.assertAlmostEqual(model.margin_error(413.6, 416.6), 3.0, places=9)
@@ -155,15 +259,28 @@ class Package(unittest.TestCase):
             model.package({"T_I0": float("nan")}, "tt")
 
 
-class Inline(unittest.TestCase):
+class LevelsDeck(unittest.TestCase):
+
+    ENV = {"header": "corner.spice", "netlist": "cells.spice"}
 
     def test_include_is_typed_in(self):
-        text = model.inline(os.path.join(CASES, "model_inline_plain.sp"), CASES)
-        self.assertEqual(text.splitlines(), ["model inline case with no logic", "R1 a 0 1k", ".end"])
+        text = model.levels_deck(self.ENV, os.path.join(CASES, "model_inline_plain.sp"))
+        self.assertEqual(text.splitlines(), ["model inline case with no logic", ".include corner.spice",
+                                             ".include cells.spice", "R1 a 0 1k", ".end"])
 
-    def test_missing_logic_image_fails(self):
-        with self.assertRaises(model.ModelError):
-            model.inline(os.path.join(CASES, "model_inline.sp"), CASES)
+    def test_comment_naming_the_cosimulation_passes(self):
+        text = model.levels_deck(self.ENV, os.path.join(CASES, "model_inline_comment.sp"))
+        self.assertIn("R1 a 0 1k", text)
+
+    def test_cosimulated_logic_fails(self):
+        # listed misses: logic in an included file, and logic typed into the deck in capitals
+        for case in ("model_inline.sp", "model_inline_cosim.sp"):
+            with self.assertRaisesRegex(model.ModelError, "cosimulated logic", msg=case):
+                model.levels_deck(self.ENV, os.path.join(CASES, case))
+
+    def test_the_bench_deck_has_no_cosimulated_logic(self):
+        text = model.levels_deck(self.ENV)
+        self.assertIn("wta8_core", text)
 
 
 class Record(unittest.TestCase):
