@@ -109,7 +109,7 @@ class DeviceFit(unittest.TestCase):
                                1.1e-9 + diode_current(0.4) - diode_current(0.3), delta=1e-18)
 
     def test_star_window_follows_the_tail(self):
-        # a tail four times larger moves the window past T* currents of a quarter of it; the fit is still exact
+        # a tail four times larger picks other T* points, and the fit stays exact
         params, quality = fits(sweeps(), dict(FIXED, FIXED_TAIL_I=220e-9))
         self.assertAlmostEqual(params["S_KAPPA"], 0.76, places=6)
         self.assertLess(quality["star_fit_error"], 1e-9)
