@@ -1,10 +1,10 @@
 wta_array core alone, the three arrays on one list
 * every array takes the upper list (input 2 wins) from ideal sources, and each common node the
-* fixed part of bias's tail, 2 units of 25 nA, from an ideal sink; each array's own diode carries
+* fixed part of bias's tail, one unit of 25 nA, from an ideal sink; each array's own diode carries
 * the rest
 * the levels are read at the end of a power-up transient, which needs no operating point and
 * fails if a winner loop still rings
-.param iwin = 10n ilose = 9n iunit = 25n itail = {2*iunit}
+.param iwin = 10n ilose = 9n iunit = 25n itail = {iunit}
 
 * every ideal current ramps with the supply: at t = 0 the cascodes leave a u node no path, and a
 * fixed input charges it to kilovolts, which the run cannot discharge
@@ -70,7 +70,7 @@ Itb vcb 0 pwl(0 0 10u {itail})
 * cascode gate, bias's copies of the cascode (XJ1) and t (XJ0) under a quarter unit, as XP4 gives
 Icn vdd vcn pwl(0 0 10u {iunit/4})
 XJ1 vcn vcn vxn 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XJ0 vxn vxn 0 0 sky130_fd_pr__nfet_01v8 w=17.5 l=8.5 ad=5.075 as=5.075 pd=35.58 ps=35.58
+XJ0 vxn vxn 0 0 sky130_fd_pr__nfet_01v8 w=15 l=8.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 Xdut u0 u1 u2 u3 u4 u5 u6 u7 vc ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 vca ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 vcb vcn vdd 0 wta_array
 

@@ -1,6 +1,5 @@
 wta8 supply current with the clock running
 .include $ROOT/circuits/wta8.spice
-.include $ROOT/circuits/logic.spice
 
 * the block's own rail; pixel and reference currents come from their own
 Vdd vdd 0 {vdd}
@@ -25,16 +24,34 @@ Cp5 in5 0 200f
 Cp6 in6 0 200f
 Cp7 in7 0 200f
 
+* analog core and comparators; the logic is cosimulated elsewhere and draws nothing from this rail
 Vclk clkin 0 pulse(0 {vdd} 3u 10n 10n 4.99u 10u)
 Rclk clkin clk 1k
-Rrst rstin rst_n 1k
-Vrst rstin 0 {vdd}
-
-Xdut in0 in1 in2 in3 in4 in5 in6 in7 iref clk rst_n code0 code1 code2 valid dhi dlo thr vdd 0 wta8
-Ccode0 code0 0 10f
-Ccode1 code1 0 10f
-Ccode2 code2 0 10f
-Cvalid valid 0 10f
+Xdut in0 in1 in2 in3 in4 in5 in6 in7 iref u0 u1 u2 u3 u4 u5 u6 u7 dhi dlo thr vdd 0 wta8_core
+Xcmp0 u0 thr clk q0 vdd 0 strongarm
+Xcmp1 u1 thr clk q1 vdd 0 strongarm
+Xcmp2 u2 thr clk q2 vdd 0 strongarm
+Xcmp3 u3 thr clk q3 vdd 0 strongarm
+Xcmp4 u4 thr clk q4 vdd 0 strongarm
+Xcmp5 u5 thr clk q5 vdd 0 strongarm
+Xcmp6 u6 thr clk q6 vdd 0 strongarm
+Xcmp7 u7 thr clk q7 vdd 0 strongarm
+Cu0 u0 0 20f
+Cu1 u1 0 20f
+Cu2 u2 0 20f
+Cu3 u3 0 20f
+Cu4 u4 0 20f
+Cu5 u5 0 20f
+Cu6 u6 0 20f
+Cu7 u7 0 20f
+Cq0 q0 0 5f
+Cq1 q1 0 5f
+Cq2 q2 0 5f
+Cq3 q3 0 5f
+Cq4 q4 0 5f
+Cq5 q5 0 5f
+Cq6 q6 0 5f
+Cq7 q7 0 5f
 
 .control
 save i(Vdd)
