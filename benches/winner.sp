@@ -1,4 +1,4 @@
-wta8 winner loops, damping of each array and the ripple after a reference bump
+wta8 winner loops, damping of each array by ac and by a step, and the ripple after a reference bump
 .include $ROOT/circuits/wta8.spice
 .include $ROOT/benches/core_start.inc
 .option noopiter gminsteps=0
@@ -47,7 +47,7 @@ Cu5 u5 0 20f
 Cu6 u6 0 20f
 Cu7 u7 0 20f
 
-* probes, one array at a time in the ac runs
+* probes, one array at a time in the ac runs, and the common-node steps
 * the bump reaches the tails only through the reference gate line, about 50 pF, which moves vc by a few
 * microvolts, so the probes also draw 5% of each tail for the same 2 us to disturb every winner loop
 Iprobe_main 0 xdut.vc dc 0 ac 0 pwl(0 0 20u 0 20.01u 15n 22u 15n 22.01u 0)
@@ -72,6 +72,7 @@ end
 * the loop closes inside wta_array, so no port breaks it: the winner's u against a current into the
 * common node is a second-order low pass, and its gain where the phase has turned by 90 degrees is
 * the dc gain over twice the damping ratio; the phase margin is that of the equivalent loop
+echo "case margin_deg" > winner_ac.txt
 
 * main array, winner u2
 alter @iprobe_main[acmag] = 1
@@ -92,7 +93,7 @@ let f0_khz = f0/1e3
 echo "winner_loop_margin_main_deg = $&pm"
 echo "winner_loop_damping_main = $&zeta"
 echo "winner_loop_f0_main_khz = $&f0_khz"
-set pm_main = "$&pm"
+echo "main $&pm" >> winner_ac.txt
 alter @iprobe_main[acmag] = 0
 
 * replica a, winner ua0
@@ -114,7 +115,7 @@ let f0_khz = f0/1e3
 echo "winner_loop_margin_a_deg = $&pm"
 echo "winner_loop_damping_a = $&zeta"
 echo "winner_loop_f0_a_khz = $&f0_khz"
-set pm_a = "$&pm"
+echo "a $&pm" >> winner_ac.txt
 alter @iprobe_a[acmag] = 0
 
 * replica b, winner ub0
@@ -136,19 +137,38 @@ let f0_khz = f0/1e3
 echo "winner_loop_margin_b_deg = $&pm"
 echo "winner_loop_damping_b = $&zeta"
 echo "winner_loop_f0_b_khz = $&f0_khz"
-set pm_b = "$&pm"
+echo "b $&pm" >> winner_ac.txt
 alter @iprobe_b[acmag] = 0
 
-let worst = $pm_main
-if $pm_a < worst
-  let worst = $pm_a
-end
-if $pm_b < worst
-  let worst = $pm_b
-end
-echo "winner_loop_margin_deg = $&worst"
+* a step of 5 nA into each common node in turn, 30 us apart, with the bump held off; the post script
+* reads the wrong-way move, the overshoot and the decay from the table
+alter @iref[pwl] = [ 0 1n 1 1n ]
+alter @iprobe_main[pwl] = [ 0 0 10u 0 10.01u 5n ]
+alter @iprobe_a[pwl] = [ 0 0 40u 0 40.01u 5n ]
+alter @iprobe_b[pwl] = [ 0 0 70u 0 70.01u 5n ]
+save all @iprobe_main[current] @iprobe_a[current] @iprobe_b[current]
+tran 0.05u 100u 0 0.05u
+set wr_singlescale
+set wr_vecnames
+wrdata winner_step.dat @iprobe_main[current] @iprobe_a[current] @iprobe_b[current] v(u2) v(xdut.ua0) v(xdut.ub0)
+meas tran rest_main find v(u2) at=9.9u
+meas tran moved_main find v(u2) at=39.9u
+meas tran rest_a find v(xdut.ua0) at=39.9u
+meas tran moved_a find v(xdut.ua0) at=69.9u
+meas tran rest_b find v(xdut.ub0) at=69.9u
+meas tran moved_b find v(xdut.ub0) at=99.9u
+let move_main = abs(moved_main - rest_main)
+let move_a = abs(moved_a - rest_a)
+let move_b = abs(moved_b - rest_b)
+set move_main = "$&move_main"
+set move_a = "$&move_a"
+set move_b = "$&move_b"
 
 * bump with trapezoidal steps of at most 0.1 us, then the ripple 300 to 400 us after it
+alter @iref[pwl] = [ 0 1n 20u 1n 20.01u 1.05n 22u 1.05n 22.01u 1n ]
+alter @iprobe_main[pwl] = [ 0 0 20u 0 20.01u 15n 22u 15n 22.01u 0 ]
+alter @iprobe_a[pwl] = [ 0 0 20u 0 20.01u 15n 22u 15n 22.01u 0 ]
+alter @iprobe_b[pwl] = [ 0 0 20u 0 20.01u 15n 22u 15n 22.01u 0 ]
 tran 0.05u 422u 0 0.1u
 let ripple = 0
 foreach node u0 u1 u2 u3 u4 u5 u6 u7 xdut.ua0 xdut.ua1 xdut.ua2 xdut.ua3 xdut.ua4 xdut.ua5 xdut.ua6 xdut.ua7 xdut.ub0 xdut.ub1 xdut.ub2 xdut.ub3 xdut.ub4 xdut.ub5 xdut.ub6 xdut.ub7 dhi dlo thr
@@ -158,27 +178,81 @@ foreach node u0 u1 u2 u3 u4 u5 u6 u7 xdut.ua0 xdut.ua1 xdut.ua2 xdut.ua3 xdut.ua
   end
 end
 meas tran kick_vc pp v(xdut.vc) from=19u to=40u
-if kick_vc < 1e-3
-  echo "Error: the bump does not show on vc"
-  quit 1
-end
-let kick_vc_mv = 1000*kick_vc
-echo "bump_vc_mv = $&kick_vc_mv"
 meas tran kick_vca pp v(xdut.vca) from=19u to=40u
-if kick_vca < 1e-3
-  echo "Error: the bump does not show on vca"
-  quit 1
-end
-let kick_vca_mv = 1000*kick_vca
-echo "bump_vca_mv = $&kick_vca_mv"
 meas tran kick_vcb pp v(xdut.vcb) from=19u to=40u
-if kick_vcb < 1e-3
-  echo "Error: the bump does not show on vcb"
+let kick_vc_mv = 1000*kick_vc
+let kick_vca_mv = 1000*kick_vca
+let kick_vcb_mv = 1000*kick_vcb
+echo "bump_vc_mv = $&kick_vc_mv"
+echo "bump_vca_mv = $&kick_vca_mv"
+echo "bump_vcb_mv = $&kick_vcb_mv"
+
+* the diodes hold each common node within a few mV, so the bump is judged on each winner's u: its
+* swing must reach a third of the static move that 15 nA gives by the step runs
+meas tran kick_main pp v(u2) from=19u to=40u
+meas tran kick_a pp v(xdut.ua0) from=19u to=40u
+meas tran kick_b pp v(xdut.ub0) from=19u to=40u
+let bump_main = kick_main/(3*$move_main)
+let bump_a = kick_a/(3*$move_a)
+let bump_b = kick_b/(3*$move_b)
+echo "bump_main_share = $&bump_main"
+echo "bump_a_share = $&bump_a"
+echo "bump_b_share = $&bump_b"
+if bump_main < 0.33 or bump_a < 0.33 or bump_b < 0.33
+  echo "Error: the bump does not disturb every winner loop"
   quit 1
 end
-let kick_vcb_mv = 1000*kick_vcb
-echo "bump_vcb_mv = $&kick_vcb_mv"
 let ripple_mv = 1000*ripple
 echo "level_ripple_mv = $&ripple_mv"
+
+* dim winner, 1 nA on in6 and the rest dark, ac and a 1 nA step into the main common node
+alter @iref[pwl] = [ 0 1n 1 1n ]
+alter @iprobe_b[pwl] = [ 0 0 1 0 ]
+alter @iprobe_a[pwl] = [ 0 0 1 0 ]
+alter @iprobe_main[pwl] = [ 0 0 1 0 ]
+alter @i0[dc] = 0
+alter @i1[dc] = 0
+alter @i2[dc] = 0
+alter @i3[dc] = 0
+alter @i4[dc] = 0
+alter @i5[dc] = 0
+alter @i6[dc] = 1n
+alter @i7[dc] = 0
+op
+if v(thr) > v(dhi) or v(thr) < v(dlo) or v(dhi) > v(vdd)
+  echo "Error: false operating point with the dim winner"
+  quit 1
+end
+foreach node u0 u1 u2 u3 u4 u5 u7
+  if v($node) > v(u6) - 0.1
+    echo "Error: u6 does not win with the dim list"
+    quit 1
+  end
+end
+print v(u6) v(u2) v(xdut.vc) v(thr)
+alter @iprobe_main[acmag] = 1
+ac dec 50 1k 10meg
+let h = v(u6)
+let mag = abs(h)
+let turn = 180/pi*(cph(h) - cph(h)[0])
+meas ac f0 when turn=-90
+meas ac at_f0 find mag when turn=-90
+if length(at_f0) > 0
+else
+  echo "Error: the dim winner's response never turns by 90 degrees"
+  quit 1
+end
+let zeta = mag[0]/(2*at_f0)
+let pm = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
+let f0_khz = f0/1e3
+echo "winner_loop_margin_dim_deg = $&pm"
+echo "winner_loop_damping_dim = $&zeta"
+echo "winner_loop_f0_dim_khz = $&f0_khz"
+echo "dim $&pm" >> winner_ac.txt
+alter @iprobe_main[acmag] = 0
+
+alter @iprobe_main[pwl] = [ 0 0 10u 0 10.01u 1n ]
+tran 0.05u 40u 0 0.05u
+wrdata winner_dim.dat @iprobe_main[current] v(u6)
 .endc
 .end
