@@ -9,7 +9,7 @@ include mk/flow.mk
 
 .DEFAULT_GOAL := all
 
-.PHONY: all lists netlists check-netlists unit test crossings clean
+.PHONY: all lists netlists check-netlists unit test crossings arrays-alone clean
 
 all: lists
 
@@ -32,6 +32,9 @@ test: rtl layout check-netlists unit
 
 crossings: rtl layout
 	python3 scripts/crossings.py
+
+arrays-alone: check-netlists
+	signoff sim $(CONFIG) arrays_alone --corner tt,ss
 
 clean:
 	rm -rf build

@@ -160,6 +160,10 @@ meas tran moved_b find v(xdut.ub0) at=99.9u
 let move_main = abs(moved_main - rest_main)
 let move_a = abs(moved_a - rest_a)
 let move_b = abs(moved_b - rest_b)
+if move_main < 1e-5 or move_a < 1e-5 or move_b < 1e-5
+  echo "Error: a common-node step does not move its winner"
+  quit 1
+end
 set move_main = "$&move_main"
 set move_a = "$&move_a"
 set move_b = "$&move_b"
@@ -230,6 +234,7 @@ foreach node u0 u1 u2 u3 u4 u5 u7
   end
 end
 print v(u6) v(u2) v(xdut.vc) v(thr)
+
 alter @iprobe_main[acmag] = 1
 ac dec 50 1k 10meg
 let h = v(u6)

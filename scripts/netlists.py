@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Types out the regular netlists circuits/wta_array.spice and circuits/replica_sources.spice."""
+"""Types out the regular netlists circuits/wta_array.spice and circuits/replica_sources.spice, and the
+arrays-alone bench's netlist benches/arrays_alone.spice."""
 
 import pathlib
 import sys
@@ -25,7 +26,7 @@ MAIN_CAP = 4.4
 REPLICA_CAP = 8.6
 
 
-def cell(tag, node, common, k, cap, first):
+def cell(tag, node, common, k, cap, first, star_gate=None):
     drain = f"x{tag}{k}"
     notes = {
         "T": "60 um2 and 1.53% offset sigma, l outside the 4-8 um bin; a larger gate loads the common node "
@@ -37,7 +38,7 @@ def cell(tag, node, common, k, cap, first):
     lines = [mos(f"T{tag}{k}", drain, common, "vss", "vss", "nfet", *T_SIZE, notes.get("T", "")),
              mos(f"K{tag}{k}", node, "vcn", drain, "vss", "nfet", *CASCODE_SIZE, notes.get("K", ""))]
     for unit in range(STAR_UNITS):
-        lines.append(mos(f"S{tag}{k}_{unit}", "vdd", node, common, "vss", "nfet", *STAR_SIZE,
+        lines.append(mos(f"S{tag}{k}_{unit}", "vdd", star_gate or node, common, "vss", "nfet", *STAR_SIZE,
                          notes.get("S", "") if unit == 0 else ""))
     line = f"XC{tag}{k} {node} vss sky130_fd_pr__cap_mim_m3_1 w={cap} l={cap}"
     lines.append(line + (f"  $ {notes['C']}" if "C" in notes else ""))
@@ -100,12 +101,68 @@ def replica_sources():
     return "\n".join(lines)
 
 
+# arrays-alone bench
+ALONE_WINNER = 2
+ALONE_WIRE = "20f"
+# ideal stand-ins for bias's XP1 (one unit into the vbn diode) and XP4 (a quarter unit into the vcn stack)
+BIAS_UNIT = "25n"
+CASCODE_BIAS = "6.25n"
+
+
+def bias_copies():
+    """vbn's diode, the fixed tail units on vc and vcn's stack, as circuits/bias.spice has them."""
+    copies = []
+    for line in (ROOT / "circuits" / "bias.spice").read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if not fields or not fields[0].startswith("X") or len(fields) < 5:
+            continue
+        name, drain, gate = fields[:3]
+        if name in ("XN0", "XJ1", "XJ0") or (drain == "vc" and gate == "vbn"):
+            copies.append(" ".join(fields))
+    return copies
+
+
+def alone_array(name, cells, open_loop=False):
+    """The main array alone, with ideal inputs, its tail and the cascode gate bias.
+
+    With open_loop the winner's T* gates sit on the port star, where a loop probe goes in.
+    """
+    winner = f"u{ALONE_WINNER}"
+    ports = [winner, "star", "vc"] if open_loop else [winner, "vc"]
+    lines = [f"\n.subckt {name} {' '.join(ports)} vdd vss",
+             "\n* copies of the vbn diode, fixed tail and cascode gate stack of bias"]
+    lines += bias_copies()
+    lines += [f"Ivbn vdd vbn {BIAS_UNIT}", f"Ivcn vdd vcn {CASCODE_BIAS}", "\n* inputs and u wires"]
+    for k in range(cells):
+        lines.append(f"I{k} vdd u{k} {'10n' if k == ALONE_WINNER else '9n'}")
+    lines += [f"Cw{k} u{k} vss {ALONE_WIRE}" for k in range(cells)]
+    lines.append("\n* cells")
+    for k in range(cells):
+        star = "star" if open_loop and k == ALONE_WINNER else None
+        lines += cell("", f"u{k}", "vc", k, MAIN_CAP, first=False, star_gate=star)
+    lines += damping_diode("", "vc")
+    lines.append(f".ends {name}")
+    return lines
+
+
+def arrays_alone():
+    lines = [STAMP.rstrip("\n")]
+    lines += alone_array("alone8", 8)
+    lines += alone_array("alone32", 32)
+    lines += alone_array("alone8_open", 8, open_loop=True)
+    return "\n".join(lines) + "\n"
+
+
 def main():
-    outputs = {"wta_array.spice": wta_array(), "replica_sources.spice": replica_sources()}
+    outputs = {
+        ROOT / "circuits" / "wta_array.spice": wta_array(),
+        ROOT / "circuits" / "replica_sources.spice": replica_sources(),
+        ROOT / "benches" / "arrays_alone.spice": arrays_alone(),
+    }
     check = "--check" in sys.argv[1:]
     stale = []
-    for name, text in outputs.items():
-        path = ROOT / "circuits" / name
+    for path, text in outputs.items():
+        name = str(path.relative_to(ROOT))
         if check:
             if not path.exists() or path.read_text() != text:
                 stale.append(name)

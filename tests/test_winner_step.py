@@ -236,6 +236,18 @@ class Failures(unittest.TestCase):
     def test_coarse_steps(self):
         self.assertIn("longer than", self.failing(write_run(self.responses, coarse=True)))
 
+    def test_falling_drive(self):
+        folder = write_run(self.responses)
+        path = os.path.join(folder, "winner_dim.dat")
+        with open(path) as handle:
+            lines = handle.readlines()
+        rows = [line.split() for line in lines[1:]]
+        with open(path, "w") as handle:
+            handle.write(lines[0])
+            for time, drive, node in rows:
+                handle.write(f"{time} {-float(drive):.10e} {node}\n")
+        self.assertIn("does not rise", self.failing(folder))
+
     def test_no_move(self):
         self.responses["b"] = lambda t: 0.0
         self.assertIn("b:", self.failing(write_run(self.responses)))

@@ -74,6 +74,7 @@ crossing runs (`make crossings`) are tabled with their date and commands; all ar
 | `make` | builds the logic and the core's layout and runs the lists bench at tt, printing code and valid at every strobe |
 | `make test` | what CI runs: builds the logic and the layout, checks the generated netlists, runs the unit tests, `signoff run signoff/wta_array.toml` and `signoff run signoff/wta8.toml` |
 | `make crossings` | runs each block's shortest bench at the crossings outside CI and writes doc/crossings.rst |
+| `make arrays-alone` | runs the main array alone at 8 and 32 cells (benches/arrays_alone.spice, typed out by scripts/netlists.py) at tt and ss, and prints each winner loop's damping and the open-loop phase margin of 8 cells |
 | `make layout`, `make layout-png` | draws build/gds/wta_array.gds, and its picture in doc/ |
 | `make flow` | runs the PDK's stock OpenROAD flow on the logic for sky130hd into build/flow and prints its slack and routing violations |
 | `make model-record` | runs 10,000 random lists at each corner on the real-number model and writes doc/model_record.rst (about 20 minutes) |
