@@ -34,7 +34,9 @@ Ita avc 0 {iunit}
 Itra avca 0 {iunit}
 Itrb avcb 0 {iunit}
 Xa au0 au1 au2 au3 au4 au5 au6 au7 avc ara0 ara1 ara2 ara3 ara4 ara5 ara6 ara7 avca
-+ arb0 arb1 arb2 arb3 arb4 arb5 arb6 arb7 avcb vcn vdd 0 wta_array
++ arb0 arb1 arb2 arb3 arb4 arb5 arb6 arb7 avcb vcn vdda 0 wta_array
+* core a's own supply carries only the t* currents, so that it gives the current of a winner's t* unit
+Vdda vdda 0 {vdd}
 
 * cascode gate, bias's copies of the cascode (XJ1) and t (XJ0) under a quarter unit, as XP4 gives
 Icn vdd vcn {iunit/4}
@@ -94,6 +96,9 @@ let winner_v = v(bu2)
 let common_v = v(bvc)
 echo "winner_u_v = $&winner_v"
 echo "common_v = $&common_v"
+* the three winners' t* carry every t* current; four units each
+let star_unit_na = -1e9*i(vdda)/12
+echo "star_unit_na = $&star_unit_na"
 
 * common node driven: t's transconductance and feed-forward into u, and the node's own terms
 alter @vbc[acmag] = 1
