@@ -1,6 +1,13 @@
 wta8 levels, power-up transient through the four test lists
 .include $ROOT/circuits/wta8.spice
 
+* at the default reltol of 1e-3, 7 of 90 mismatch samples of the cascoded cell left the power-up on a false
+* state 7 to 40 us in: dhi, dlo or thr jumped above the supply or below ground in under 0.1 us, in sample 18
+* at tt just after a step of 2.3 us was cut back, and stayed there; in sample 15 at ss thr reached 3.9 kV,
+* where the body resistance of the kit's poly resistor model turns negative; at 1e-4 all seven power up
+* (each checked to 120 us, and sample 18 at tt to the end), with about a fifth more time points
+.option reltol=1e-4
+
 * supplies ramped from zero; pixel and reference currents come from their own rail
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vpix vpix 0 pwl(0 0 10u {vdd})

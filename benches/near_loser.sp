@@ -1,7 +1,9 @@
 wta8 near loser, one loser of the upper list raised towards the 10 nA winner
 .include $ROOT/circuits/wta8.spice
 .include $ROOT/benches/core_start.inc
-.option noopiter gminsteps=0
+* source stepping alone from the guess along the divider; at the default reltol of 1e-3 one bisection point
+* at ff_cold ended on a false state with thr outside dlo and dhi, and at 1e-4 it does not
+.option noopiter gminsteps=0 reltol=1e-4
 
 Vdd vdd 0 {vdd}
 Vpix vpix 0 {vdd}

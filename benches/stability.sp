@@ -1,13 +1,13 @@
 level follower loop stability
 * winner level of replica A from the nominal supply of each corner
 .param ua_win = {vdd < 1.7 ? 1.09 : (vdd > 1.9 ? 0.85 : 0.98)}
-.param ua_lose = 0.1
+.param ua_lose = 0.055
 
 * gmin stepping, and a cold start of each ac run, can land the xhigh_po divider and the
 * comparator gates on a false point of tens to thousands of volts, so the operating point
 * is found by source stepping alone, from a guess along the divider
 .option noopiter gminsteps=0 reltol=1e-4
-.param dlo_guess = 0.3
+.param dlo_guess = 0.06
 .nodeset v(dhi)={ua_win} v(dlo)={dlo_guess} v(thr)={(ua_win + dlo_guess)/2}
 .nodeset v(xdivider.upper1)={ua_win - (ua_win - dlo_guess)*1/16} v(xdivider.lower1)={(ua_win + dlo_guess)/2 - (ua_win - dlo_guess)*1/16}
 .nodeset v(xdivider.upper2)={ua_win - (ua_win - dlo_guess)*2/16} v(xdivider.lower2)={(ua_win + dlo_guess)/2 - (ua_win - dlo_guess)*2/16}
@@ -37,14 +37,15 @@ Vua5 ua5 0 {ua_win}
 Vua6 ua6 0 {ua_lose}
 Vua7 ua7 0 {ua_lose}
 
-* replica b losers
-Vub1 ub1 0 0.100
-Vub2 ub2 0 0.233
-Vub3 ub3 0 0.167
-Vub4 ub4 0 0.300
-Vub5 ub5 0 0.133
-Vub6 ub6 0 0.267
-Vub7 ub7 0 0.200
+* replica b losers, spread over the 55 to 60 mV that the cascoded losers sit at (levels bench, every corner),
+* with the highest on ub4
+Vub1 ub1 0 0.052
+Vub2 ub2 0 0.057
+Vub3 ub3 0 0.055
+Vub4 ub4 0 0.062
+Vub5 ub5 0 0.053
+Vub6 ub6 0 0.059
+Vub7 ub7 0 0.056
 
 * upper level
 Xshift_hi ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 dhi sh_hi shfb_hi vbn vdd_hi 0 shifter

@@ -273,7 +273,7 @@ class LevelsDeck(unittest.TestCase):
         self.assertIn("R1 a 0 1k", text)
 
     def test_cosimulated_logic_fails(self):
-        # listed misses: logic in an included file, and logic typed into the deck in capitals
+        # logic in an included file, and logic typed into the deck in capitals
         for case in ("model_inline.sp", "model_inline_cosim.sp"):
             with self.assertRaisesRegex(model.ModelError, "cosimulated logic", msg=case):
                 model.levels_deck(self.ENV, os.path.join(CASES, case))
