@@ -3,10 +3,14 @@ wta8 levels, power-up transient through the four test lists
 
 * at the default reltol of 1e-3, 7 of 90 mismatch samples of the cascoded cell left the power-up on a false
 * state 7 to 40 us in: dhi, dlo or thr jumped above the supply or below ground in under 0.1 us, in sample 18
-* at tt just after a step of 2.3 us was cut back, and stayed there; in sample 15 at ss thr reached 3.9 kV,
-* where the body resistance of the kit's poly resistor model turns negative; at 1e-4 all seven power up
-* (each checked to 120 us, and sample 18 at tt to the end), with about a fifth more time points
+* at tt just after a step of 2.3 us was cut back, and stayed there; in sample 7 at tt the same happened at
+* reltol 1e-4. The follower's nulling-resistor nodes then sat at 10^4 to 10^8 V, where the body resistance
+* of the kit's poly resistor model is negative. Steps of at most 0.25 us over the first 100 us, set by the
+* breakpoints of vtick, gave all 95 runs of the bench (five corners and 90 samples) with no false state,
+* the other 94 ending within 0.1 uV of their levels without it, at about twice the run time.
 .option reltol=1e-4
+Vtick tick 0 pulse(0 1 0 0.25u 0.25u 0.25u 1u 100)
+Rtick tick 0 1k
 
 * supplies ramped from zero; pixel and reference currents come from their own rail
 Vdd vdd 0 pwl(0 0 10u {vdd})

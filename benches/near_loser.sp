@@ -1,9 +1,6 @@
 wta8 near loser, one loser of the upper list raised towards the 10 nA winner
 .include $ROOT/circuits/wta8.spice
 .include $ROOT/benches/core_start.inc
-* source stepping alone from the guess along the divider; at the default reltol of 1e-3 one bisection point
-* at ff_cold ended on a false state with thr outside dlo and dhi, and at 1e-4 it does not
-.option noopiter gminsteps=0 reltol=1e-4
 
 Vdd vdd 0 {vdd}
 Vpix vpix 0 {vdd}
@@ -120,5 +117,8 @@ let winner_mv = 1000*(v(u2) - v(thr))
 echo "near_loser_na = $&point_na"
 echo "near_loser_bracket_pa = $&width_pa"
 echo "near_loser_winner_margin_mv = $&winner_mv"
+* the winner's t drain under its cascode, which must stay some 4 U_T above ground for t to stay saturated
+let drain_mv = 1000*v(xdut.xarr.x2)
+echo "near_loser_winner_drain_mv = $&drain_mv"
 .endc
 .end

@@ -1,12 +1,6 @@
 wta8 offset, trip point of in1 against in0 under mismatch
 .include $ROOT/circuits/wta8.spice
-
-* the operating point is found by source stepping alone from a guess along the divider, because ngspice's
-* own chain ended on a false state of the poly resistor model (thr at 4 kV) in one sample; a start away from
-* the settled bias is caught below by the drift of thr before the ramp; at the default reltol of 1e-3,
-* source stepping in sample 13 of the cascoded cell passed through an overflow of that model's voltage
-* term (Error: out of range for ^), and at 1e-4 it does not; samples 1 and 13 give the same offset to 5 digits
-.option noopiter gminsteps=0 reltol=1e-4
+* a start away from the settled bias is caught below by the drift of thr before the ramp
 .include $ROOT/benches/core_start.inc
 
 Vdd vdd 0 {vdd}

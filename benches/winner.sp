@@ -1,7 +1,6 @@
 wta8 winner loops, damping of each array by ac and by a step, and the ripple after a reference bump
 .include $ROOT/circuits/wta8.spice
 .include $ROOT/benches/core_start.inc
-.option noopiter gminsteps=0
 
 Vdd vdd 0 {vdd}
 Vpix vpix 0 {vdd}

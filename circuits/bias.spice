@@ -17,7 +17,7 @@ XN0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2
 XP2 vwin vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two units, 25 nA to the stack and 25 nA to the pfet diode
 XP3 vwin vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XK0 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ t's length at 35 times its density, most of the 0.2 V
-XK1 vwin vwin vtail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one t* unit at a third of its current, body effect as in the cell
+XK1 vwin vwin vtail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one t* unit at about a quarter of a winner unit's 98 nA, body effect as in the cell
 XK2 vcas vcas vwin vwin sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ cascode's length at a quarter of its density
 XN1 vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -154,7 +154,7 @@ at tt, because the reference gate line of about 50 pF filters it, so the winner 
 tail for the same 2 us, which moves every common node by about 3 mV. The ripple 300 to 400 us later is
 0.5, 6.3 and 0.5 uV at tt, ss and ff, 1.98 V, 0 C (winner bench, extracted core), against the 1 mV row. The row winner_loop_margin stays on
 the pending list with the last figure. Replica A is damped by the gates of the shifter's input followers on
-its nodes. The offset of a 60 um2 T is about 1.35% of I_M by scaling from the 102 um2 device.
+its nodes. The row is met since the cell rework, under "Winner loops of the cascoded cell" below. The offset of a 60 um2 T is about 1.35% of I_M by scaling from the 102 um2 device.
 
 Lower maximum with gain
 -----------------------
@@ -264,6 +264,243 @@ open a file.
 Two Icarus traps were met. A wildcard package import is not seen in a port connection's expression, so
 wta8_model names the package in its connections. An always_comb block that assigns a real draws a warning
 for every variable, so the arrays are continuous assignments of their functions.
+
+Hang in the model bench
+-----------------------
+
+In 5 of 6 clean-clone CI runs on the review machine, the model bench's own transistor run of the levels deck
+stopped at t = 0 of its transient and never returned: 7 of 30 corner runs hung (tt three times, ff three
+times, fs_hot_low once), with nothing but CI running. A debugger on one hung run showed a lost wakeup in
+ngspice's Icarus shim (ivlng.so): the main thread waited in cr_yield_to_sim and the Verilog thread in
+run_vvp. The same deck, run alone from its folder, finished 8 times of 8, and 6 times of 6 with six at once,
+and signoff's own levels runs of that deck (95 in each CI run) never hung.
+
+Neither the levels bench, nor the supply bench, nor the model bench's transistor run reads the logic. They now
+run the analog core (wta8_core) with the eight StrongARM comparators and their loads, 20 fF on each u wire
+and 5 fF on each comparator output, and no cosimulated logic, as the winner bench does. The model bench
+refuses a levels deck that holds a d_cosim instance instead of linking the logic's image. Only the lists
+bench keeps the logic; should a lists run hang, ngspice's Verilator shim is the other route.
+
+Loser level on T's barrier lowering
+-----------------------------------
+
+A near loser's u node sat on T's barrier lowering, about 0.962 V - 8.0 V ln(I_w/I_l), so 1% of current moved
+it by 80 mV, and a loser of 9.6 nA beside the 10 nA winner had -49 mV of margin at tt and -75 mV at ss
+(extracted core, third design review). An nfet cascode K of 2/1 um now sits on T's drain in every cell of
+the three arrays. T's drain x then moves instead of u: a loser's T falls into its triode region with x near
+the winner's x_w, and the cascode's gain holds that until the loser is within a few parts in 10^4 of the
+winner. The loser margin becomes thr - x_w, so the cascode's gate vcn must hold the winner's T saturated at
+every corner without lifting x_w. vcn comes from a copy of T (15/8.5 um, 2.5 times T's width) under a copy
+of the cascode (5/1 um), fed with about 6 nA by a quarter-unit pfet (1/8 um) of the vbp line, so both copies
+run at a quarter of a 10 nA winner's density: x_w is about 0.29 V and thr about 0.53 V at tt (levels bench,
+extracted core).
+
+NEAR_LOSER_FIGURES
+
+The cascode's gate on the wrong bias line is a planted fault: the patch wires the three arrays' cascode gates
+to vcas, which sets every T drain too low, and the winner margin row catches it (-646 mV at tt).
+
+Winner loops of the cascoded cell
+---------------------------------
+
+The third design review measured the winner loops underdamped: the common node feeds about 84 fF into u
+through T's drain transcapacitance and T*'s gate-source capacitance, against about 105 fF of C_u, and that
+charge X cancels much of the damping (16.7 to 27.9 deg). A scratch check with the cascode alone cut the main
+array at tt from 23.1 to 18.7 deg. The loop of one winner cell is
+
+    L(s) = g_m (g_mT - s X) / (s C_u (s C_c + G_c))
+
+with g_m the winner's T* transconductance, g_mT its T's, C_u the u node's capacitance, and C_c and G_c the
+common node's capacitance and conductance. A diode-connected nfet at each common node, a scaled copy of T at
+T's gate voltage, adds to G_c without adding to X and carries a share of the tail that follows the winner's
+current. The phase margin at the crossover w_c is 90 deg - atan(w_c C_c / G_c) - atan(w_c X / g_mT).
+
+Attempts, each in a scratch copy of the schematic core, printing the winner bench's ac margin of the main
+array at tt unless stated, with T 7/8.5 um and T* of 4 units unless stated; "fixed" is the tail that does
+not follow the winner, in units of 25 nA, and dim is the dim list's 1 nA winner:
+
+=======================================================  ================================================
+Change                                                   Result
+=======================================================  ================================================
+diode 6 x 10/1 um, 4 fixed units, T 7/8.5 um             42.8 (tt), 44.0 (ss); supply 2.20 uA
+same, vcn lowered by 0.05, 0.1 and 0.2 V                 42.8, 42.7 and 40.7 (tt)
+diode 9 x 10/1 um, 2 fixed                               48.0, 49.5 (ss), 46.5 (ff), 51.0 (fs_hot_low),
+                                                         45.0 (ff_cold); supply 2.385 uA
+diode 8 x 10/1 um, 2 fixed                               47.1, 48.6, 45.7, 50.2, 44.1; dim 48.6 (tt),
+                                                         44.5 (ff_cold); supply 2.27 uA; dark step 169 us
+                                                         at ss
+diode 9 x 10/1 um, 4 fixed                               46.1, 47.6 (ss); supply 2.55 uA
+diode 9 x 10/1 um, 1 fixed                               49.0, 50.6 (ss), 46.1 (ff_cold)
+diode 12 x 10/1 um, 1 fixed                              50.7, 52.3 (ss), 47.9 (ff_cold); supply 2.66 uA
+T* of 3 units (8 x 10/1, 2 fixed)                        46.3, 48.0 (ss), 43.0 (ff_cold)
+T* of 6 units (8 x 10/1, 2 fixed)                        48.7, 46.1 (ff_cold); dim 49.7, 46.0 (ff_cold)
+diode 8 x 5/0.5 um, 2 fixed                              41.5, 41.5 (ss), 38.0 (ff_cold)
+8 x 10/1, 2 fixed, main capacitors 5.4 um (58 fF)        dark step 199 us at ss
+8 x 10/1, 2 fixed, ideal R-C at vc: 5 pF, 100 kOhm       47.0, 45.4 (ff_cold)
+  5 pF, 300 kOhm                                         51.7, 49.1 (ff_cold)
+  10 pF, 150 kOhm / 300 kOhm / 600 kOhm                  54.4 / 53.2 / 50.9; dim (150 / 300 kOhm) 39.7 /
+                                                         46.2
+  20 pF, 100 kOhm / 300 kOhm                             58.2 / 53.9; dim (150 / 300 kOhm) 41.7 / 53.1;
+                                                         dim without it 48.6
+T 6/8.5 um, 8 x 10/1, 2 fixed                            52.0, 49.3 (ff_cold); dim 53.1, 49.4 (ff_cold)
+T 5/8.5 um, 8 x 10/1, 2 fixed                            57.2, 54.9 (ff_cold); dim 58.2, 55.0 (ff_cold);
+                                                         offset about 1.8% of I_M by area scaling
+T 5.5/8.5 um, 8 x 10/1, 2 fixed                          54.6, 52.1 (ff_cold); supply 2.58 uA
+T 6/8.5 um, T* of 6 units, 8 x 10/1, 2 fixed             53.1, 50.8 (ff_cold); supply 2.45 uA
+T 6/8.5 um, 9 x 10/1, 1 fixed                            53.6, 51.1 (ff_cold); supply 2.51 uA
+T 6/8.5 um, T* of 6 units, 9 x 10/1, 1 fixed             54.7, 52.4 (ff_cold); supply 2.51 uA
+T 6/8.5 um, T* of 6 units, 7 x 10/1, 2 fixed             49.7 at worst
+T 6/8.5 um, T* of 6 units, 8 x 10/1, 1 fixed             51.8 at worst over the five corners; supply
+                                                         2.37 uA; dark step 179 us at ss
+T 6/8.5 um, T* of 4 units, 8 x 10/1, 1 fixed (built)     53.0, 51.4 (ff), 50.4 (ff_cold); dim 55.9, 55.6
+                                                         (ff), 52.4 (ff_cold); supply 2.37 uA; dark step
+                                                         169 us at ss
+=======================================================  ================================================
+
+The R-C damper at vc was dropped: it needs 10 to 20 pF and it takes margin from the dim winner, whose loop is
+slower. A lower vcn gave no more margin, and a diode of 0.5 um length gave less than one of 1 um. The built cell keeps one fixed unit in each tail, so that a dark
+array still has 25 nA and its loop a bias; the diode's current follows the winner's, about 365 nA at tt with
+the upper list.
+
+The figures of the built cell on the extracted core (cell bench at tt, ``signoff sim``): g_m 9.43 uS with
+each T* unit at 97.6 nA, g_mT 0.245 uS, X 93.0 fF, C_u 104.5 fF with the 20 fF wire, C_c 2.22 pF and G_c
+20.7 uS. The crossover is 185 kHz, where atan(w_c C_c / G_c) takes 7.1 deg and atan(w_c X / g_mT) 23.8 deg,
+which gives 59.0 deg open loop.
+
+WINNER_FIGURES
+
+Calibration of the damping formula
+----------------------------------
+
+The review's formula, zeta = (g_ms C_u - g_m X) / (2 sqrt(C_c C_u g_m g_mT)), was checked on a C_u sweep of
+the candidate with T* of 6 units and one fixed unit, at tt: +0, 20, 40 and 80 fF on every main u node gave
+zeta 0.529, 0.607, 0.677 and 0.799 and f0 of 267, 239, 218 and 189 kHz (winner bench's ac, scratch copy).
+f0 falls as 1/sqrt(C_u + dC) for an effective C_u of about 80.5 fF. The formula with the measured terms
+overstates zeta by 1.6 to 1.8 times; a fit of the sweep puts the effective conductance at about 0.45 G_c with
+about 10 fF of X left. The ac figure of the winner bench (the frequency where the winner's response turns by
+90 deg) reads low against the step's decay, because T's right half-plane zero g_mT/X is near 400 kHz.
+X from the cell's vc-to-u transfer was 99 fF with T 7/8.5 um and T* of 4 units, 101 fF with T 6/8.5 um and
+6 units, and 93.0 fF for the built cell (cell bench). The cell bench now prints these terms and the open-loop
+margin they give, so that a change of the cell can be judged before the winner bench runs.
+
+A 32-input array
+----------------
+
+The arrays-alone bench (``make arrays-alone``: ``signoff sim`` of benches/arrays_alone.sp at tt and ss,
+schematic cell) runs the main array alone with ideal inputs, its fixed tail, its damping diode and the
+cascode gate from copies of the bias stack, once at 8 cells and once at 32 cells, both with the same cell,
+the same diode of 8 fingers and the same fixed unit, and the upper list (one 10 nA input, the rest 9 nA). It
+prints each winner loop's damping from the
+same ac method as the winner bench, and the open-loop margin of 8 cells:
+
+=============================================  ==========================  ==========================
+Figure                                         tt                          ss
+=============================================  ==========================  ==========================
+8 cells, closed-loop damping and margin        zeta 0.505, 52.3 deg,       zeta 0.527, 53.9 deg,
+                                               f0 295 kHz                  f0 299 kHz
+32 cells, closed-loop damping and margin       zeta 0.438, 46.6 deg,       zeta 0.452, 47.8 deg,
+                                               f0 218 kHz                  f0 220 kHz
+8 cells, open loop                             62.6 deg at 208 kHz,        63.9 deg at 207 kHz,
+                                               81.5 dB at dc               81.8 dB at dc
+=============================================  ==========================  ==========================
+
+At 32 cells the common node carries four times the T gates, so C_c grows about fourfold, and the margin
+falls by about 6 deg, still above 45 deg at both corners. The 32-input version can start from this cell;
+its step figures and the corners beyond tt and ss are not run.
+
+Core drawing of the cascoded cell
+---------------------------------
+
+The core was redrawn with a cascode above each T and the three damping diodes in one row of 10/1 um fingers
+under row 0, in the pattern d mabbam mabbam d, with the sizes read from the netlist generator. Failures met:
+
+* The core bench drove the u nodes to about 3.5 kV at power-up: its ideal input currents flowed while every T
+  was off and its cascode held x. The ideal currents now ramp with the supply.
+* An odd number of diode fingers broke li.3 between the shared drains; the local-interconnect bar was
+  extended.
+* The T* row is wider than T, so the implant and the taps follow the wider row, and the MIM capacitor, wider
+  than T, was shifted, which grows the pitch.
+
+The core is DRC and LVS clean with an area of 6890.7 um2 against 4445 um2 before; the diode row takes about
+2240 um2 (``signoff run`` of the core's configuration).
+
+Model of the cascoded cell
+--------------------------
+
+The model solves x from T and u from the cascode, adds the diode to each tail, and runs the dim list. Its
+fits met four failures:
+
+* T's barrier-lowering factor eta fitted negative at 70 C, where the drain sweep starts near ground. T is now
+  fitted from drains of 0.04 V up, and the fit refuses eta <= 0.
+* T* was fitted over a window that reached far from its working point; the window is now within a factor of
+  two of the tail at its own source.
+* The cascode is fitted with its source near ground, where x cannot be seen, so the model puts the winner's x
+  about 50 mV low; the effect on the levels is within the agreement row.
+* An empty fit window raised an IndexError; it now fails with the window named.
+
+Model agreement: 2.2 to 6.8 mV at the five corners against 15 mV (model bench, schematic core). A model
+record of 10,000 lists takes about 6.4 minutes a corner.
+
+Winner and near-loser benches
+-----------------------------
+
+The winner bench steps 5 nA into each common node (1 nA for the dim winner) and fits the decay of the
+winner's u. Failures met:
+
+* With reltol 1e-6, source stepping failed without a message and the run went on from a false point; the
+  bench uses the default reltol.
+* Vectors were lost between analyses; the figures are kept in variables.
+* A second-order fit of the decay was unstable; a third-order fit is used.
+* The near-loser bench's first dc sweep was slow; it now runs 12 operating points with bisection, about 40 s
+  a corner.
+
+False states after the cell rework
+----------------------------------
+
+The first clean-clone CI run of the cascoded cell failed on three benches for reasons outside the circuit:
+
+* Levels bench, 7 of 90 mismatch samples (tt 18, 19, 23 and 29, ss 7, 15 and 22): 7 to 40 us into the
+  power-up, dhi, dlo or thr jumped above the supply or below ground within 0.1 us and stayed there for the
+  rest of the run. In sample 18 at tt dhi went from 0.95 to 2.68 V just after a step of 2.3 us was cut back,
+  and the upper follower's nulling-resistor nodes sat at 5 x 10^4 and -4.7 x 10^7 V; in sample 15 at ss thr
+  reached 3.9 kV and nodes inside the divider 10^8 V. Above about 1 kV across a piece, the body resistance
+  of the kit's poly resistor model is negative, and at such voltages it passes a nearly constant current of
+  about a milliampere, which holds the false state. Rerun alone, both samples repeat it.
+* Offset bench, sample 13 at tt: source stepping lost the lower follower's compensation node (a singular
+  matrix), whose only dc path is the poly nulling resistor, and the next iterate overflowed the model's
+  voltage term ("out of range for ^"); ngspice printed an error, although the run went on to a valid offset.
+* Near-loser bench at ff_cold: one bisection point ended on a false operating point with thr outside dlo and
+  dhi, which the bench refuses.
+
+Attempts:
+
+===========================================================  ================================================
+Change                                                       Result
+===========================================================  ================================================
+divider guess moved to the cascoded cell's levels            sample 13 of the offset bench and the near-loser
+(dhi 1.014 V, dlo 0.058 V)                                   run at ff_cold still fail
+reltol 1e-4 in the levels bench and in the operating points  the seven levels samples, offset sample 13 and
+of the offset and near-loser benches                         ff_cold pass; in the next clean-clone CI run
+                                                             levels sample 7 at tt and offset sample 1 fail
+                                                             the same way
+operating points by gmin stepping without the direct solve   all 30 offset samples at tt with no error, and
+(``.option noopiter``) instead of source stepping alone      the levels of source stepping where both ran
+levels bench: breakpoints every 0.25 us for the first        all 95 runs (five corners, 90 samples) with no
+100 us, with reltol 1e-4                                     false state; the other 94 end within 0.1 uV of
+                                                             the runs without it; about twice the run time
+===========================================================  ================================================
+
+Gmin stepping holds every node to ground while Newton starts, which source stepping does not, and short
+steps keep the transient's Newton from failing on a long step, which is where sample 18 left the physical
+solution. The operating-point benches (winner, near-loser, offset) share this start in
+benches/core_start.inc. The stability bench's losers were moved from 0.10 to 0.30 V to 52 to 62 mV, where
+the cascoded losers sit: phase margins 71.3 (ff) to 76.5 deg (ss) (``signoff sim`` of the stability bench at
+tt, ss and ff).
+
+Lower maximum at three corners
+------------------------------
+
+LOWER_FIGURES
 
 Open items
 ----------

@@ -29,11 +29,13 @@ REPLICA_CAP = 8.6
 def cell(tag, node, common, k, cap, first, star_gate=None):
     drain = f"x{tag}{k}"
     notes = {
-        "T": "60 um2 and 1.53% offset sigma, l outside the 4-8 um bin; a larger gate loads the common node "
-             "and rings the winner loop",
+        "T": "51 um2, offset sigma about 1.7% against 2%, l outside the 4-8 um bin; a larger gate couples "
+             "more of the common node into u and takes damping from the winner loop",
         "K": "holds t's drain near x_w, so a loser's level no longer rides on t's barrier lowering",
-        "S": "four units carry the tail, about 85 nA a unit at tt, near the top of weak inversion",
-        "C": "damping of the winner loop",
+        "S": "four units carry the tail and the diode, about 98 nA a unit at tt, near the top of weak inversion",
+        "C": ("about 40 fF, damping of the winner loop against the time a 1 nA winner takes to charge u"
+              if cap == MAIN_CAP else
+              "about 150 fF, damping of the winner loop; the replicas' inputs are static, so no settling moves"),
     } if first else {}
     lines = [mos(f"T{tag}{k}", drain, common, "vss", "vss", "nfet", *T_SIZE, notes.get("T", "")),
              mos(f"K{tag}{k}", node, "vcn", drain, "vss", "nfet", *CASCODE_SIZE, notes.get("K", ""))]
