@@ -1,13 +1,8 @@
 wta8 levels, power-up transient through the four test lists
 .include $ROOT/circuits/wta8.spice
 
-* at the default reltol of 1e-3, 7 of 90 mismatch samples of the cascoded cell left the power-up on a false
-* state 7 to 40 us in: dhi, dlo or thr jumped above the supply or below ground in under 0.1 us, in sample 18
-* at tt just after a step of 2.3 us was cut back, and stayed there; in sample 7 at tt the same happened at
-* reltol 1e-4. The follower's nulling-resistor nodes then sat at 10^4 to 10^8 V, where the body resistance
-* of the kit's poly resistor model is negative. Steps of at most 0.25 us over the first 100 us, set by the
-* breakpoints of vtick, gave all 95 runs of the bench (five corners and 90 samples) with no false state,
-* the other 94 ending within 0.1 uV of their levels without it, at about twice the run time.
+* steps are held to 0.25 us over the power-up by the breakpoints of vtick, because a long step that failed
+* could leave dhi, dlo or thr on a false state of the poly resistor model at kilovolts
 .option reltol=1e-4
 Vtick tick 0 pulse(0 1 0 0.25u 0.25u 0.25u 1u 100)
 Rtick tick 0 1k

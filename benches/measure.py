@@ -15,6 +15,22 @@ class MeasureError(Exception):
     pass
 
 
+def solve_linear(matrix, vector):
+    """Gaussian elimination with partial pivoting."""
+    size = len(vector)
+    rows = [list(matrix[k]) + [vector[k]] for k in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda k: abs(rows[k][column]))
+        if abs(rows[pivot][column]) < 1e-300:
+            raise MeasureError("singular linear system")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for k in range(size):
+            if k != column:
+                share = rows[k][column] / rows[column][column]
+                rows[k] = [a - share * b for a, b in zip(rows[k], rows[column])]
+    return [rows[k][size] / rows[k][k] for k in range(size)]
+
+
 def read_table(path):
     try:
         with open(path) as handle:

@@ -12,7 +12,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import LISTS, MeasureError, levels, read_table  # noqa: E402
+from measure import LISTS, MeasureError, levels, read_table, solve_linear  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BOLTZMANN = 1.380649e-23
@@ -35,21 +35,6 @@ class ModelError(Exception):
 
 # least squares
 
-def solve_linear(matrix, vector):
-    size = len(vector)
-    rows = [list(matrix[k]) + [vector[k]] for k in range(size)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda k: abs(rows[k][column]))
-        if abs(rows[pivot][column]) < 1e-300:
-            raise ModelError("singular fit: the window holds too few distinct points")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for k in range(size):
-            if k != column:
-                share = rows[k][column] / rows[column][column]
-                rows[k] = [a - share * b for a, b in zip(rows[k], rows[column])]
-    return [rows[k][size] / rows[k][k] for k in range(size)]
-
-
 def least_squares(basis, values):
     """Coefficients c minimising sum (values - basis . c)^2, and the largest residual."""
     if not basis or len(values) < 2 * len(basis[0]):
@@ -57,7 +42,10 @@ def least_squares(basis, values):
     size = len(basis[0])
     normal = [[sum(row[i] * row[j] for row in basis) for j in range(size)] for i in range(size)]
     right = [sum(row[i] * value for row, value in zip(basis, values)) for i in range(size)]
-    coefficients = solve_linear(normal, right)
+    try:
+        coefficients = solve_linear(normal, right)
+    except MeasureError:
+        raise ModelError("singular fit: the window holds too few distinct points")
     worst = max(abs(value - sum(c * x for c, x in zip(coefficients, row))) for row, value in zip(basis, values))
     return coefficients, worst
 

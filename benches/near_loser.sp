@@ -46,7 +46,7 @@ Cu6 u6 0 20f
 Cu7 u7 0 20f
 
 .control
-* every operating point is found afresh by source stepping, since continuation from the last point
+* every operating point is found afresh, since continuation from the last point
 * fails to converge here even for 1 pA steps; the bracket is kept in shell variables because each op
 * starts a new plot
 
@@ -117,7 +117,7 @@ let winner_mv = 1000*(v(u2) - v(thr))
 echo "near_loser_na = $&point_na"
 echo "near_loser_bracket_pa = $&width_pa"
 echo "near_loser_winner_margin_mv = $&winner_mv"
-* the winner's t drain under its cascode, which must stay some 4 U_T above ground for t to stay saturated
+* winner's t drain, which must stay some 4 U_T above ground to keep t saturated
 let drain_mv = 1000*v(xdut.xarr.x2)
 echo "near_loser_winner_drain_mv = $&drain_mv"
 .endc

@@ -7,7 +7,7 @@ import math
 import os
 import sys
 
-from measure import MeasureError, read_table, sample
+from measure import MeasureError, read_table, sample, solve_linear
 
 # case, table, step current, winner's u
 CASES = (
@@ -44,21 +44,6 @@ def step_edge(times, drive):
 
 
 # decay
-
-def solve(matrix, right):
-    size = len(right)
-    rows = [list(matrix[k]) + [right[k]] for k in range(size)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda k: abs(rows[k][column]))
-        if abs(rows[pivot][column]) == 0:
-            raise MeasureError("the decay fit is singular")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for k in range(size):
-            if k != column:
-                factor = rows[k][column] / rows[column][column]
-                rows[k] = [a - factor * b for a, b in zip(rows[k], rows[column])]
-    return [rows[k][size] / rows[k][k] for k in range(size)]
-
 
 def roots(coefficients):
     """Roots of z^n + c1 z^(n-1) + ... + cn, by Durand-Kerner iteration."""
@@ -107,7 +92,10 @@ def decay_poles(times, values, start, end, grid_s=GRID_S, order=ORDER):
     scale = max(abs(normal[i][i]) for i in range(order))
     if scale == 0:
         raise MeasureError("the response does not move in the decay window")
-    weights = solve(normal, right)
+    try:
+        weights = solve_linear(normal, right)
+    except MeasureError:
+        raise MeasureError("the decay fit is singular")
     poles = []
     for z in roots([-w for w in weights]):
         if abs(z) == 0:

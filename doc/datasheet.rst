@@ -4,7 +4,7 @@ wta8 datasheet
 wta8 is an eight-input winner-take-all for SKY130. It compares eight pixel currents of 0 to 10 nA and
 reports the index of the largest as a 3-bit code with a valid flag, once every clock period. The inputs
 drive a subthreshold Lazzaro array, whose node u of the winning input rises near 1 V while every loser's u
-stays near 0.1 V. Eight StrongARM comparators compare each u with a threshold thr, and the encoder and
+stays near 60 mV. Eight StrongARM comparators compare each u with a threshold thr, and the encoder and
 validity check register the result on the falling edge of the clock.
 
 The threshold is not fixed. Two replica arrays, identical to the main array and drawn beside it, are fed on
@@ -116,77 +116,81 @@ fixed-seed samples.
      - at least 3
      - 4
      - every corner, lists bench
-   * - worst winner above thr
+   * - worst winner above thr (upper, lower, permuted and dim lists)
      - at least 100 mV
-     - 364.8 mV
+     - 207.3 mV
      - ff, levels bench
    * - worst loser below thr
      - at least 100 mV
-     - 390.4 mV
+     - 417.3 mV
      - ff, levels bench
    * - worst winner above thr, each of 30 samples
      - at least 100 mV
-     - 131.3 mV
+     - 190.5 mV
      - tt, ss, ff, levels bench
    * - worst loser below thr, each of 30 samples
      - at least 100 mV
-     - 112.6 mV
+     - 403.1 mV
      - tt, ss, ff, levels bench
+   * - loser current beside a 10 nA winner at which its margin falls to 100 mV
+     - at least 9.8 nA
+     - 9.9931 nA
+     - every corner, near-loser bench
    * - settling after a winner change, dark step included
      - at most 200 µs
      - 179 µs
      - ss, lists bench
    * - input-referred offset sigma
      - at most 2% of I_M
-     - 1.53%
+     - 1.67%
      - tt, 30 samples, offset bench
    * - input-referred offset sigma, stretch
      - at most 1.4% of I_M
-     - 1.53%, missed
+     - 1.67%, missed
      - tt, 30 samples, offset bench
    * - supply current, input and reference currents excluded
      - at most 2.6 µA
-     - 2.13 µA
+     - 2.345 µA
      - tt, supply bench
    * - model's worst winner margin against the transistors'
      - at most 15 mV
-     - 6.7 mV
+     - 6.1 mV
      - every corner, model bench
    * - follower and lower-maximum phase margin
      - at least 60 deg
-     - 70.5 deg
+     - 71.3 deg
      - every corner, stability bench
-   * - winner-loop phase margin, from the closed-loop damping
+   * - winner-loop phase margin, worse of the ac damping and a common-node step
      - at least 45 deg
-     - 16.7 deg, missed
+     - 52.7 deg
      - every corner, winner bench
    * - ripple 300 to 400 µs after a 5% bump of iref and every tail
      - at most 1 mV
-     - 0.0063 mV
+     - 0.00015 mV
      - every corner, winner bench
    * - dhi against replica A's highest node
      - at most 10 mV
-     - 0.09 mV
+     - 0.14 mV
      - every corner, levels bench
    * - dlo against replica B's highest loser
      - at most 10 mV
-     - 0.87 mV (6.3 mV in 30 samples)
-     - every corner (tt), levels bench
+     - 1.66 mV (5.81 mV in 30 samples)
+     - every corner (tt, ss, ff), levels bench
    * - replica A's highest node against the main winner
      - at most 10 mV
-     - 4.1 mV
+     - 7.3 mV
      - every corner, levels bench
    * - replica B's highest loser against the main array's highest loser
      - at most 10 mV
-     - 8.6 mV
+     - 0.43 mV
      - every corner, levels bench
    * - winner's pin above its u node
      - at least 150 mV
-     - 176.9 mV
+     - 164.4 mV
      - every corner, levels bench
    * - replica excess (10 nA input over the highest 9 nA input), each of 30 samples
      - at least 0.4 nA
-     - A 0.63 nA, B 0.72 nA
+     - A 0.68 nA, B 0.56 nA
      - tt, replica bench
    * - wrong StrongARM decisions
      - 0
@@ -210,23 +214,22 @@ fixed-seed samples.
      - flow bench
    * - core area
      - none
-     - 4445 µm²
+     - 6891 µm²
      - signoff/wta_array.toml
 
-The two missed rows are listed in signoff/pending. The winner loops settle, but their damping is below the
-45 degree row. Three attempts to damp them are recorded in the design notes, and more u-node capacitance
-slows the dark step past the settling row. The stretch row on offset is missed by 0.13% of I_M, because T was
-kept at 60 µm² for the same loops.
+The stretch row on offset is missed and listed in signoff/pending. T was cut to 51 µm² so that the winner
+loops reach their phase margin, and a larger T takes damping from them. With the cascode on T's drain, the
+offset no longer sets the loser margin of a list whose two largest inputs are Δ apart.
 
 Decision levels against corner
 ------------------------------
 
 .. image:: levels_corners.png
 
-The table gives the levels at the end of the levels bench's three lists (upper, lower, permuted) at each
-corner, nominal, with the core extracted (``signoff sim signoff/wta8.toml levels --corner
-tt,ss,ff,fs_hot_low,ff_cold --samples 0``, 25 December 2026, the run of the plot above). dhi, dlo and thr
-differ by at most 0.2 mV between the lists.
+The table gives the levels at the end of the levels bench's four lists (upper, lower, permuted and dim) at
+each corner, nominal, with the core extracted (clean-clone CI run of 25 December 2026). The plot above was
+drawn from a run of the cell before the cascode and shows the same trends at higher loser levels. dhi, dlo
+and thr differ by at most 0.2 mV between the lists.
 
 .. list-table::
    :header-rows: 1
@@ -240,56 +243,56 @@ differ by at most 0.2 mV between the lists.
      - Winner margin (mV)
      - Loser margin (mV)
    * - tt
-     - 0.9746
-     - 0.9934
-     - 0.5610
-     - 0.1284
-     - 0.1242
-     - 413.6
-     - 436.8
+     - 0.8337
+     - 1.0135
+     - 0.5357
+     - 0.0577
+     - 0.0565
+     - 298.1
+     - 479.2
    * - ss
-     - 1.0731
-     - 1.0888
-     - 0.6581
-     - 0.2272
-     - 0.2203
-     - 415.0
-     - 437.8
+     - 0.9431
+     - 1.1048
+     - 0.5815
+     - 0.0580
+     - 0.0567
+     - 361.6
+     - 524.7
    * - ff
-     - 0.8411
-     - 0.8644
-     - 0.4763
-     - 0.0882
-     - 0.0860
-     - 364.8
-     - 390.4
+     - 0.6820
+     - 0.8906
+     - 0.4749
+     - 0.0591
+     - 0.0575
+     - 207.3
+     - 417.3
    * - fs_hot_low
-     - 0.9449
-     - 0.9662
-     - 0.5333
-     - 0.1004
-     - 0.0978
-     - 411.7
-     - 435.5
+     - 0.7854
+     - 0.9896
+     - 0.5251
+     - 0.0605
+     - 0.0586
+     - 260.4
+     - 466.5
    * - ff_cold
-     - 0.9969
-     - 1.0149
-     - 0.5948
-     - 0.1746
-     - 0.1687
-     - 402.1
-     - 426.1
+     - 0.8672
+     - 1.0330
+     - 0.5449
+     - 0.0567
+     - 0.0555
+     - 322.3
+     - 489.4
 
-The winner level falls most at ff, 70 C, and thr follows it, so the margins are smallest there. Both margins
-stay within 50 mV of each other at every corner because thr is the midpoint of levels that move with the
-main array's own.
+The worst winner is the dim list's 1 nA input, which sits 0.16 to 0.21 V below the 10 nA winners and sets
+the winner margin at every corner. thr follows the 10 nA winner of replica A, so the dim winner's margin is
+smallest at ff, 70 C, where the winner levels fall most.
 
-The loser level is set by the barrier lowering of T. A loser at 9 nA against a 10 nA winner sits where T's
-current has fallen by 10% from the winner's drain voltage to its own, and that fall is small for a long T,
-so dlo moves strongly with the ratio of replica B's two largest currents. Under mismatch, dlo spreads from
-0.10 to 0.63 V over 30 samples at tt (offset bench, extracted core), with dhi between 0.98 and 1.00 V. The
-levels bench's mismatch rows hold every sample: the worst winner margin is 131.3 mV and the worst loser
-margin 112.6 mV, both at ss.
+A loser's T and its cascode work in their triode regions, so its u node sits about 60 mV above ground at every
+corner. It rises toward the winner only when its current comes within about 0.07% of the winner's
+(near-loser bench), so the loser margin no longer follows the ratio of the two largest inputs. Under mismatch,
+dlo spreads from 54 to 121 mV over 30 samples at tt (offset bench, extracted core), with dhi between 0.999 and
+1.023 V. The levels bench's mismatch rows hold every sample: the worst winner margin is 190.5 mV (dim list)
+and the worst loser margin 403.1 mV, both at ff.
 
 Settling
 --------
@@ -297,16 +300,18 @@ Settling
 .. image:: lists_ss.png
 
 The plot follows the lists bench at ss (``signoff sim signoff/wta8.toml lists --corner ss --samples 0``,
-25 December 2026, extracted core). The bench applies a dark step first (in0 at 1 nA, then in1 at 1 nA as well
+25 December 2026, extracted core, on the cell before the cascode). The bench applies a dark step first (in0 at 1 nA, then in1 at 1 nA as well
 from 20 µs), then the upper, lower and permuted lists, each through a 200 fF pixel node. The u nodes and the
 pixel nodes are charged by the input currents themselves. The settling row is judged at ss (1.62 V, 0 C),
-where the last list settles in 179 µs against 200 µs, and every later strobe is correct.
+where the last list settles in 179 µs against 200 µs, and every later strobe is correct (the same figure with
+the cascoded cell, clean-clone CI run of 25 December 2026).
 
-At the first correct strobe after a change, the old winner lies only 6.4 mV (ff) to 22.4 mV (ss) below thr
-(the lists bench's strobe_loser_margin_mv), so a comparator with an offset beyond that would take one more
-strobe (10 µs). The comparator's offset sigma is 11.8 mV (30 samples of the comparator bench at tt, recorded
-in the design notes). The static margins of the levels bench are unaffected. The StrongARM's kickback moves a u node by at most 19.3 mV at ss and 42.8 mV at
-ff during a decision (lists bench). The margins at the strobes are read 10 ns before each rising edge, so
+At the first correct strobe after a change, the old winner lies only 5.0 mV (tt) to 35.8 mV (ff) below thr
+(the lists bench's strobe_loser_margin_mv, clean-clone CI run of 25 December 2026), so a comparator with an
+offset beyond that would take one more strobe (10 µs). The comparator's offset sigma is 11.8 mV (30 samples
+of the comparator bench at tt, recorded in the design notes). The static margins of the levels bench are
+unaffected. The StrongARM's kickback moves a u node by 16.5 mV (ss) to 36.1 mV (ff) during a decision (lists
+bench). The margins at the strobes are read 10 ns before each rising edge, so
 they include whatever is left of the last decision's kickback.
 
 Offset
@@ -315,16 +320,19 @@ Offset
 .. image:: offset_samples.png
 
 The input-referred offset is the spread of the trip point of in1 against in0 at 10 nA, with the other six
-inputs at 9 nA. In 30 fixed-seed samples at tt it is 1.53% of I_M (offset bench, extracted core). T carries
-almost all of it: a threshold spread of 3.356 mV·µm over the 60 µm² of T gives 0.43 mV a device, and
-√2 · 0.43 mV · κ/U_T with κ = 0.66 at tt is 1.57% of the current.
+inputs at 9 nA. In 30 fixed-seed samples at tt it is 1.67% of I_M (offset bench, clean-clone CI run of
+25 December 2026, extracted core). The plot above was drawn from a run of the cell before the cascode, at
+1.53%. T carries almost all of the offset. A threshold spread of 3.356 mV·µm over the 51 µm² of T gives
+0.47 mV a device, and √2 · 0.47 mV · κ/U_T with κ = 0.66 at tt is 1.70% of the current.
 
 Supply current
 --------------
 
-The block draws 2.13 µA from vdd at tt with the upper list applied and the clock running, the input and
-reference currents excluded (supply bench). The three array tails take about 1.0 µA of it (0.33 µA each at tt in the model
-bench's bias run), and the followers, the lower maximum and the replica sources most of the rest.
+The block draws 2.345 µA from vdd at tt with the upper list applied and the clock running, the input and
+reference currents excluded (supply bench, clean-clone CI run of 25 December 2026). The three arrays take
+about 1.17 µA of it, each winner's T* carrying 390 nA at tt (the cell bench's four units of 97.6 nA): 25 nA
+of fixed tail and the rest through the damping diode. The followers, the lower maximum and the replica
+sources draw most of the remainder.
 
 Logic timing
 ------------
@@ -355,13 +363,13 @@ Model
 
 A real-number SystemVerilog model (model/) solves the static equations of each array (section 3 of
 "Designing a Winner-Loser Gap for WTA in Subthreshold. Resolution Performance Revisited", equations 18 to
-20) by bisection on the common node. T carries a barrier-lowering factor exp(η U/U_T), which sets the loser
-levels. The model adds the follower offsets and the divider's midpoint, and runs the comparators and the
+20) by bisection on the common node. T carries a barrier-lowering factor exp(η x/U_T) on its drain x, the
+cascode on x sets u, and the common node's load is the fixed tail and the damping diode. The model adds the follower offsets and the divider's midpoint, and runs the comparators and the
 synthesisable logic at each strobe. Its parameters come from block simulations that the model bench runs at
-the same corner: T and T* of the extracted core's cell 0, the tail and pin currents of the bias, cascode and
+the same corner: T, the cascode, T* and the damping diode of the extracted core, the tail and pin currents of the bias, cascode and
 replica-source blocks, and the two level paths with the divider.
 
-The model bench (``model`` in signoff/wta8.toml) then runs the levels bench's three lists on the model,
+The model bench (``model`` in signoff/wta8.toml) then runs the levels bench's four lists on the model,
 and the levels bench itself on the transistors, at the same corner. The agreement row compares the worst
 winner margin of the two (clean-clone CI run, 25 December 2026).
 
@@ -372,45 +380,46 @@ winner margin of the two (clean-clone CI run, 25 December 2026).
      - Model (mV)
      - Transistors (mV)
      - Difference (mV)
-     - Fit error of T, T* (ln I)
+     - Fit error of T, cascode, T*, diode (ln I)
    * - tt
-     - 416.6
-     - 413.6
-     - 3.0
-     - 0.025, 0.39
+     - 294.4
+     - 298.1
+     - 3.7
+     - 0.080, 0.039, 0.132, 0.023
    * - ss
-     - 413.6
-     - 415.0
-     - 1.4
-     - 0.022, 0.50
+     - 358.9
+     - 361.6
+     - 2.8
+     - 0.066, 0.047, 0.150, 0.021
    * - ff
-     - 358.1
-     - 364.8
-     - 6.7
-     - 0.040, 0.35
+     - 201.2
+     - 207.3
+     - 6.1
+     - 0.096, 0.044, 0.101, 0.021
    * - fs_hot_low
-     - 406.6
-     - 411.7
-     - 5.0
-     - 0.039, 0.37
+     - 254.4
+     - 260.4
+     - 6.0
+     - 0.095, 0.045, 0.098, 0.018
    * - ff_cold
-     - 407.9
-     - 402.1
-     - 5.8
-     - 0.022, 0.51
+     - 319.0
+     - 322.3
+     - 3.4
+     - 0.066, 0.043, 0.192, 0.022
 
-The fit error is the largest difference in ln I over the fit window. T is fitted where it carries 1 to 20 nA,
-at drains of 0.08 to 1.3 V. T* bends toward moderate inversion above its working current of about 80 nA a unit, so
-it is fitted only from a third to three times the tail current, which is where the winner's T* works. The model
-codes every list correctly, and its own margins are at least 358.1 mV (winner) and 383.3 mV (loser), both at
-ff.
+The fit error is the largest difference in ln I over the fit window. T and the cascode are fitted where
+they carry 0.5 to 20 nA, T at drains of 0.04 to 0.6 V, from the losers' x to the winners'. Only the winner's
+T* conducts, and it carries the tail, so T* is fitted where its current lies within a factor of two of the
+tail at its own source. The model codes every list correctly, and its own margins are at least 201.2 mV
+(winner, dim list) and 410.5 mV (loser), both at ff.
 
 The model bench also serves as a check of the replica sources. With one of replica B's 9 nA inputs built
 from ten unit mirrors (the planted fault tests/faults/replica_b_ten_units_at_nine.patch), replica B has two
 10 nA inputs, dlo rises to the winner level, and the model's winner margin falls below zero.
 
 The long record (``make model-record``, doc/model_record.rst) runs 10,000 random lists of the family at
-each corner on the model, with the offset bench's sigma drawn on every input. No list gave a wrong or invalid code at any corner, so
+each corner on the model, with the offset bench's sigma drawn on every input. The record in doc/ was run on
+the cell before the cascode, and its figures below are that cell's. No list gave a wrong or invalid code at any corner, so
 the rate of wrong or invalid codes is below 3 in 10,000 with 95% confidence. The worst winner margin over the
 record is 325.0 mV (ff). The worst loser margin falls to 69.4 mV (ss) and 74.8 mV (ff_cold), below that of
 the test lists, because an offset can bring the two largest inputs closer than Δ and the loser level rises
@@ -426,21 +435,22 @@ comparator_noise bench freezes a StrongARM with clk high and both inputs at 0.56
 the metastable point, and integrates the input-referred noise from .noise between 1 kHz and 1/(2 t_d), where
 t_d is the decision time at 1 mV overdrive. At tt, t_d is 13.0 ns and the estimate is 8.6 mV rms
 (``signoff sim signoff/wta8.toml comparator_noise --corner tt``, 25 December 2026), against the smallest
-static margin of 112.6 mV under mismatch. The sign-off does not run this bench, because no row uses its
+static margin of 190.5 mV under mismatch. The sign-off does not run this bench, because no row uses its
 figures.
 
 Offset under the discrete library. The sign-off simulates the PDK's combined library, whose nfet_01v8 varies
 the threshold alone (3.356 mV·µm). The older discrete library adds a voff term of 7.0 mV·µm, which acts as a
-threshold shift in weak inversion. Under it the spread of T would be 7.76 mV·µm, or 1.01 mV a device, and by
-the relation above the offset would be about 3.6% of I_M at tt. This is an estimate, scaled from the
-measured 1.53%, and it misses the 2% row.
+threshold shift in weak inversion. Under it the spread of T would be 7.76 mV·µm, or 1.09 mV a device, and by
+the relation above the offset would be about 3.9% of I_M at tt. This is an estimate, scaled from the
+measured 1.67%, and it misses the 2% row.
 
 Layout
 ------
 
 .. image:: wta_array_layout.png
 
-The three arrays are drawn as one common-centroid block of 4445 µm² by layout/wta_array.py, with the rows of
-the main array and both replicas interleaved. It passes DRC in the KLayout deck and in Magic's full rules and
+The three arrays are drawn as one common-centroid block of 6891 µm² by layout/wta_array.py, with the rows of
+the main array and both replicas interleaved, a cascode above each T, and the three damping diodes in one
+row of 10/1 µm fingers under the cells. It passes DRC in the KLayout deck and in Magic's full rules and
 LVS, and its core_match row (replica levels against the main array's with equal bench currents, at most
 10 mV) at tt, ss and ff (signoff/wta_array.toml, extracted).

@@ -279,33 +279,50 @@ Neither the levels bench, nor the supply bench, nor the model bench's transistor
 run the analog core (wta8_core) with the eight StrongARM comparators and their loads, 20 fF on each u wire
 and 5 fF on each comparator output, and no cosimulated logic, as the winner bench does. The model bench
 refuses a levels deck that holds a d_cosim instance instead of linking the logic's image. Only the lists
-bench keeps the logic; should a lists run hang, ngspice's Verilator shim is the other route.
+bench keeps the logic. Should a lists run hang, ngspice's Verilator shim is the other route.
 
 Loser level on T's barrier lowering
 -----------------------------------
 
 A near loser's u node sat on T's barrier lowering, about 0.962 V - 8.0 V ln(I_w/I_l), so 1% of current moved
-it by 80 mV, and a loser of 9.6 nA beside the 10 nA winner had -49 mV of margin at tt and -75 mV at ss
-(extracted core, third design review). An nfet cascode K of 2/1 um now sits on T's drain in every cell of
-the three arrays. T's drain x then moves instead of u: a loser's T falls into its triode region with x near
-the winner's x_w, and the cascode's gain holds that until the loser is within a few parts in 10^4 of the
-winner. The loser margin becomes thr - x_w, so the cascode's gate vcn must hold the winner's T saturated at
-every corner without lifting x_w. vcn comes from a copy of T (15/8.5 um, 2.5 times T's width) under a copy
-of the cascode (5/1 um), fed with about 6 nA by a quarter-unit pfet (1/8 um) of the vbp line, so both copies
-run at a quarter of a 10 nA winner's density: x_w is about 0.29 V and thr about 0.53 V at tt (levels bench,
-extracted core).
+it by 80 mV. A loser of 9.6 nA beside the 10 nA winner had -49 mV of margin at tt and -75 mV at ss
+(extracted core, third design review). An nfet cascode of 2/1 um now sits on T's drain x in every cell of
+the three arrays. A loser's T and cascode both work in their triode regions, so its u node lies about 60 mV
+above ground at every corner. T's barrier lowering now acts on x behind the cascode's gain, and a loser's u
+rises toward the winner's drain level x_w only when its current comes within a few parts in 10^4 of the
+winner's. The cascode gate vcn must therefore keep x_w well below thr and still hold the winner's T in
+saturation, about 4 U_T above ground. vcn comes from a copy of T (15/8.5 um, 2.5 times T's width) under a
+copy of the cascode (5/1 um), fed with about 6 nA by a quarter-unit pfet (1/8 um) of the vbp line, so both
+copies run at a quarter of a 10 nA winner's density and track the winner over the corners.
 
-NEAR_LOSER_FIGURES
+The near-loser bench raises one loser of the upper list beside the 10 nA winner and finds, by bisection to
+within 0.8 pA, the current at which its margin falls to 100 mV. The row near_loser asks for at least
+9.8 nA at every corner. The table comes from the clean-clone CI run of 25 December 2026 (extracted core).
 
-The cascode's gate on the wrong bias line is a planted fault: the patch wires the three arrays' cascode gates
+==========  ========  ========  ========  ========  ================  ===============
+Corner      9.0 nA    9.5 nA    9.8 nA    9.9 nA    100 mV point      x_w of winner
+==========  ========  ========  ========  ========  ================  ===============
+tt          479       448       361       291       9.9937 nA         319 mV
+ss          525       485       361       287       9.9931 nA         367 mV
+ff          417       394       342       292       9.9940 nA         250 mV
+fs_hot_low  466       440       377       315       9.9942 nA         286 mV
+ff_cold     489       454       347       277       9.9932 nA         339 mV
+==========  ========  ========  ========  ========  ================  ===============
+
+The margins are in mV, and x_w is the winner's T drain at the 100 mV point. A loser keeps 100 mV until it is
+within 0.06 to 0.07% of the winner, so the pair offset (0.17 nA) no longer sets the loser margin of a list
+whose two largest inputs are 1 nA apart. x_w stays at least 250 mV above ground, more than twice the 4 U_T
+that keeps T saturated at 70 C, and at least 200 mV below thr.
+
+The cascode's gate on the wrong bias line is a planted fault. The patch wires the three arrays' cascode gates
 to vcas, which sets every T drain too low, and the winner margin row catches it (-646 mV at tt).
 
 Winner loops of the cascoded cell
 ---------------------------------
 
-The third design review measured the winner loops underdamped: the common node feeds about 84 fF into u
-through T's drain transcapacitance and T*'s gate-source capacitance, against about 105 fF of C_u, and that
-charge X cancels much of the damping (16.7 to 27.9 deg). A scratch check with the cascode alone cut the main
+The third design review found the winner loops underdamped, at 16.7 to 27.9 deg. The common node feeds about
+84 fF into u through T's drain transcapacitance and T*'s gate-source capacitance, against about 105 fF of
+C_u, and that charge X cancels much of the damping. A scratch check with the cascode alone cut the main
 array at tt from 23.1 to 18.7 deg. The loop of one winner cell is
 
     L(s) = g_m (g_mT - s X) / (s C_u (s C_c + G_c))
@@ -315,59 +332,77 @@ common node's capacitance and conductance. A diode-connected nfet at each common
 T's gate voltage, adds to G_c without adding to X and carries a share of the tail that follows the winner's
 current. The phase margin at the crossover w_c is 90 deg - atan(w_c C_c / G_c) - atan(w_c X / g_mT).
 
-Attempts, each in a scratch copy of the schematic core, printing the winner bench's ac margin of the main
-array at tt unless stated, with T 7/8.5 um and T* of 4 units unless stated; "fixed" is the tail that does
-not follow the winner, in units of 25 nA, and dim is the dim list's 1 nA winner:
+Each attempt below ran in a scratch copy of the schematic core and gives the winner bench's ac margin of the
+main array in degrees, at tt unless a corner is named, with T 7/8.5 um and T* of 4 units unless stated.
+"Fixed" is the part of the tail that does not follow the winner, in units of 25 nA, and "dim" is the margin
+of the dim list's 1 nA winner.
 
 =======================================================  ================================================
 Change                                                   Result
 =======================================================  ================================================
-diode 6 x 10/1 um, 4 fixed units, T 7/8.5 um             42.8 (tt), 44.0 (ss); supply 2.20 uA
+diode 6 x 10/1 um, 4 fixed units, T 7/8.5 um             42.8 (tt), 44.0 (ss), supply 2.20 uA
 same, vcn lowered by 0.05, 0.1 and 0.2 V                 42.8, 42.7 and 40.7 (tt)
 diode 9 x 10/1 um, 2 fixed                               48.0, 49.5 (ss), 46.5 (ff), 51.0 (fs_hot_low),
-                                                         45.0 (ff_cold); supply 2.385 uA
-diode 8 x 10/1 um, 2 fixed                               47.1, 48.6, 45.7, 50.2, 44.1; dim 48.6 (tt),
-                                                         44.5 (ff_cold); supply 2.27 uA; dark step 169 us
+                                                         45.0 (ff_cold), supply 2.385 uA
+diode 8 x 10/1 um, 2 fixed                               47.1, 48.6, 45.7, 50.2, 44.1, dim 48.6 (tt),
+                                                         44.5 (ff_cold), supply 2.27 uA, dark step 169 us
                                                          at ss
-diode 9 x 10/1 um, 4 fixed                               46.1, 47.6 (ss); supply 2.55 uA
+diode 9 x 10/1 um, 4 fixed                               46.1, 47.6 (ss), supply 2.55 uA
 diode 9 x 10/1 um, 1 fixed                               49.0, 50.6 (ss), 46.1 (ff_cold)
-diode 12 x 10/1 um, 1 fixed                              50.7, 52.3 (ss), 47.9 (ff_cold); supply 2.66 uA
+diode 12 x 10/1 um, 1 fixed                              50.7, 52.3 (ss), 47.9 (ff_cold), supply 2.66 uA
 T* of 3 units (8 x 10/1, 2 fixed)                        46.3, 48.0 (ss), 43.0 (ff_cold)
-T* of 6 units (8 x 10/1, 2 fixed)                        48.7, 46.1 (ff_cold); dim 49.7, 46.0 (ff_cold)
+T* of 6 units (8 x 10/1, 2 fixed)                        48.7, 46.1 (ff_cold), dim 49.7, 46.0 (ff_cold)
 diode 8 x 5/0.5 um, 2 fixed                              41.5, 41.5 (ss), 38.0 (ff_cold)
 8 x 10/1, 2 fixed, main capacitors 5.4 um (58 fF)        dark step 199 us at ss
 8 x 10/1, 2 fixed, ideal R-C at vc: 5 pF, 100 kOhm       47.0, 45.4 (ff_cold)
   5 pF, 300 kOhm                                         51.7, 49.1 (ff_cold)
-  10 pF, 150 kOhm / 300 kOhm / 600 kOhm                  54.4 / 53.2 / 50.9; dim (150 / 300 kOhm) 39.7 /
+  10 pF, 150 kOhm / 300 kOhm / 600 kOhm                  54.4 / 53.2 / 50.9, dim (150 / 300 kOhm) 39.7 /
                                                          46.2
-  20 pF, 100 kOhm / 300 kOhm                             58.2 / 53.9; dim (150 / 300 kOhm) 41.7 / 53.1;
+  20 pF, 100 kOhm / 300 kOhm                             58.2 / 53.9, dim (150 / 300 kOhm) 41.7 / 53.1,
                                                          dim without it 48.6
-T 6/8.5 um, 8 x 10/1, 2 fixed                            52.0, 49.3 (ff_cold); dim 53.1, 49.4 (ff_cold)
-T 5/8.5 um, 8 x 10/1, 2 fixed                            57.2, 54.9 (ff_cold); dim 58.2, 55.0 (ff_cold);
+T 6/8.5 um, 8 x 10/1, 2 fixed                            52.0, 49.3 (ff_cold), dim 53.1, 49.4 (ff_cold)
+T 5/8.5 um, 8 x 10/1, 2 fixed                            57.2, 54.9 (ff_cold), dim 58.2, 55.0 (ff_cold),
                                                          offset about 1.8% of I_M by area scaling
-T 5.5/8.5 um, 8 x 10/1, 2 fixed                          54.6, 52.1 (ff_cold); supply 2.58 uA
-T 6/8.5 um, T* of 6 units, 8 x 10/1, 2 fixed             53.1, 50.8 (ff_cold); supply 2.45 uA
-T 6/8.5 um, 9 x 10/1, 1 fixed                            53.6, 51.1 (ff_cold); supply 2.51 uA
-T 6/8.5 um, T* of 6 units, 9 x 10/1, 1 fixed             54.7, 52.4 (ff_cold); supply 2.51 uA
+T 5.5/8.5 um, 8 x 10/1, 2 fixed                          54.6, 52.1 (ff_cold), supply 2.58 uA
+T 6/8.5 um, T* of 6 units, 8 x 10/1, 2 fixed             53.1, 50.8 (ff_cold), supply 2.45 uA
+T 6/8.5 um, 9 x 10/1, 1 fixed                            53.6, 51.1 (ff_cold), supply 2.51 uA
+T 6/8.5 um, T* of 6 units, 9 x 10/1, 1 fixed             54.7, 52.4 (ff_cold), supply 2.51 uA
 T 6/8.5 um, T* of 6 units, 7 x 10/1, 2 fixed             49.7 at worst
-T 6/8.5 um, T* of 6 units, 8 x 10/1, 1 fixed             51.8 at worst over the five corners; supply
-                                                         2.37 uA; dark step 179 us at ss
-T 6/8.5 um, T* of 4 units, 8 x 10/1, 1 fixed (built)     53.0, 51.4 (ff), 50.4 (ff_cold); dim 55.9, 55.6
-                                                         (ff), 52.4 (ff_cold); supply 2.37 uA; dark step
+T 6/8.5 um, T* of 6 units, 8 x 10/1, 1 fixed             51.8 at worst over the five corners, supply
+                                                         2.37 uA, dark step 179 us at ss
+T 6/8.5 um, T* of 4 units, 8 x 10/1, 1 fixed (built)     53.0, 51.4 (ff), 50.4 (ff_cold), dim 55.9, 55.6
+                                                         (ff), 52.4 (ff_cold), supply 2.37 uA, dark step
                                                          169 us at ss
 =======================================================  ================================================
 
-The R-C damper at vc was dropped: it needs 10 to 20 pF and it takes margin from the dim winner, whose loop is
-slower. A lower vcn gave no more margin, and a diode of 0.5 um length gave less than one of 1 um. The built cell keeps one fixed unit in each tail, so that a dark
-array still has 25 nA and its loop a bias; the diode's current follows the winner's, about 365 nA at tt with
-the upper list.
+The R-C damper at vc was dropped, because it needs 10 to 20 pF and takes margin from the dim winner, whose
+loop is slower. A lower vcn gave no more margin, and a diode of 0.5 um length gave less than one of 1 um.
+The built cell keeps one fixed unit in each tail, so that a dark array still has 25 nA and its loop a bias.
+The diode's current follows the winner's, about 365 nA at tt with the upper list.
 
 The figures of the built cell on the extracted core (cell bench at tt, ``signoff sim``): g_m 9.43 uS with
 each T* unit at 97.6 nA, g_mT 0.245 uS, X 93.0 fF, C_u 104.5 fF with the 20 fF wire, C_c 2.22 pF and G_c
 20.7 uS. The crossover is 185 kHz, where atan(w_c C_c / G_c) takes 7.1 deg and atan(w_c X / g_mT) 23.8 deg,
 which gives 59.0 deg open loop.
 
-WINNER_FIGURES
+The winner bench on the extracted core gives the following phase margins in degrees (clean-clone CI run of
+25 December 2026). The ac figure comes from the damping of the winner's u against an ac current into the
+common node, and the step figure from the decay after a 5 nA step into it (1 nA for the dim list's winner).
+The row takes the worse of the two, which is the ac figure throughout.
+
+==========  ===========  ===========  ===========  ===========  ====================  ====
+Corner      Main         A            B            Dim          Main step move        Row
+            ac / step    ac / step    ac / step    ac / step    wrong way, overshoot
+==========  ===========  ===========  ===========  ===========  ====================  ====
+tt          55.0 / 75.4  78.6 / 84.0  73.3 / 85.3  57.6 / 77.4  23.5%, 0.5%           55.0
+ss          56.3 / 76.0  79.2 / 84.9  74.6 / 85.6  58.2 / 77.0  21.6%, 0.4%           56.3
+ff          53.9 / 74.9  78.1 / 82.3  72.0 / 85.1  57.6 / 77.6  25.4%, 0.7%           53.9
+fs_hot_low  57.4 / 77.3  79.6 / 82.2  75.3 / 86.0  60.9 / 79.2  21.3%, 0.5%           57.4
+ff_cold     52.7 / 73.2  77.5 / 83.3  71.2 / 83.2  54.5 / 75.3  25.3%, 0.8%           52.7
+==========  ===========  ===========  ===========  ===========  ====================  ====
+
+Before the rework a 10 nA step moved the main array's winner the wrong way by 37% and overshot by 51%. The dark step still
+settles in 179 us at ss (lists bench), and the supply is 2.345 uA at tt (supply bench).
 
 Calibration of the damping formula
 ----------------------------------
@@ -376,7 +411,7 @@ The review's formula, zeta = (g_ms C_u - g_m X) / (2 sqrt(C_c C_u g_m g_mT)), wa
 the candidate with T* of 6 units and one fixed unit, at tt: +0, 20, 40 and 80 fF on every main u node gave
 zeta 0.529, 0.607, 0.677 and 0.799 and f0 of 267, 239, 218 and 189 kHz (winner bench's ac, scratch copy).
 f0 falls as 1/sqrt(C_u + dC) for an effective C_u of about 80.5 fF. The formula with the measured terms
-overstates zeta by 1.6 to 1.8 times; a fit of the sweep puts the effective conductance at about 0.45 G_c with
+overstates zeta by 1.6 to 1.8 times. A fit of the sweep puts the effective conductance at about 0.45 G_c with
 about 10 fF of X left. The ac figure of the winner bench (the frequency where the winner's response turns by
 90 deg) reads low against the step's decay, because T's right half-plane zero g_mT/X is near 400 kHz.
 X from the cell's vc-to-u transfer was 99 fF with T 7/8.5 um and T* of 4 units, 101 fF with T 6/8.5 um and
@@ -405,24 +440,25 @@ Figure                                         tt                          ss
 =============================================  ==========================  ==========================
 
 At 32 cells the common node carries four times the T gates, so C_c grows about fourfold, and the margin
-falls by about 6 deg, still above 45 deg at both corners. The 32-input version can start from this cell;
-its step figures and the corners beyond tt and ss are not run.
+falls by about 6 deg, still above 45 deg at both corners. The 32-input version can start from this cell.
+Its step figures and the corners beyond tt and ss are not run.
 
 Core drawing of the cascoded cell
 ---------------------------------
 
 The core was redrawn with a cascode above each T and the three damping diodes in one row of 10/1 um fingers
-under row 0, in the pattern d mabbam mabbam d, with the sizes read from the netlist generator. Failures met:
+under row 0, in the pattern d mabbam mabbam d (m, a and b the fingers of the main array and the replicas, d
+a dummy), with the sizes read from the netlist generator. Failures met:
 
 * The core bench drove the u nodes to about 3.5 kV at power-up: its ideal input currents flowed while every T
   was off and its cascode held x. The ideal currents now ramp with the supply.
-* An odd number of diode fingers broke li.3 between the shared drains; the local-interconnect bar was
-  extended.
+* An odd number of diode fingers broke li.3 between the shared drains, so the local-interconnect bar
+  was extended.
 * The T* row is wider than T, so the implant and the taps follow the wider row, and the MIM capacitor, wider
   than T, was shifted, which grows the pitch.
 
-The core is DRC and LVS clean with an area of 6890.7 um2 against 4445 um2 before; the diode row takes about
-2240 um2 (``signoff run`` of the core's configuration).
+The core is DRC and LVS clean with an area of 6890.7 um2 against 4445 um2 before, and the diode row takes
+about 2240 um2 (``signoff run`` of the core's configuration).
 
 Model of the cascoded cell
 --------------------------
@@ -430,16 +466,16 @@ Model of the cascoded cell
 The model solves x from T and u from the cascode, adds the diode to each tail, and runs the dim list. Its
 fits met four failures:
 
-* T's barrier-lowering factor eta fitted negative at 70 C, where the drain sweep starts near ground. T is now
-  fitted from drains of 0.04 V up, and the fit refuses eta <= 0.
-* T* was fitted over a window that reached far from its working point; the window is now within a factor of
+* T's barrier-lowering factor eta fitted negative at 70 C. T's fit window now starts at drains of 0.04 V,
+  and the fit refuses eta <= 0.
+* T* was fitted over a window that reached far from its working point. The window is now within a factor of
   two of the tail at its own source.
 * The cascode is fitted with its source near ground, where x cannot be seen, so the model puts the winner's x
-  about 50 mV low; the effect on the levels is within the agreement row.
-* An empty fit window raised an IndexError; it now fails with the window named.
+  about 50 mV low, which moves the levels by less than the agreement row allows.
+* An empty fit window raised an IndexError. It now fails with the window named.
 
-Model agreement: 2.2 to 6.8 mV at the five corners against 15 mV (model bench, schematic core). A model
-record of 10,000 lists takes about 6.4 minutes a corner.
+Model agreement is 2.8 to 6.1 mV at the five corners against 15 mV (model bench, clean-clone CI run of
+25 December 2026, extracted core). A model record of 10,000 lists takes about 6.4 minutes a corner.
 
 Winner and near-loser benches
 -----------------------------
@@ -447,11 +483,11 @@ Winner and near-loser benches
 The winner bench steps 5 nA into each common node (1 nA for the dim winner) and fits the decay of the
 winner's u. Failures met:
 
-* With reltol 1e-6, source stepping failed without a message and the run went on from a false point; the
+* With reltol 1e-6, source stepping failed without a message and the run went on from a false point. The
   bench uses the default reltol.
-* Vectors were lost between analyses; the figures are kept in variables.
-* A second-order fit of the decay was unstable; a third-order fit is used.
-* The near-loser bench's first dc sweep was slow; it now runs 12 operating points with bisection, about 40 s
+* Vectors were lost between analyses, so the figures are kept in variables.
+* A second-order fit of the decay was unstable, so a third-order fit is used.
+* The near-loser bench's first dc sweep was slow. It now runs 12 operating points with bisection, about 40 s
   a corner.
 
 False states after the cell rework
@@ -462,13 +498,13 @@ The first clean-clone CI run of the cascoded cell failed on three benches for re
 * Levels bench, 7 of 90 mismatch samples (tt 18, 19, 23 and 29, ss 7, 15 and 22): 7 to 40 us into the
   power-up, dhi, dlo or thr jumped above the supply or below ground within 0.1 us and stayed there for the
   rest of the run. In sample 18 at tt dhi went from 0.95 to 2.68 V just after a step of 2.3 us was cut back,
-  and the upper follower's nulling-resistor nodes sat at 5 x 10^4 and -4.7 x 10^7 V; in sample 15 at ss thr
+  and the upper follower's nulling-resistor nodes sat at 5 x 10^4 and -4.7 x 10^7 V. In sample 15 at ss thr
   reached 3.9 kV and nodes inside the divider 10^8 V. Above about 1 kV across a piece, the body resistance
   of the kit's poly resistor model is negative, and at such voltages it passes a nearly constant current of
   about a milliampere, which holds the false state. Rerun alone, both samples repeat it.
 * Offset bench, sample 13 at tt: source stepping lost the lower follower's compensation node (a singular
   matrix), whose only dc path is the poly nulling resistor, and the next iterate overflowed the model's
-  voltage term ("out of range for ^"); ngspice printed an error, although the run went on to a valid offset.
+  voltage term ("out of range for ^"). ngspice printed an error, although the run went on to a valid offset.
 * Near-loser bench at ff_cold: one bisection point ended on a false operating point with thr outside dlo and
   dhi, which the bench refuses.
 
@@ -480,14 +516,14 @@ Change                                                       Result
 divider guess moved to the cascoded cell's levels            sample 13 of the offset bench and the near-loser
 (dhi 1.014 V, dlo 0.058 V)                                   run at ff_cold still fail
 reltol 1e-4 in the levels bench and in the operating points  the seven levels samples, offset sample 13 and
-of the offset and near-loser benches                         ff_cold pass; in the next clean-clone CI run
+of the offset and near-loser benches                         ff_cold pass, but in the next clean-clone CI run
                                                              levels sample 7 at tt and offset sample 1 fail
                                                              the same way
 operating points by gmin stepping without the direct solve   all 30 offset samples at tt with no error, and
 (``.option noopiter``) instead of source stepping alone      the levels of source stepping where both ran
 levels bench: breakpoints every 0.25 us for the first        all 95 runs (five corners, 90 samples) with no
-100 us, with reltol 1e-4                                     false state; the other 94 end within 0.1 uV of
-                                                             the runs without it; about twice the run time
+100 us, with reltol 1e-4                                     false state, the other 94 ending within 0.1 uV
+                                                             of the runs without it, at twice the run time
 ===========================================================  ================================================
 
 Gmin stepping holds every node to ground while Newton starts, which source stepping does not, and short
@@ -500,10 +536,23 @@ tt, ss and ff).
 Lower maximum at three corners
 ------------------------------
 
-LOWER_FIGURES
+The third design review found the lower maximum short of headroom at ss when dlo was high (up to 0.87 V).
+With the cascode, dlo sits at 57 to 61 mV at the five corners, where the lower maximum's pfet inputs have
+ample headroom, and no change of the lower maximum was needed. lower_tracking_mismatch now runs at tt, ss and
+ff: the worst of 30 samples is 5.69, 5.81 and 5.73 mV against 10 mV (levels bench, clean-clone CI run of
+25 December 2026, extracted core).
 
 Open items
 ----------
+
+The offset sigma is 1.67% of I_M in 30 samples at tt (offset bench, clean-clone CI run of 25 December 2026,
+extracted core), within the 2% row and above the 1.4% stretch row. T was cut from 60 to 51 um2 for the
+winner loops, and a larger T takes damping from them, as the attempts above show. With the cascode the
+offset no longer sets the loser margin of a list whose two largest inputs are 1 nA apart.
+
+The 30-sample rows cannot see the tail of the margin distribution. A yield record of at least 10,000 lists
+at tt and ss with every mismatch source drawn (T, T* and cascode of each cell, the replica sources, and the
+level path's offsets) is the next step, and is on the pending list until it runs.
 
 The comparator's offset sigma is 11.8 mV in 30 samples of its own bench at tt (3 sigma 35.3 mV against a
 budget of 35 mV). A larger input pair would close it at the cost of more kickback.

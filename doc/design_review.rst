@@ -24,9 +24,9 @@ Findings on the plan
        pair sigma at tt against the 2% row.
      - serious
      - The premise does not hold for the library that the sign-off simulates (finding F7), so the area rule
-       was dropped. T is 7/8.5 um (60 um2), outside the 4 to 8 um bin, a size set by the winner loop's
-       damping (finding F2).
-     - offset bench, 30 samples at tt (offset row): sigma 1.53% of I_M, met against 2%. The stretch row
+       was dropped. T is 6/8.5 um (51 um2), outside the 4 to 8 um bin, a size set by the winner loop's
+       damping (findings F2 and G1).
+     - offset bench, 30 samples at tt (offset row): sigma 1.67% of I_M, met against 2%. The stretch row
        (1.4%) is missed and listed.
    * - R2
      - The winner level at 1.62 V lies above the pfet pair's input range, so dhi's follower has no gain.
@@ -50,10 +50,11 @@ Findings on the plan
    * - R5
      - With 400 um2 gates the winner loop's damping falls to about 0.23 at 150 nA.
      - serious
-     - Tails of 300 nA in all three arrays, 41 fF on every u node and a T of 60 um2 (findings F2 and F7).
-     - winner bench: phase margin 16.7 to 27.9 deg against 45 (winner_loop_margin, pending), ripple below
-       10 uV after a bump (level_ripple, met); lists bench: 4 of 4 lists, settle 179 us at ss; supply
-       2.13 uA at tt.
+     - A fixed tail of 25 nA and a damping diode in each array, 40 fF on every main u node and 150 fF on
+       every replica u node, and a T of 51 um2 (findings F2, F7 and G1).
+     - winner bench: phase margin 52.7 to 57.4 deg for the main array against 45 (winner_loop_margin, met),
+       ripple below 1 uV after a bump (level_ripple, met). Lists bench: 4 of 4 lists, settle 179 us at ss.
+       Supply 2.345 uA at tt.
    * - R6
      - Kickback of a 0.5 um2 input pfet on a 60 fF node is 40 to 100 mV against a 20 mV budget.
      - minor
@@ -99,8 +100,8 @@ Three more cases were found by reading the plan and the specification.
      - The highest of the seven losers is taken by a maximum circuit whose output buffer is dlo's
        follower.
      - Built, with a maximum that has gain (finding F5). The levels bench compares dlo with the highest
-       of ub1 to ub7: 0.31 to 0.87 mV at the four corners (lower_tracking) and at most 6.3 mV in 30
-       fixed-seed samples at tt (lower_tracking_mismatch), both met.
+       of ub1 to ub7: 0.84 to 1.66 mV at the five corners (lower_tracking) and at most 5.81 mV in 30
+       fixed-seed samples at tt, ss and ff (lower_tracking_mismatch), both met.
    * - S3
      - Only the 24 T devices were planned in the common-centroid pattern, so a gradient shifts the main T*
        devices against the replica T* devices.
@@ -134,9 +135,10 @@ simulation and the crossings run outside CI. Every finding has its repair and th
    * - F2
      - Replica B's winner loop ran into a limit cycle of about 185 kHz, moving dlo by 50 to 90 mV.
      - serious
-     - Replica cells equal to the main cell, tail and capacitor included, and T cut to 60 um2.
-     - winner bench: phase margin from the damping of each array's closed loop, 16.7 to 27.9 deg against 45
-       at the five corners (winner_loop_margin, pending after three attempts in the design notes); ripple
+     - Replica cells equal to the main cell, tail and capacitor included, and T cut to 60 um2 (51 um2 since
+       finding G1).
+     - winner bench: phase margin 16.7 to 27.9 deg against 45 before the cell rework, and 52.7 to 57.4 deg
+       for the main array since (finding G1 below, winner_loop_margin, met); ripple
        on every u node, dhi, dlo and thr 300 to 400 us after a 5% iref bump of 2 us, with 5% of each tail
        drawn for the same 2 us so that every loop sees about 3 mV, under 0.1 us steps (level_ripple,
        met). The offset bench now runs with trapezoidal steps of 0.25 us and fails a sample whose u nodes
@@ -145,9 +147,9 @@ simulation and the crossings run outside CI. Every finding has its repair and th
      - Pin headroom of 115 mV against 150 mV at fs, 1.62 V, 70 C.
      - serious
      - vcas from a copy of the winner level less a pfet diode matched to the cascodes.
-     - levels bench at the corner fs_hot_low, now part of the configuration: 223.5 mV. The crossing runs
-       found ff, 1.98 V, 0 C at 148.9 mV after T was cut; the vcas stack was raised and that crossing is
-       the corner ff_cold (design notes).
+     - levels bench at the corner fs_hot_low, now part of the configuration: 202.3 mV. The crossing runs
+       found ff, 1.98 V, 0 C at 148.9 mV after T was cut, so the vcas stack was raised and that crossing is
+       the corner ff_cold, now at 164.4 mV (design notes).
    * - F4
      - 1 or 2 of 30 levels samples voided at most corners by the poly resistor model.
      - serious
@@ -159,7 +161,8 @@ simulation and the crossings run outside CI. Every finding has its repair and th
      - dlo followed a soft maximum 78 to 95 mV above replica B's highest loser.
      - serious
      - One comparison amplifier a loser onto a shared follower node.
-     - levels bench: lower_tracking at most 0.87 mV and lower_tracking_mismatch at most 6.3 mV, met.
+     - levels bench: lower_tracking at most 1.66 mV and lower_tracking_mismatch at most 5.81 mV (tt, ss and
+       ff), met.
    * - F6
      - ``make`` built only the logic.
      - minor
@@ -171,9 +174,90 @@ simulation and the crossings run outside CI. Every finding has its repair and th
      - The T area rule was dropped. The offset row holds with the combined library, which varies vth0
        alone; the discrete library's voff term would raise the offset, and the datasheet gives that as an
        estimate.
-     - offset row, 1.53% of I_M in 30 samples at tt, met.
+     - offset row, 1.67% of I_M in 30 samples at tt, met.
    * - F8
      - upper_match_mv prints below 1 mV at some corners and read as a unit slip.
      - minor
      - Every levels and winner figure that can print below 1 mV is listed in the bench's as_printed.
      - levels and winner benches at every corner, no figure refused.
+
+Third review, and the review of the revised plan
+------------------------------------------------
+
+The block as it stood after the second review was read again on the extracted core, and the plan for the cell
+rework was then checked by arithmetic. Findings G1 to G5 come from the first reading and P2 to P4 from the
+second. P1 and P5 concern the 32-input version and stand with it. Results come from the clean-clone CI run of
+25 December 2026 unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Repair
+     - Covering bench and result
+   * - G1
+     - The winner loops were underdamped. The common node fed about 84 fF into u (T's drain transcapacitance
+       and T*'s gate-source capacitance) against about 105 fF of C_u. A 10 nA step into each common node at tt
+       moved the winner's u the wrong way by 37% (main) and 40% (replica B) first, with 51% and 65% overshoot,
+       and the phase margin was 16.7 to 27.9 deg.
+     - serious
+     - A diode-connected nfet at each common node, a scaled copy of T at T's gate voltage (8 fingers of 10/1
+       um), adds to the common node's conductance without adding to X and carries about 365 nA that follows
+       the winner's current. One fixed 25 nA unit stays in each tail. T was cut to 6/8.5 um, and every replica
+       u node carries about 150 fF. The attempts are in the design notes.
+     - winner bench, the worse of the ac and the step figure. Main array 52.7 (ff_cold) to 57.4 deg, replica A
+       77.5 to 79.6 deg, replica B 71.2 to 75.3 deg and the dim list's winner 54.5 to 60.9 deg at the five
+       corners, the ac figure being the worse throughout. A 5 nA step moves the main winner the wrong way by
+       21 to 25%, with under 1% overshoot. The arrays-alone bench gives 46.6 deg (tt) and 47.8 deg (ss) for
+       one array of 32 cells.
+   * - G2
+     - A near loser's level rode on T's barrier lowering (80 mV per 1% of current). A 9.6 nA loser beside the
+       10 nA winner had -49 mV (tt) and -75 mV (ss) of margin, which the 30-sample rows cannot see.
+     - serious
+     - An nfet cascode of 2/1 um on T's drain in every cell, with its gate vcn from copies of T and the
+       cascode at a quarter of a winner's density.
+     - near-loser bench, the loser current at which the loser margin falls to 100 mV: 9.9931 nA (ss) to 9.9942
+       nA at the five corners against 9.8 nA, and a 9.5 nA loser keeps 394 to 485 mV. The yield record of
+       lists under every mismatch source is on the pending list.
+   * - G3
+     - The lower maximum lost headroom at ss when dlo was high, and lower_tracking_mismatch ran at tt alone.
+     - moderate
+     - The cascode keeps dlo at 57 to 61 mV at the five corners, so no change of the lower maximum was needed.
+     - levels bench, lower_tracking_mismatch in 30 samples at tt, ss and ff: 5.69, 5.81 and 5.73 mV at worst
+       against 10 mV.
+   * - G4
+     - dlo spread from 0.10 to 0.63 V over 30 samples of the offset bench, which is G2 seen in replica B.
+     - part of G2
+     - as G2
+     - offset bench, 30 samples at tt: dlo 54 to 121 mV at the trip point, dhi 0.999 to 1.023 V.
+   * - G5
+     - CI hung in the model bench's transistor run, on a lost wakeup in ngspice's Icarus shim, in 7 of 30
+       corner runs on the review machine.
+     - serious
+     - The levels bench, the supply bench and the model bench's transistor run use the analog core with the
+       comparators and their loads and no cosimulated logic, and the model bench refuses a deck with d_cosim.
+       The lists bench keeps the logic.
+     - the model bench's transistor run ended at every corner in the clean-clone CI runs made after the
+       change.
+   * - P2
+     - An offset small enough for the yield needs a T whose drain transcapacitance stops the loop.
+     - serious
+     - The cascode (G2) takes the loser margin off the offset. T was cut to 51 um2 for the loops, within the
+       2% offset row.
+     - offset row, 1.67% of I_M in 30 samples at tt against 2%, and the near-loser row as G2.
+   * - P3
+     - A tail that grows with the winner's current makes a dim winner invalid on a bad die.
+     - serious
+     - The diode's share of the tail follows the winner, but one fixed unit stays. A dim list (one 1 nA input,
+       the rest dark) joins the levels bench, its nominal rows and its mismatch rows.
+     - levels bench: the dim list's winner sets the worst winner margin, 207.3 mV (ff) to 361.6 mV (ss)
+       nominal, and 265.4 (tt), 299.1 (ss) and 190.5 mV (ff) at worst over 30 samples, against 100 mV.
+   * - P4
+     - A stacked T or a cascode does not shrink X, and the damping formula overstates the C_u lever.
+     - serious
+     - X is taken from the cell's simulated vc-to-u transfer. The cell bench prints the cell's terms and the
+       open-loop margin they give, and the formula was calibrated on a C_u sweep (design notes).
+     - cell bench at tt: X 93.0 fF, 59.0 deg open loop at 185 kHz (``signoff sim``, extracted core).

@@ -19,8 +19,10 @@ the logic's timing and the estimates that the sign-off cannot measure.
           +- replica sources -> cascodes -> replica B -> ub1..ub7 -> lower maximum -> follower -> dlo -+- divider -> thr
 ```
 
-The three arrays (wta_array) are drawn as one common-centroid block by layout/wta_array.py. Every other
-block is a hand-written subcircuit in circuits/.
+In every cell of the three arrays a cascode holds the drain of the cell's input transistor T, so a near loser
+stays low until it is within about 0.07% of the winner. Each array's common node carries a diode-connected
+copy of T that damps the winner loop. The three arrays (wta_array) are drawn as one common-centroid block by
+layout/wta_array.py. Every other block is a hand-written subcircuit in circuits/.
 
 ## Results
 
@@ -34,33 +36,34 @@ parameters from block simulations at the same corner.
 | Figure | Limit | Result | Where |
 |---|---|---|---|
 | correct lists (dark step, upper, lower, permuted) | at least 3 | 4 | all five corners |
-| worst winner above thr (levels) | at least 100 mV | 364.8 mV | all five corners |
-| worst loser below thr (levels) | at least 100 mV | 390.4 mV | all five corners |
-| worst winner above thr, each of 30 samples | at least 100 mV | 131.3 mV | tt, ss, ff |
-| worst loser below thr, each of 30 samples | at least 100 mV | 112.6 mV | tt, ss, ff |
+| worst winner above thr (levels: upper, lower, permuted and dim lists) | at least 100 mV | 207.3 mV | all five corners |
+| worst loser below thr (levels) | at least 100 mV | 417.3 mV | all five corners |
+| worst winner above thr, each of 30 samples | at least 100 mV | 190.5 mV | tt, ss, ff |
+| worst loser below thr, each of 30 samples | at least 100 mV | 403.1 mV | tt, ss, ff |
+| loser current beside a 10 nA winner at which its margin falls to 100 mV | at least 9.8 nA | 9.9931 nA | all five corners |
 | settling after a winner change, dark step included | at most 200 us | 179 us | ss |
-| supply current, inputs and reference excluded | at most 2.6 uA | 2.13 uA | tt |
-| follower and lower-maximum phase margin | at least 60 deg | 70.5 deg | all five corners |
-| winner-loop phase margin, from the closed-loop damping | at least 45 deg | 16.7 deg, pending | all five corners |
-| ripple 300 to 400 us after a 5% bump of iref and of each tail | at most 1 mV | 0.0063 mV | all five corners |
-| input-referred offset sigma | at most 2% of I_M (stretch 1.4%) | 1.53%, stretch missed | tt, 30 samples |
-| replica excess (10 nA input over the highest 9 nA input), smallest of 30 samples | at least 0.4 nA | A 0.63 nA, B 0.72 nA | tt |
-| dhi against replica A's highest node | at most 10 mV | 0.09 mV | all five corners |
-| dlo against replica B's highest loser | at most 10 mV | 0.87 mV | all five corners |
-| the same, each of 30 samples | at most 10 mV | 6.3 mV | tt |
-| replica A's highest node against the main winner | at most 10 mV | 4.1 mV | all five corners |
-| replica B's highest loser against the main array's highest loser | at most 10 mV | 8.6 mV | all five corners |
-| winner's pin above its u node | at least 150 mV | 176.9 mV | all five corners |
+| supply current, inputs and reference excluded | at most 2.6 uA | 2.345 uA | tt |
+| follower and lower-maximum phase margin | at least 60 deg | 71.3 deg | all five corners |
+| winner-loop phase margin, worse of the closed-loop ac damping and a common-node step | at least 45 deg | 52.7 deg | all five corners |
+| ripple 300 to 400 us after a 5% bump of iref and of each tail | at most 1 mV | 0.00015 mV | all five corners |
+| input-referred offset sigma | at most 2% of I_M (stretch 1.4%) | 1.67%, stretch missed | tt, 30 samples |
+| replica excess (10 nA input over the highest 9 nA input), smallest of 30 samples | at least 0.4 nA | A 0.68 nA, B 0.56 nA | tt |
+| dhi against replica A's highest node | at most 10 mV | 0.14 mV | all five corners |
+| dlo against replica B's highest loser | at most 10 mV | 1.66 mV | all five corners |
+| the same, each of 30 samples | at most 10 mV | 5.81 mV | tt, ss, ff |
+| replica A's highest node against the main winner | at most 10 mV | 7.3 mV | all five corners |
+| replica B's highest loser against the main array's highest loser | at most 10 mV | 0.43 mV | all five corners |
+| winner's pin above its u node | at least 150 mV | 164.4 mV | all five corners |
 | wrong StrongARM decisions over an input ladder and on two high-impedance losers | 0 | 0 | all five corners |
 | logic bench failures, vectors, unknown bits after reset | 0, 256, 0 | 0, 256, 0 | Icarus |
-| model's worst winner margin against the transistors' | at most 15 mV | 6.7 mV | all five corners, model bench |
-| model's worst winner and loser margins, and wrong codes | at least 100 mV, 0 | 358.1 mV, 383.3 mV, 0 | all five corners, model bench |
+| model's worst winner margin against the transistors' | at most 15 mV | 6.1 mV | all five corners, model bench |
+| model's worst winner and loser margins, and wrong codes | at least 100 mV, 0 | 201.2 mV, 410.5 mV, 0 | all five corners, model bench |
 | setup and hold slack of the logic, slow and fast libraries, 5% derate | at least 0 ns | 2500.14 ns, 0.27 ns | OpenROAD flow on sky130hd |
 | violations after detailed routing | 0 | 0 | OpenROAD flow on sky130hd |
 
 The core alone (signoff/wta_array.toml) passes DRC in the KLayout deck and in Magic's full rules, LVS, and
 its core_match row on the extracted netlist at tt, ss and ff (replica levels against the main array's with
-equal bench currents, at most 10 mV). It covers 4445 um2. Its layout is doc/wta_array_layout.png, made by
+equal bench currents, at most 10 mV). It covers 6891 um2. Its layout is doc/wta_array_layout.png, made by
 `make layout-png`.
 
 Rows not met and parts not built are listed in signoff/pending, which CI prints. The design notes record each
