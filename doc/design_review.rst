@@ -240,8 +240,8 @@ second. P1 and P5 concern the 32-input version and stand with it. Results come f
      - The levels bench, the supply bench and the model bench's transistor run use the analog core with the
        comparators and their loads and no cosimulated logic, and the model bench refuses a deck with d_cosim.
        The lists bench keeps the logic.
-     - the model bench's transistor run ended at every corner in the clean-clone CI runs made after the
-       change.
+     - the model bench's transistor run ended at every corner in each of the five clean-clone CI runs made
+       after the change (25 corner runs).
    * - P2
      - An offset small enough for the yield needs a T whose drain transcapacitance stops the loop.
      - serious

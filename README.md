@@ -83,7 +83,7 @@ crossing runs (`make crossings`) are tabled with their date and commands; all ar
 | `make model-record` | runs 10,000 random lists at each corner on the real-number model and writes doc/model_record.rst (about 20 minutes) |
 | `make plots` | runs the benches behind the datasheet's plots and draws them into doc/ (installs python3-matplotlib if it is missing) |
 
-CI is `.ci/run`, which calls `make test` and prints signoff/pending. One whole run on a clean clone took 12 min 47 s on 8 cores (25 December 2026).
+CI is `.ci/run`, which calls `make test` and prints signoff/pending. Two whole runs on clean clones took 21 min 4 s and 18 min 37 s on 8 cores (25 December 2026).
 
 The project needs `signoff`, the sign-off tool of the machine image, along with ngspice 45 with d_cosim, Icarus
 Verilog 13, the SKY130 PDK under $PDK_ROOT, a Python with KLayout's module named by $PYTHON_EXE, and
