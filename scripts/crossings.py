@@ -33,6 +33,7 @@ CROSSINGS = (
 BENCHES = (
     ("analog core, shifter, lower maximum, followers, divider", "levels"),
     ("winner loops", "winner"),
+    ("loser levels beside a near tie", "near_loser"),
     ("follower and lower-maximum loops", "stability"),
     ("comparators", "comparator"),
     ("replica sources", "replica"),
