@@ -10,11 +10,13 @@ XM4 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.
 XM5 gate mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xm4
 
 * second stage
-XM6 out gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror current density, sinks 200 nA at 40 mV
-XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four units, 100 nA covers the divider current
+XM6 out gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror current density, sinks the load and the divider, 245 nA at 60 mV at low passives
+XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ six units, 150 nA leaves xm6 55 nA beside the divider's 95 nA at low passives
 XM8 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit
 XM9 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit
 XM10 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit
+XM11 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit
+XM12 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit
 
 * compensation
 XC1 zero gate sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, unity gain near 25 kHz
