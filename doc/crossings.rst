@@ -18,63 +18,83 @@ Each run is ``signoff sim signoff/wta8.toml BENCH --corner CROSSING --samples 0`
    * - levels
      - ss_hot
      - pass
-     - winner_margin met 400.014 mV; loser_margin met 423.359 mV; upper_tracking met 0.0577428 mV; lower_tracking met 0.747914 mV; upper_match met 1.65174 mV; lower_match met 1.67847 mV; pin_headroom met 229.305 mV
+     - winner_margin met 246.706 mV; loser_margin met 453.121 mV; upper_tracking met 0.285431 mV; lower_tracking met 1.34433 mV; upper_match met 3.00881 mV; lower_match met 0.323041 mV; pin_headroom met 207.05 mV
    * - levels
      - ff_hot_low
      - pass
-     - winner_margin met 366.023 mV; loser_margin met 389.488 mV; upper_tracking met 0.0974457 mV; lower_tracking met 0.848548 mV; upper_match met 2.13963 mV; lower_match met 1.38436 mV; pin_headroom met 201.508 mV
+     - winner_margin met 208.94 mV; loser_margin met 416.751 mV; upper_tracking met 0.21168 mV; lower_tracking met 1.36491 mV; upper_match met 3.66228 mV; lower_match met 0.348232 mV; pin_headroom met 177.737 mV
    * - levels
      - sf_cold_low
      - pass
-     - winner_margin met 397.753 mV; loser_margin met 419.201 mV; upper_tracking met 0.0248766 mV; lower_tracking met 0.0456303 mV; upper_match met 0.338746 mV; lower_match met 5.70716 mV; pin_headroom met 179.149 mV
+     - winner_margin met 310.496 mV; loser_margin met 475.474 mV; upper_tracking met 0.224023 mV; lower_tracking met 0.906405 mV; upper_match met 0.633897 mV; lower_match met 0.372963 mV; pin_headroom met 164.084 mV
    * - levels
      - ss_low_passives
      - pass
-     - winner_margin met 415.072 mV; loser_margin met 438.421 mV; upper_tracking met 0.031006 mV; lower_tracking met 0.514164 mV; upper_match met 0.258599 mV; lower_match met 8.56291 mV; pin_headroom met 199.692 mV
+     - winner_margin met 361.448 mV; loser_margin met 524.881 mV; upper_tracking met 0.182306 mV; lower_tracking met 0.968512 mV; upper_match met 0.415245 mV; lower_match met 0.435273 mV; pin_headroom met 187.287 mV
    * - levels
      - ff_high_passives
      - pass
-     - winner_margin met 364.736 mV; loser_margin met 390.409 mV; upper_tracking met 0.0665193 mV; lower_tracking met 0.808638 mV; upper_match met 4.184 mV; lower_match met 1.49315 mV; pin_headroom met 204.573 mV
+     - winner_margin met 206.926 mV; loser_margin met 417.512 mV; upper_tracking met 0.295475 mV; lower_tracking met 1.32104 mV; upper_match met 7.33968 mV; lower_match met 0.310009 mV; pin_headroom met 182.211 mV
    * - winner
      - ss_hot
-     - FAIL
-     - winner_loop_margin missed 27.8608 deg; level_ripple met 0.000128947 mV
+     - pass
+     - winner_loop_margin met 57.5502 deg; level_ripple met 0.000130936 mV
    * - winner
      - ff_hot_low
-     - FAIL
-     - winner_loop_margin missed 21.7589 deg; level_ripple met 0.000130139 mV
+     - pass
+     - winner_loop_margin met 53.9692 deg; level_ripple met 0.000131936 mV
    * - winner
      - sf_cold_low
-     - FAIL
-     - winner_loop_margin missed 19.9812 deg; level_ripple met 0.000178275 mV
+     - pass
+     - winner_loop_margin met 55.0765 deg; level_ripple met 0.000151179 mV
    * - winner
      - ss_low_passives
-     - FAIL
-     - winner_loop_margin missed 17.5102 deg; level_ripple met 0.000218751 mV
+     - pass
+     - winner_loop_margin met 52.2312 deg; level_ripple met 0.000151729 mV
    * - winner
      - ff_high_passives
-     - FAIL
-     - winner_loop_margin missed 27.3991 deg; level_ripple met 0.000129017 mV
+     - pass
+     - winner_loop_margin met 57.9493 deg; level_ripple met 0.000132183 mV
+   * - near_loser
+     - ss_hot
+     - pass
+     - near_loser met 9.99414 nA
+   * - near_loser
+     - ff_hot_low
+     - pass
+     - near_loser met 9.994 nA
+   * - near_loser
+     - sf_cold_low
+     - pass
+     - near_loser met 9.99312 nA
+   * - near_loser
+     - ss_low_passives
+     - pass
+     - near_loser met 9.99313 nA
+   * - near_loser
+     - ff_high_passives
+     - pass
+     - near_loser met 9.99402 nA
    * - stability
      - ss_hot
      - pass
-     - stability met 74.802 deg
+     - stability met 77.8347 deg
    * - stability
      - ff_hot_low
      - pass
-     - stability met 70.4132 deg
+     - stability met 74.9323 deg
    * - stability
      - sf_cold_low
      - pass
-     - stability met 72.5957 deg
+     - stability met 75.1119 deg
    * - stability
      - ss_low_passives
      - pass
-     - stability met 70.4304 deg
+     - stability met 73.1765 deg
    * - stability
      - ff_high_passives
      - pass
-     - stability met 74.8894 deg
+     - stability met 77.9131 deg
    * - comparator
      - ss_hot
      - pass
@@ -106,14 +126,14 @@ Each run is ``signoff sim signoff/wta8.toml BENCH --corner CROSSING --samples 0`
    * - replica
      - sf_cold_low
      - pass
-     - no row judged (exit 0), figures replica_excess_a_na=0.99434, replica_excess_b_na=0.99434, replica_ten_a_na=10.052, replica_ten_b_na=10.052
+     - no row judged (exit 0), figures replica_excess_a_na=0.99433, replica_excess_b_na=0.99433, replica_ten_a_na=10.052, replica_ten_b_na=10.052
    * - replica
      - ss_low_passives
      - pass
-     - no row judged (exit 0), figures replica_excess_a_na=0.99098, replica_excess_b_na=0.99098, replica_ten_a_na=10.026, replica_ten_b_na=10.026
+     - no row judged (exit 0), figures replica_excess_a_na=0.99094, replica_excess_b_na=0.99094, replica_ten_a_na=10.025, replica_ten_b_na=10.025
    * - replica
      - ff_high_passives
      - pass
      - no row judged (exit 0), figures replica_excess_a_na=1.0587, replica_excess_b_na=1.0587, replica_ten_a_na=10.697, replica_ten_b_na=10.697
 
-25 runs, 5 with a row missed or no result.
+30 runs, 0 with a row missed or no result.
