@@ -15,7 +15,7 @@ module model_tb;
 
     wta8_model dut (
         .in0(in[0]), .in1(in[1]), .in2(in[2]), .in3(in[3]), .in4(in[4]), .in5(in[5]), .in6(in[6]), .in7(in[7]),
-        .clk(clk), .rst_n(rst_n), .code(code), .valid(valid),
+        .clk(clk), .rst_n(rst_n), .mismatch('0), .code(code), .valid(valid),
         .u0(u[0]), .u1(u[1]), .u2(u[2]), .u3(u[3]), .u4(u[4]), .u5(u[5]), .u6(u[6]), .u7(u[7]),
         .dhi(dhi), .dlo(dlo), .thr(thr)
     );

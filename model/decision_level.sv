@@ -5,6 +5,7 @@ module decision_level
 (
     input  real a0, a1, a2, a3, a4, a5, a6, a7,
     input  real b1, b2, b3, b4, b5, b6, b7,
+    input  real upper_offset, lower_offset,
     output real dhi, dlo, thr
 );
     function automatic real highest(input real x0, x1, x2, x3, x4, x5, x6, x7);
@@ -27,9 +28,9 @@ module decision_level
     assign upper = highest(a0, a1, a2, a3, a4, a5, a6, a7);
     assign lower = highest(0.0, b1, b2, b3, b4, b5, b6, b7);
 
-    // followers and divider
-    assign dhi = upper + HI_OFFSET + HI_SLOPE * (upper - HI_LEVEL);
-    assign dlo = lower + LO_OFFSET + LO_SLOPE * (lower - LO_LEVEL);
+    // followers and divider, with each path's own offset on top of the fitted one
+    assign dhi = upper + HI_OFFSET + upper_offset + HI_SLOPE * (upper - HI_LEVEL);
+    assign dlo = lower + LO_OFFSET + lower_offset + LO_SLOPE * (lower - LO_LEVEL);
     assign thr = dlo + DIVIDER * (dhi - dlo);
 
 endmodule

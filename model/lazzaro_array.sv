@@ -3,11 +3,19 @@
 module lazzaro_array
     import wta8_params::*;
 (
-    input  real i0, i1, i2, i3, i4, i5, i6, i7,
-    output real u0, u1, u2, u3, u4, u5, u6, u7,
-    output real v
+    input  real          i0, i1, i2, i3, i4, i5, i6, i7,
+    input  logic [1535:0] shifts,
+    output real          u0, u1, u2, u3, u4, u5, u6, u7,
+    output real          v
 );
     localparam int STEPS = 32;
+
+    // threshold shifts in volts, each 64 bits of a real: T of cells 0 to 7, then the cascodes, then T*.
+    // Icarus takes no unpacked array as a function argument, and a continuous assignment does not see
+    // what a function reads outside its arguments, so the shifts travel as one vector.
+    function automatic real shift_of(input logic [1535:0] bits, input int index);
+        return $bitstoreal(bits[64 * index +: 64]);
+    endfunction
 
     // equation numbers follow section 3 of "Designing a Winner-Loser Gap for WTA in Subthreshold.
     // Resolution Performance Revisited" (Marinov and Costea)
@@ -19,8 +27,8 @@ module lazzaro_array
 
     // cascode K, equation 11 with its gate on vcn, its source on x and its body on ground,
     // and the barrier lowering of its own drain-source voltage
-    function automatic real k_current(input real source, input real drain);
-        return K_I0 * $exp(K_KAPPA * VCN / VT) * ($exp(-source / VT) - $exp(-drain / VT))
+    function automatic real k_current(input real source, input real drain, input real gate_shift);
+        return K_I0 * $exp(K_KAPPA * (VCN - gate_shift) / VT) * ($exp(-source / VT) - $exp(-drain / VT))
              * $exp(K_ETA * (drain - source) / VT);
     endfunction
 
@@ -37,13 +45,13 @@ module lazzaro_array
     endfunction
 
     // x: the drain at which T sinks the current
-    function automatic real t_drain(input real current, input real common);
+    function automatic real t_drain(input real current, input real gate);
         real low, high, middle;
         low = 0.0;
         high = VDD;
         repeat (STEPS) begin
             middle = 0.5 * (low + high);
-            if (t_current(common, middle) < current)
+            if (t_current(gate, middle) < current)
                 low = middle;
             else
                 high = middle;
@@ -52,13 +60,13 @@ module lazzaro_array
     endfunction
 
     // u: the drain at which the cascode, its source on x, sinks the current
-    function automatic real k_drain(input real current, input real source);
+    function automatic real k_drain(input real current, input real source, input real gate_shift);
         real low, high, middle;
         low = source;
         high = VDD;
         repeat (STEPS) begin
             middle = 0.5 * (low + high);
-            if (k_current(source, middle) < current)
+            if (k_current(source, middle, gate_shift) < current)
                 low = middle;
             else
                 high = middle;
@@ -68,30 +76,40 @@ module lazzaro_array
 
     // equation 18 for the stack of T and its cascode, solved for x and then u since the barrier
     // lowering leaves no closed form; a current that the stack cannot sink below VDD returns VDD
-    function automatic real level(input real current, input real common);
+    function automatic real level(input real current, input real common, input real t_shift, input real k_shift);
         real x;
         if (current <= 0.0)
             return 0.0;
-        if (t_current(common, VDD) <= current)
+        if (t_current(common - t_shift, VDD) <= current)
             return VDD;
-        x = t_drain(current, common);
-        if (k_current(x, VDD) <= current)
+        x = t_drain(current, common - t_shift);
+        if (k_current(x, VDD, k_shift) <= current)
             return VDD;
-        return k_drain(current, x);
+        return k_drain(current, x, k_shift);
     endfunction
 
     // equations 19 and 20 with I_C(V) from the fixed tail and the diode: G(V) falls with V and
     // I_C(V) rises, so bisect for G(V) = I_C(V)
-    function automatic real common_node(input real c0, c1, c2, c3, c4, c5, c6, c7);
+    function automatic real common_node(input real c0, c1, c2, c3, c4, c5, c6, c7, input logic [1535:0] bits);
         real low, high, middle, drive;
+        real current [0:7];
+        real t_shift [0:7];
+        real k_shift [0:7];
+        real s_shift [0:7];
+        current[0] = c0; current[1] = c1; current[2] = c2; current[3] = c3;
+        current[4] = c4; current[5] = c5; current[6] = c6; current[7] = c7;
+        for (int k = 0; k < 8; k++) begin
+            t_shift[k] = shift_of(bits, k);
+            k_shift[k] = shift_of(bits, 8 + k);
+            s_shift[k] = shift_of(bits, 16 + k);
+        end
         low = 0.0;
         high = VDD;
         repeat (STEPS) begin
             middle = 0.5 * (low + high);
-            drive = star_current(level(c0, middle), middle) + star_current(level(c1, middle), middle)
-                  + star_current(level(c2, middle), middle) + star_current(level(c3, middle), middle)
-                  + star_current(level(c4, middle), middle) + star_current(level(c5, middle), middle)
-                  + star_current(level(c6, middle), middle) + star_current(level(c7, middle), middle);
+            drive = 0.0;
+            for (int k = 0; k < 8; k++)
+                drive += star_current(level(current[k], middle, t_shift[k], k_shift[k]) - s_shift[k], middle);
             if (drive > tail_current(middle))
                 low = middle;
             else
@@ -100,14 +118,14 @@ module lazzaro_array
         return 0.5 * (low + high);
     endfunction
 
-    assign v  = common_node(i0, i1, i2, i3, i4, i5, i6, i7);
-    assign u0 = level(i0, v);
-    assign u1 = level(i1, v);
-    assign u2 = level(i2, v);
-    assign u3 = level(i3, v);
-    assign u4 = level(i4, v);
-    assign u5 = level(i5, v);
-    assign u6 = level(i6, v);
-    assign u7 = level(i7, v);
+    assign v  = common_node(i0, i1, i2, i3, i4, i5, i6, i7, shifts);
+    assign u0 = level(i0, v, shift_of(shifts, 0), shift_of(shifts, 8));
+    assign u1 = level(i1, v, shift_of(shifts, 1), shift_of(shifts, 9));
+    assign u2 = level(i2, v, shift_of(shifts, 2), shift_of(shifts, 10));
+    assign u3 = level(i3, v, shift_of(shifts, 3), shift_of(shifts, 11));
+    assign u4 = level(i4, v, shift_of(shifts, 4), shift_of(shifts, 12));
+    assign u5 = level(i5, v, shift_of(shifts, 5), shift_of(shifts, 13));
+    assign u6 = level(i6, v, shift_of(shifts, 6), shift_of(shifts, 14));
+    assign u7 = level(i7, v, shift_of(shifts, 7), shift_of(shifts, 15));
 
 endmodule
