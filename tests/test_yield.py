@@ -1,0 +1,176 @@
+import math
+import os
+import random
+import sys
+import tomllib
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import yield_record  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def read(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+class RunLines(unittest.TestCase):
+    def test_whole_run(self):
+        rows, near = yield_record.parse_run(read("yield_run.txt"), [0, 1])
+        self.assertEqual(len(rows), 32)
+        self.assertEqual(len(near), 4)
+        first = rows[0]
+        self.assertEqual((first["die"], first["list"], first["cell"], first["code"], first["valid"]),
+                         (0, "upper", 0, 0, 1))
+        self.assertAlmostEqual(first["winner_margin_mv"], 468.112)
+        self.assertEqual(near[1], {"die": 0, "picoamps": 9800, "margin_mv": 414.664})
+
+    def test_missing_list_fails(self):
+        with self.assertRaises(yield_record.YieldError):
+            yield_record.parse_run(read("yield_run_missing.txt"), [0, 1])
+
+    def test_garbled_line_fails(self):
+        with self.assertRaises(yield_record.YieldError):
+            yield_record.parse_run(read("yield_run_garbled.txt"), [0, 1])
+
+    def test_unfinished_run_fails(self):
+        with self.assertRaises(yield_record.YieldError):
+            yield_record.parse_run(read("yield_run_unfinished.txt"), [0, 1])
+
+    def test_other_dies_fail(self):
+        with self.assertRaises(yield_record.YieldError):
+            yield_record.parse_run(read("yield_run.txt"), [0, 2])
+
+    def test_error_line_fails(self):
+        with self.assertRaises(yield_record.YieldError):
+            yield_record.parse_run("yield error die 3 has 12 draws, expected 90\n", [3])
+
+
+class SampleLogs(unittest.TestCase):
+    names = ["dhi_error_mv", "dlo_error_mv"]
+
+    def test_samples(self):
+        drawn = yield_record.sample_figures(os.path.join(CASES, "yield_samples"), "stability", "tt", self.names,
+                                            samples=2)
+        self.assertEqual([sample["dlo_error_mv"] for sample in drawn], [0.30532, -2.5])
+        sigmas = yield_record.offset_sigmas(drawn)
+        self.assertAlmostEqual(sigmas["upper"], abs(1.2 + 0.863556) / math.sqrt(2))
+
+    def test_missing_sample_fails(self):
+        with self.assertRaises(yield_record.YieldError):
+            yield_record.sample_figures(os.path.join(CASES, "yield_samples"), "stability", "tt", self.names,
+                                        samples=3)
+
+    def test_garbled_figure_fails(self):
+        with self.assertRaises(yield_record.YieldError):
+            yield_record.sample_figures(os.path.join(CASES, "yield_samples_garbled"), "stability", "tt",
+                                        self.names, samples=2)
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(yield_record.YieldError):
+            yield_record.read_figures(os.path.join(CASES, "yield_samples", "spec", "stability", "tt", "run.log"),
+                                      ["dhi_error_mv", "bump_dlo_mv"])
+
+
+class ListsTable(unittest.TestCase):
+    def test_counts(self):
+        rows = yield_record.read_lists(os.path.join(CASES, "yield_lists.csv"))
+        figures = yield_record.record_figures(rows)
+        self.assertEqual(figures["dies"], 2)
+        self.assertEqual(figures["all"]["lists"], 32)
+        self.assertEqual(figures["all"]["below"], 3)
+        self.assertEqual(figures["all"]["invalid"], 1)
+        self.assertEqual(figures["all"]["wrong"], 1)
+        self.assertEqual(figures["upper"]["below"], 2)
+        self.assertEqual(figures["dim"]["invalid"], 1)
+        self.assertEqual(figures["all"]["winner_worst"], -20.0)
+        self.assertEqual(figures["all"]["loser_worst"], -30.0)
+        self.assertEqual(figures["worst_lists"]["loser_margin_mv"]["cell"], 5)
+
+    def test_round_trip(self):
+        rows = yield_record.read_lists(os.path.join(CASES, "yield_lists.csv"))
+        path = os.path.join(CASES, "..", "..", "build", "unit_yield_lists.csv")
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        yield_record.write_lists(path, list(reversed(rows)))
+        with open(path) as handle:
+            self.assertEqual(handle.read(), read("yield_lists.csv"))
+
+    def test_garbled_field_fails(self):
+        with self.assertRaises(yield_record.YieldError):
+            yield_record.read_lists(os.path.join(CASES, "yield_lists_garbled.csv"))
+
+    def test_other_header_fails(self):
+        with self.assertRaises(yield_record.YieldError):
+            yield_record.read_lists(os.path.join(CASES, "yield_lists_header.csv"))
+
+
+class Statistics(unittest.TestCase):
+    def test_percentile(self):
+        values = [5.0, 1.0, 3.0, 2.0, 4.0]
+        self.assertEqual(yield_record.percentile(values, 0.0), 1.0)
+        self.assertEqual(yield_record.percentile(values, 0.5), 3.0)
+        self.assertAlmostEqual(yield_record.percentile(values, 0.1), 1.4)
+        with self.assertRaises(yield_record.YieldError):
+            yield_record.percentile([], 0.5)
+
+    def test_deviation(self):
+        self.assertAlmostEqual(yield_record.deviation([1.0, 2.0, 3.0, 4.0]), math.sqrt(5 / 3))
+        with self.assertRaises(yield_record.YieldError):
+            yield_record.deviation([1.0])
+
+    def test_source_sigmas_recover_the_draws(self):
+        generator = random.Random(3)
+        nominal = {f"source_{name}_na": (10.0 if name.endswith("0") else 9.0) for name in yield_record.SOURCES}
+        drawn = []
+        for _ in range(400):
+            shared = generator.gauss(0, 0.01)
+            drawn.append({key: value * (1 + shared + generator.gauss(0, 0.02 if key.endswith("0_na") else 0.03))
+                          for key, value in nominal.items()})
+        sigmas = yield_record.source_sigmas(drawn)
+        self.assertAlmostEqual(sigmas["shared"], 0.01, delta=0.0015)
+        self.assertAlmostEqual(sigmas["ten"], 0.02, delta=0.002)
+        self.assertAlmostEqual(sigmas["nine"], 0.03, delta=0.0015)
+
+    def test_device_sigmas_pool_the_copies(self):
+        generator = random.Random(5)
+        drawn = [{f"gate_{device}{k}_mv": 400 + generator.gauss(0, sigma)
+                  for device, sigma in (("t", 0.5), ("k", 2.4), ("s", 1.2)) for k in range(8)} for _ in range(200)]
+        sigmas = yield_record.device_sigmas(drawn)
+        self.assertAlmostEqual(sigmas["t"], 0.5, delta=0.03)
+        self.assertAlmostEqual(sigmas["cascode"], 2.4, delta=0.12)
+        self.assertAlmostEqual(sigmas["star"], 1.2, delta=0.06)
+
+    def test_kit_sigmas(self):
+        kit = yield_record.kit_sigmas()
+        self.assertAlmostEqual(kit["t"], 3.356 / math.sqrt(51))
+        self.assertAlmostEqual(kit["star"], 3.356 / math.sqrt(8))
+
+    def test_draws_follow_the_model_order(self):
+        sigmas = {"t": 1.0, "cascode": 0.0, "star": 0.0, "shared": 0.0, "ten": 0.0, "nine": 0.0, "upper": 0.0,
+                  "lower": 2.0}
+        values = yield_record.draw_die(random.Random(1), sigmas)
+        self.assertEqual(len(values), yield_record.DRAWS)
+        self.assertEqual(yield_record.DRAWS, 90)
+        for array in range(3):
+            self.assertTrue(all(value != 0.0 for value in values[24 * array:24 * array + 8]))
+            self.assertTrue(all(value == 0.0 for value in values[24 * array + 8:24 * array + 24]))
+        self.assertTrue(all(value == 0.0 for value in values[72:89]))
+        self.assertNotEqual(values[89], 0.0)
+        self.assertLess(max(abs(value) for value in values), 0.01)
+
+
+class FitsConfig(unittest.TestCase):
+    def test_library_and_benches(self):
+        config = tomllib.loads(yield_record.fits_config())
+        with open(os.path.join(os.path.dirname(__file__), "..", "signoff", "wta8.toml"), "rb") as handle:
+            source = tomllib.load(handle)
+        self.assertEqual(config["include"], source["include"])
+        self.assertEqual(config["library"], source["library"])
+        self.assertEqual(config["cell"], source["cell"])
+        self.assertEqual([bench["name"] for bench in config["bench"]], ["yield_cell", "yield_replica"])
+
+
+if __name__ == "__main__":
+    unittest.main()
