@@ -14,6 +14,7 @@ import random
 import re
 import subprocess
 import sys
+import textwrap
 import time
 import tomllib
 
@@ -465,6 +466,22 @@ def run_corner(corner, dies, seed, workers, folder, log):
 
 # record
 
+def agreement_span(count):
+    """95% span of a true sigma over the sample sigma of count values, by the Wilson-Hilferty approximation."""
+    if count < 3:
+        raise YieldError(f"{count} samples give no spread to compare")
+    freedom = count - 1
+
+    def quantile(z):
+        return freedom * (1 - 2 / (9 * freedom) + z * math.sqrt(2 / (9 * freedom))) ** 3
+
+    return math.sqrt(freedom / quantile(1.96)), math.sqrt(freedom / quantile(-1.96))
+
+
+def paragraph(text):
+    return textwrap.wrap(text, width=110, break_on_hyphens=False, break_long_words=False)
+
+
 def rst_table(header, rows):
     """A simple table; the first column's cells must not be empty."""
     cells = [[str(cell) for cell in row] for row in [header] + rows]
@@ -544,9 +561,9 @@ def document(records, bench, command, seed, dies, today):
               "extracted core. The part of the error that all 16 inputs share comes from the reference diode,",
               "and each input's own part is fitted apart for the 10 nA and the 9 nA inputs. The stability bench",
               "(schematic level path) gives the offsets of the two level paths as the spread of dhi_error_mv and",
-              "dlo_error_mv. The kit's combined library varies vth0 alone, by",
-              f"{NFET_PELGROM_MV_UM} mV um over the square root of the gate area for nfet_01v8, which gives the",
-              "last column as a cross-check.", ""]
+              "dlo_error_mv. The kit's combined library varies vth0 alone, by "
+              f"{NFET_PELGROM_MV_UM} mV um over the square root", "of the gate area for nfet_01v8, which gives "
+              "the last column as a cross-check.", ""]
     rows = []
     names = [("t", "T threshold (mV)", True), ("cascode", "cascode threshold (mV)", True),
              ("star", "T* threshold, four units (mV)", True), ("shared", "replica sources, shared (%)", False),
@@ -595,13 +612,22 @@ def cross_check(records, bench):
                      f"{ours['over']} of {ours['count']}", f"{ours['mean']:.1f}", f"{ours['sigma']:.1f}"])
     lines += rst_table(["Loser", "Nominal", "Bench over", "Bench mean", "Bench sigma", "Model over", "Model mean",
                         "Model sigma"], rows)
-    lines += ["", f"{figures['stopped']} of the {figures['samples']} transistor samples stopped on the bench's own "
-              "bracket check after", "printing these figures, because their raised loser stays more than 100 mV "
-              "below thr even at the 10 nA tie."]
+    for picoamps in NEAR_PICOAMPS:
+        kept = figures[picoamps]["count"] - figures[picoamps]["over"]
+        low, high = agreement_span(kept)
+        ratio = model[picoamps]["sigma"] / figures[picoamps]["sigma"]
+        lines += [""] + paragraph(
+            f"At {picoamps / 1000:.1f} nA the model's sigma is {ratio:.2f} times the bench's. With {kept} samples "
+            f"kept, the ratio lies within {low:.2f} to {high:.2f} in 95% of records when the two spreads are equal, "
+            f"so the model's spread {'agrees with' if low <= ratio <= high else 'differs from'} the transistors' "
+            "there.")
+    closing = (f"{figures['stopped']} of the {figures['samples']} transistor samples stopped on the bench's own "
+               "bracket check after printing these figures, because their raised loser stays more than 100 mV "
+               "below thr even at the 10 nA tie.")
     for number, error in figures["void"]:
-        lines.append(f"Sample {number} is left out, because ngspice reported an error in it "
-                     f"({error.removeprefix('Error: ')}).")
-    return lines
+        closing += (f" Sample {number} is left out, because ngspice reported an error in it "
+                    f"({error.removeprefix('Error: ')}).")
+    return lines + [""] + paragraph(closing)
 
 
 def main(argv=None):

@@ -142,6 +142,13 @@ class Statistics(unittest.TestCase):
         self.assertAlmostEqual(sigmas["cascode"], 2.4, delta=0.12)
         self.assertAlmostEqual(sigmas["star"], 1.2, delta=0.06)
 
+    def test_agreement_span(self):
+        low, high = yield_record.agreement_span(30)
+        self.assertAlmostEqual(low, 0.79, delta=0.01)
+        self.assertAlmostEqual(high, 1.34, delta=0.02)
+        with self.assertRaises(yield_record.YieldError):
+            yield_record.agreement_span(2)
+
     def test_kit_sigmas(self):
         kit = yield_record.kit_sigmas()
         self.assertAlmostEqual(kit["t"], 3.356 / math.sqrt(51))
