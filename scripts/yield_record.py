@@ -16,15 +16,13 @@ import subprocess
 import sys
 import textwrap
 import time
-import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from model import MODEL_SOURCES  # noqa: E402
 
 CONFIG = "signoff/wta8.toml"
-FITS_CONFIG = "build/yield/fits.toml"
-FIT_BENCHES = {"yield_cell": "benches/yield_cell.sp", "yield_replica": "benches/yield_replica.sp"}
+FIT_BENCHES = ("yield_cell", "yield_replica")
 CORNERS = ("tt", "ss")
 SAMPLES = 30
 CELLS = 8
@@ -53,41 +51,6 @@ class YieldError(Exception):
 
 
 # block runs
-
-def fits_config(source=CONFIG):
-    """A configuration with the library of signoff/wta8.toml and the fit benches in place of its own."""
-    try:
-        with open(os.path.join(ROOT, source), "rb") as handle:
-            config = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise YieldError(f"cannot read {source}: {error}")
-
-    def text(value):
-        if isinstance(value, str):
-            return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
-        if isinstance(value, list):
-            return "[" + ", ".join(text(item) for item in value) + "]"
-        if isinstance(value, bool):
-            return "true" if value else "false"
-        if isinstance(value, (int, float)):
-            return repr(value)
-        raise YieldError(f"{source}: cannot copy the value {value!r}")
-
-    lines = [f"include = {text(config['include'])}", ""]
-    for table in ("library", "spice"):
-        if table in config:
-            lines.append(f"[{table}]")
-            lines += [f"{key} = {text(value)}" for key, value in config[table].items()]
-            lines.append("")
-    for array in ("cell", "corner"):
-        for entry in config.get(array, []):
-            lines.append(f"[[{array}]]")
-            lines += [f"{key} = {text(value)}" for key, value in entry.items()]
-            lines.append("")
-    for name, deck in FIT_BENCHES.items():
-        lines += ["[[bench]]", f"name = {text(name)}", f"deck = {text(deck)}", ""]
-    return "\n".join(lines)
-
 
 def signoff_sim(config, benches, corner, out, samples=None, cores=1, failed_runs=False):
     """Runs signoff sim; with failed_runs, a non-zero exit is returned to the caller to judge from the logs."""
@@ -426,7 +389,7 @@ def run_corner(corner, dies, seed, workers, folder, log):
 
     start = time.monotonic()
     fits_out = os.path.join("build", "yield", corner, "fits")
-    commands.append(signoff_sim(FITS_CONFIG, list(FIT_BENCHES), corner, fits_out, SAMPLES, workers))
+    commands.append(signoff_sim(CONFIG, list(FIT_BENCHES), corner, fits_out, SAMPLES, workers))
     stability_out = os.path.join("build", "yield", corner, "stability")
     commands.append(signoff_sim(CONFIG, ["stability"], corner, stability_out, SAMPLES, workers))
     gate_names = [f"gate_{device}{k}_mv" for device in "tks" for k in range(CELLS)]
@@ -650,8 +613,6 @@ def main(argv=None):
     try:
         if args.dies * CELLS * len(FAMILIES) < 10000:
             raise YieldError(f"{args.dies} dies give fewer than 10,000 lists")
-        with open(os.path.join(ROOT, FITS_CONFIG), "w") as handle:
-            handle.write(fits_config())
         near_out = args.near_loser or os.path.join("build", "yield", f"near_loser_{args.near_corner}")
         near_command = (f"signoff sim {CONFIG} near_loser --corner {args.near_corner} --samples {SAMPLES} "
                         f"-j {args.workers} --out {near_out}")

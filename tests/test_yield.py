@@ -2,7 +2,6 @@ import math
 import os
 import random
 import sys
-import tomllib
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
@@ -166,17 +165,6 @@ class Statistics(unittest.TestCase):
         self.assertTrue(all(value == 0.0 for value in values[72:89]))
         self.assertNotEqual(values[89], 0.0)
         self.assertLess(max(abs(value) for value in values), 0.01)
-
-
-class FitsConfig(unittest.TestCase):
-    def test_library_and_benches(self):
-        config = tomllib.loads(yield_record.fits_config())
-        with open(os.path.join(os.path.dirname(__file__), "..", "signoff", "wta8.toml"), "rb") as handle:
-            source = tomllib.load(handle)
-        self.assertEqual(config["include"], source["include"])
-        self.assertEqual(config["library"], source["library"])
-        self.assertEqual(config["cell"], source["cell"])
-        self.assertEqual([bench["name"] for bench in config["bench"]], ["yield_cell", "yield_replica"])
 
 
 if __name__ == "__main__":
