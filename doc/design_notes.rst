@@ -531,7 +531,34 @@ steps keep the transient's Newton from failing on a long step, which is where sa
 solution. The operating-point benches (winner, near-loser, offset) share this start in
 benches/core_start.inc. The stability bench's losers were moved from 0.10 to 0.30 V to 52 to 62 mV, where
 the cascoded losers sit: phase margins 71.3 (ff) to 76.5 deg (ss) (``signoff sim`` of the stability bench at
-tt, ss and ff).
+tt, ss and ff, before the follower change under "Upper follower starved at low passives").
+
+Upper follower starved at low passives
+--------------------------------------
+
+The crossing runs after the cell rework (``make crossings``) gave the upper follower's loop 19.3 deg at ff,
+1.62 V, 70 C with low passives and 24.7 deg at ss, 1.62 V, 0 C with low passives, against 60 deg. Each
+follower's output nfet xm6 carries what its pfet load units leave over after the divider:
+
+    I_xm6 = N I_unit - (V_dhi - V_dlo) / R_div
+
+The cascoded cell brought dlo down from 0.13 to 0.23 V to about 60 mV, so the divider now takes about 95 nA
+at low passives (1.03 V across 11.0 MOhm) against 4 x 24.9 nA of load. An operating point of the stability
+bench at both crossings put xm6 of the upper follower at 6.1 to 6.4 nA with a g_m of 0.14 to 0.17 uS, which
+pushes the follower's second pole down onto its unity-gain frequency of about 24 kHz. The lower follower's
+xm6 sinks the load and the divider, 194 nA.
+
+With six load units (150 nA) the upper xm6 carries 56 nA at ss with low passives, and the lower one sinks
+244 nA with its gate at 0.60 V. The stability bench then gives the upper loop 81.3 to 96.5 deg and every loop
+at least 73.2 deg at the five corners and the five crossings, with dhi and dlo within 1.6 mV of their inputs
+(``signoff sim`` of the stability bench, schematic). The supply rises to 2.459 uA at tt (supply bench).
+The loser levels in the stability bench were moved from 0.10 to 0.30 V to 52 to 62 mV at the same time,
+which is what showed the fault: with the old levels the same circuit gave 70.4 deg at the first crossing.
+The near-loser bench at ff, 1.62 V, 70 C with low passives had also failed, with dynamic gmin stepping losing
+the upper follower's nulling-resistor node (a singular matrix) in four of its operating points and one
+overflow error of the poly resistor model. With six load units the rerun of every crossing gave no singular
+matrix and no error in the near-loser runs, and all 30 crossing runs met their rows (crossing runs of 25
+December 2026).
 
 Lower maximum at three corners
 ------------------------------
