@@ -50,6 +50,9 @@ Cu7 u7 0 20f
 * fails to converge here even for 1 pA steps; the bracket is kept in shell variables because each op
 * starts a new plot
 
+* every point goes into near_loser.dat for the datasheet's plot
+echo "current_na margin_mv" > near_loser.dat
+
 * fixed points, then the tie at 10 nA, where the margin must be negative
 set above = 0
 set below = 0
@@ -65,6 +68,7 @@ foreach current 9.0 9.5 9.8 9.9 10.0
   let picoamps = 1000*$current
   set tag = "$&picoamps"
   echo "near_loser_margin_{$tag}pa_mv = $&margin_mv"
+  echo "$current $&margin_mv" >> near_loser.dat
   if margin_mv >= 100
     if $below > 0
       echo "Error: the loser margin rises again above 100 mV at $current nA"
@@ -100,6 +104,7 @@ repeat 7
     quit 1
   end
   let margin_mv = 1000*(v(thr) - v(u3))
+  echo "$middle $&margin_mv" >> near_loser.dat
   if margin_mv >= 100
     set above = $middle
     set margin_above = "$&margin_mv"
