@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Figures of the levels and lists benches, from the tables that their decks write."""
+"""Figures of the levels and lists benches, and readers of the files in signoff's run folders."""
 
 import argparse
+import csv
 import math
 import os
+import re
 import sys
 
 LISTS = (("upper", 2), ("lower", 5), ("permuted", 3), ("dim", 6))
@@ -84,27 +86,40 @@ def held_rows(times, select):
     return rows
 
 
-def levels(table):
+def list_levels(table):
+    """Levels at the end of each list, by list name."""
     rows = held_rows(column(table, "time"), node(table, "sel"))
+    found = {}
+    for row, (name, winner) in zip(rows, LISTS):
+        u = [node(table, f"u{k}", row) for k in range(8)]
+        levels = {"winner": u[winner], "loser": max(value for k, value in enumerate(u) if k != winner),
+                  "pin": node(table, f"in{winner}", row)}
+        for level in ("thr", "dhi", "dlo"):
+            levels[level] = node(table, level, row)
+        if name in ("upper", "lower"):
+            levels["upper"] = max(node(table, f"ua{k}", row) for k in range(8))
+            levels["lower"] = max(node(table, f"ub{k}", row) for k in range(1, 8))
+        found[name] = levels
+    return found
+
+
+def levels(table):
+    held = list_levels(table)
     figures = {}
     winner_margins, loser_margins, headroom = [], [], []
     dhi_errors, dlo_errors, upper_match, lower_match = [], [], [], []
-    for row, (name, winner) in zip(rows, LISTS):
-        u = [node(table, f"u{k}", row) for k in range(8)]
-        thr = node(table, "thr", row)
-        losers = [value for k, value in enumerate(u) if k != winner]
-        winner_margins.append(u[winner] - thr)
-        loser_margins.append(thr - max(losers))
-        headroom.append(node(table, f"in{winner}", row) - u[winner])
+    for name, winner in LISTS:
+        row = held[name]
+        winner_margins.append(row["winner"] - row["thr"])
+        loser_margins.append(row["thr"] - row["loser"])
+        headroom.append(row["pin"] - row["winner"])
         if name in ("upper", "lower"):
-            upper = max(node(table, f"ua{k}", row) for k in range(8))
-            lower = max(node(table, f"ub{k}", row) for k in range(1, 8))
-            dhi_errors.append(abs(node(table, "dhi", row) - upper))
-            dlo_errors.append(abs(node(table, "dlo", row) - lower))
-            upper_match.append(abs(upper - u[winner]))
-            lower_match.append(abs(lower - max(losers)))
-        print(f"{name}: winner u{winner} {u[winner]:.4f} V, highest loser {max(losers):.4f} V, "
-              f"thr {thr:.4f} V, dhi {node(table, 'dhi', row):.4f} V, dlo {node(table, 'dlo', row):.4f} V")
+            dhi_errors.append(abs(row["dhi"] - row["upper"]))
+            dlo_errors.append(abs(row["dlo"] - row["lower"]))
+            upper_match.append(abs(row["upper"] - row["winner"]))
+            lower_match.append(abs(row["lower"] - row["loser"]))
+        print(f"{name}: winner u{winner} {row['winner']:.4f} V, highest loser {row['loser']:.4f} V, "
+              f"thr {row['thr']:.4f} V, dhi {row['dhi']:.4f} V, dlo {row['dlo']:.4f} V")
     figures["winner_margin_mv"] = 1000 * min(winner_margins)
     figures["loser_margin_mv"] = 1000 * min(loser_margins)
     figures["dhi_error_mv"] = 1000 * max(dhi_errors)
@@ -156,6 +171,19 @@ def segments(times, marker, shortest_s=1e-6):
             start, code = t, round(value)
     spans.append((start, times[-1], code))
     return [span for span in spans if 0 <= span[2] <= 7 and span[1] - span[0] >= shortest_s]
+
+
+def named_spans(table):
+    """Spans of the dark step and the three lists, as (start, end, name, winner)."""
+    spans = segments(column(table, "time"), node(table, "expect"))
+    if len(spans) != len(SEQUENCE):
+        raise MeasureError(f"marker gives {len(spans)} lists, expected {len(SEQUENCE)}")
+    named = []
+    for (start, end, code), (name, winner) in zip(spans, SEQUENCE):
+        if code != winner:
+            raise MeasureError(f"the {name} span expects code {code}, expected {winner}")
+        named.append((start, end, name, winner))
+    return named
 
 
 def lists(table, vdd, hold_s=1e-6, before_s=10e-9):
@@ -221,6 +249,149 @@ def lists(table, vdd, hold_s=1e-6, before_s=10e-9):
         figures["strobe_loser_margin_mv"] = 1000 * loser_margin
         figures["kickback_mv"] = 1000 * kickback
     return figures
+
+
+# run folders
+
+RUN_LINE = re.compile(r"\* run at (\w+), ([0-9.]+) V, (-?[0-9.]+) C(?:, res (\w+), cap (\w+))?\s*")
+SEED_LINE = re.compile(r"^\.option seed=(\d+)\s*$", re.M)
+FIGURE_LINE = re.compile(r"^(\w+) = (\S*)\s*$", re.M)
+YIELD_HEADER = ["die", "list", "cell", "winner_margin_mv", "loser_margin_mv", "code", "valid"]
+
+
+def read_text(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{where}: '{text}' is not a number")
+    if not math.isfinite(value):
+        raise MeasureError(f"{where}: {text}")
+    return value
+
+
+def run_corner(folder, name):
+    """Process, supply, temperature and passives of a run, from the first line of the deck signoff wrote."""
+    path = os.path.join(folder, "run.sp")
+    first = read_text(path).split("\n", 1)[0]
+    found = RUN_LINE.fullmatch(first)
+    if not found:
+        raise MeasureError(f"{path}: unexpected first line '{first}'")
+    process, vdd, temp, res, cap = found.groups()
+    facts = [f"{float(vdd):.2f} V", f"{float(temp):g} C"]
+    if process != name:
+        facts.insert(0, process)
+    if res:
+        facts.append(f"{res} passives" if res == cap else f"{res} resistors, {cap} capacitors")
+    return {"name": name, "process": process, "vdd": float(vdd), "facts": facts,
+            "text": f"{name} ({', '.join(facts)})"}
+
+
+def check_extracted(folder):
+    path = os.path.join(folder, "cells.spice")
+    if not re.search(r"^\* wta_array, extracted by ", read_text(path), re.M):
+        raise MeasureError(f"{path}: wta_array was not simulated from its extracted layout")
+
+
+def run_seed(folder):
+    path = os.path.join(folder, "run.sp")
+    seeds = set(SEED_LINE.findall(read_text(path)))
+    if len(seeds) != 1:
+        raise MeasureError(f"{path}: {len(seeds)} seeds, expected 1")
+    return int(seeds.pop())
+
+
+def printed_figure(path, name):
+    """A figure that a deck printed once as 'name = value' in its log."""
+    found = [value for key, value in FIGURE_LINE.findall(read_text(path)) if key == name]
+    if len(found) != 1:
+        raise MeasureError(f"{path}: {len(found)} {name} lines, expected 1")
+    return number(found[0], f"{path}: {name}")
+
+
+def sample_folders(out, bench, corner, count):
+    """Run folders of samples 1 to count of a bench at one corner, in sample order."""
+    folder = os.path.join(out, "spec", bench)
+    if not os.path.isdir(folder):
+        raise MeasureError(f"no run folder {folder}")
+    pattern = re.compile(rf"{re.escape(corner)}_sample_(\d+)")
+    found = {}
+    for name in os.listdir(folder):
+        match = pattern.fullmatch(name)
+        if not match:
+            raise MeasureError(f"{folder}: unexpected run folder {name}")
+        found[int(match.group(1))] = os.path.join(folder, name)
+    if sorted(found) != list(range(1, count + 1)):
+        raise MeasureError(f"{folder}: samples {sorted(found)}, expected 1 to {count}")
+    return [found[index] for index in range(1, count + 1)]
+
+
+def near_loser_points(path):
+    """(current in nA, margin in mV) of every operating point of the near-loser bench, by current."""
+    table = read_table(path)
+    points = sorted(zip(column(table, "current_na"), column(table, "margin_mv")))
+    currents = [current for current, _ in points]
+    if len(set(currents)) != len(currents):
+        raise MeasureError(f"{path}: a current is given twice")
+    if len(points) < 2:
+        raise MeasureError(f"{path}: {len(points)} point, expected at least 2")
+    return points
+
+
+def margin_point(points, level_mv=100.0):
+    """Current at which the margin falls to level_mv, linear between the two points that bracket it."""
+    above = [point for point in points if point[1] >= level_mv]
+    below = [point for point in points if point[1] < level_mv]
+    if not above or not below:
+        raise MeasureError(f"the margin does not cross {level_mv:g} mV")
+    (current_above, margin_above), (current_below, margin_below) = max(above), min(below)
+    if current_below < current_above:
+        raise MeasureError(f"the margin rises again above {level_mv:g} mV")
+    share = (margin_above - level_mv) / (margin_above - margin_below)
+    return current_above + share * (current_below - current_above)
+
+
+def yield_lists(path):
+    """Rows of a yield record's lists.csv, one for each list of each die."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    except csv.Error as error:
+        raise MeasureError(f"{path}: {error}")
+    if not rows or rows[0] != YIELD_HEADER:
+        raise MeasureError(f"{path}: header is not {','.join(YIELD_HEADER)}")
+    found, seen = [], set()
+    for line, fields in enumerate(rows[1:], start=2):
+        where = f"{path} line {line}"
+        if len(fields) != len(YIELD_HEADER):
+            raise MeasureError(f"{where}: {len(fields)} fields, expected {len(YIELD_HEADER)}")
+        row = dict(zip(YIELD_HEADER, fields))
+        if not row["list"] or not row["cell"]:
+            raise MeasureError(f"{where}: list or cell is empty")
+        for name in ("die", "code", "valid"):
+            if not re.fullmatch(r"-?\d+", row[name]):
+                raise MeasureError(f"{where}: {name} '{row[name]}' is not an integer")
+            row[name] = int(row[name])
+        for name in ("winner_margin_mv", "loser_margin_mv"):
+            row[name] = number(row[name], f"{where}: {name}")
+        if not 0 <= row["code"] <= 7 or row["valid"] not in (0, 1):
+            raise MeasureError(f"{where}: code {row['code']}, valid {row['valid']}")
+        if (row["die"], row["list"]) in seen:
+            raise MeasureError(f"{where}: die {row['die']} list {row['list']} given twice")
+        seen.add((row["die"], row["list"]))
+        found.append(row)
+    if not found:
+        raise MeasureError(f"{path} holds no lists")
+    return found
 
 
 def main(argv=None):
