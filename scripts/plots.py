@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
-"""Datasheet plots of the lists, levels and offset benches, each from a signoff sim run folder."""
+"""Datasheet plots, each drawn from the run folders of one signoff sim run or from the yield record."""
 
 import argparse
-import math
+import io
 import os
-import re
 import statistics
 import sys
 import textwrap
@@ -12,178 +11,30 @@ import textwrap
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
+import winner_step  # noqa: E402
+from measure import MeasureError  # noqa: E402
 
 I_M_NA = 10.0
 WIDTH_IN, DPI = 8.0, 100
+LARGEST_BYTES = 150_000
 MAKER = "Made by make plots (scripts/plots.py)."
 EXTRACTED = ("The core (wta_array) is extracted from its layout and the other blocks are simulated from their "
              "schematics (signoff/wta8.toml).")
-
-
-class PlotError(Exception):
-    pass
-
-
-# run folders
-
-def read_text(path):
-    try:
-        with open(path) as handle:
-            return handle.read()
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error.strerror}")
-
-
-def corner_of(folder, name):
-    """Corner facts from the first line of the deck that signoff wrote for the run."""
-    path = os.path.join(folder, "run.sp")
-    first = read_text(path).split("\n", 1)[0]
-    found = re.fullmatch(r"\* run at (\w+), ([0-9.]+) V, (-?[0-9.]+) C(?:, res (\w+), cap (\w+))?\s*", first)
-    if not found:
-        raise PlotError(f"{path}: unexpected first line '{first}'")
-    process, vdd, temp, res, cap = found.groups()
-    facts = [f"{float(vdd):.2f} V", f"{float(temp):g} C"]
-    if process != name:
-        facts.insert(0, process)
-    if res:
-        facts.append(f"{res} passives" if res == cap else f"{res} resistors, {cap} capacitors")
-    return {"name": name, "process": process, "vdd": float(vdd), "facts": facts,
-            "text": f"{name} ({', '.join(facts)})"}
-
-
-def check_extracted(folder):
-    path = os.path.join(folder, "cells.spice")
-    if not re.search(r"^\* wta_array, extracted by ", read_text(path), re.M):
-        raise PlotError(f"{path}: wta_array was not simulated from its extracted layout")
+CASE_LABELS = {"main": "main array (u2)", "a": "replica A (ua0)", "b": "replica B (ub0)",
+               "dim": "dim winner (u6, 1 nA)"}
 
 
 def run_folder(out, bench, name):
     folder = os.path.join(out, "spec", bench, name)
     if not os.path.isdir(folder):
-        raise PlotError(f"no run folder {folder}")
-    check_extracted(folder)
-    return folder
+        raise MeasureError(f"no run folder {folder}")
+    measure.check_extracted(folder)
+    return folder, measure.run_corner(folder, name)
 
 
-# levels
-
-LEVELS_LINE = re.compile(
-    r"(\w+): winner u(\d) (\S+) V, highest loser (\S+) V, thr (\S+) V, dhi (\S+) V, dlo (\S+) V")
-FIGURE_LINE = re.compile(r"(\w+) = (\S+)")
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise PlotError(f"{where}: '{text}' is not a number")
-    if not math.isfinite(value):
-        raise PlotError(f"{where}: {text}")
-    return value
-
-
-def read_levels(path):
-    """Per-list levels and the figures that the levels post script printed."""
-    lists, figures = {}, {}
-    for line_number, line in enumerate(read_text(path).splitlines(), start=1):
-        where = f"{path} line {line_number}"
-        if found := LEVELS_LINE.fullmatch(line.strip()):
-            name = found.group(1)
-            if name in lists:
-                raise PlotError(f"{where}: list {name} given twice")
-            winner, loser, thr, dhi, dlo = (number(text, where) for text in found.groups()[2:])
-            lists[name] = {"winner": winner, "loser": loser, "thr": thr, "dhi": dhi, "dlo": dlo,
-                           "index": int(found.group(2))}
-        elif found := FIGURE_LINE.fullmatch(line.strip()):
-            figures[found.group(1)] = number(found.group(2), where)
-        elif line.strip():
-            raise PlotError(f"{where}: unexpected line '{line.strip()}'")
-    for name, winner in measure.LISTS:
-        if name not in lists:
-            raise PlotError(f"{path}: no line for the {name} list")
-        if lists[name]["index"] != winner:
-            raise PlotError(f"{path}: the {name} list names winner u{lists[name]['index']}, expected u{winner}")
-    if len(lists) != len(measure.LISTS):
-        raise PlotError(f"{path}: {len(lists)} lists, expected {len(measure.LISTS)}")
-    for name in ("winner_margin_mv", "loser_margin_mv"):
-        if name not in figures:
-            raise PlotError(f"{path}: figure {name} is missing")
-    return lists, figures
-
-
-def summarize_levels(lists):
-    """Worst winner and highest loser over the lists, and the spread of each level over them."""
-    summary = {"worst_winner": min(row["winner"] for row in lists.values()),
-               "highest_loser": max(row["loser"] for row in lists.values())}
-    for level in ("dhi", "thr", "dlo"):
-        values = [row[level] for row in lists.values()]
-        summary[level] = statistics.fmean(values)
-        summary[level + "_spread"] = max(values) - min(values)
-    return summary
-
-
-# offset
-
-OFFSET_LINE = re.compile(r"^offset_pct = (\S+)\s*$", re.M)
-SEED_LINE = re.compile(r"^\.option seed=(\d+)\s*$", re.M)
-
-
-def seed_of(folder):
-    path = os.path.join(folder, "run.sp")
-    seeds = set(SEED_LINE.findall(read_text(path)))
-    if len(seeds) != 1:
-        raise PlotError(f"{path}: {len(seeds)} seeds, expected 1")
-    return int(seeds.pop())
-
-
-def read_offsets(out, corner, count):
-    """offset_pct of each mismatch sample, in sample order; every sample 1..count must be there once."""
-    bench = os.path.join(out, "spec", "offset")
-    if not os.path.isdir(bench):
-        raise PlotError(f"no run folder {bench}")
-    pattern = re.compile(rf"{re.escape(corner)}_sample_(\d+)")
-    found = {}
-    for name in os.listdir(bench):
-        if match := pattern.fullmatch(name):
-            found[int(match.group(1))] = os.path.join(bench, name)
-        else:
-            raise PlotError(f"{bench}: unexpected run folder {name}")
-    if sorted(found) != list(range(1, count + 1)):
-        raise PlotError(f"{bench}: samples {sorted(found)}, expected 1 to {count}")
-    values = []
-    for index in range(1, count + 1):
-        check_extracted(found[index])
-        path = os.path.join(found[index], "run.log")
-        lines = OFFSET_LINE.findall(read_text(path))
-        if len(lines) != 1:
-            raise PlotError(f"{path}: {len(lines)} offset_pct lines, expected 1")
-        values.append(number(lines[0], path))
-    return values, [found[index] for index in range(1, count + 1)]
-
-
-def sigma(values):
-    """Sample standard deviation about the mean, as the offset row's sigma statistic."""
-    if len(values) < 2:
-        raise PlotError("a sigma needs at least two samples")
-    return statistics.stdev(values)
-
-
-# lists
-
-def list_spans(table):
-    """Spans of the dark step and the three lists, named, from the bench's expected-code marker."""
-    try:
-        spans = measure.segments(measure.column(table, "time"), measure.node(table, "expect"))
-    except measure.MeasureError as error:
-        raise PlotError(str(error))
-    if len(spans) != len(measure.SEQUENCE):
-        raise PlotError(f"marker gives {len(spans)} lists, expected {len(measure.SEQUENCE)}")
-    named = []
-    for (start, end, code), (name, winner) in zip(spans, measure.SEQUENCE):
-        if code != winner:
-            raise PlotError(f"the {name} span expects code {code}, expected {winner}")
-        named.append((start, end, name, winner))
-    return named
+def corner_label(corner):
+    facts = corner["facts"]
+    return "\n".join([corner["name"]] + [", ".join(facts[k:k + 2]) for k in range(0, len(facts), 2)])
 
 
 # drawing
@@ -196,47 +47,40 @@ def pyplot():
     return plt
 
 
-def caption(figure, sentences):
-    text = textwrap.fill(" ".join(sentences), width=140)
-    figure.text(0.01, 0.01, text, fontsize=7.5, color="#333333", va="bottom", ha="left")
+def caption(figure, args, sentences):
+    text = " ".join([f"Run: {args.run}, on {args.date}."] + sentences + [MAKER])
+    figure.text(0.01, 0.01, textwrap.fill(text, width=140), fontsize=7.5, color="#333333", va="bottom")
 
 
-def save(figure, path, about):
-    import io
+def save(figure, args, about):
     from PIL import Image, PngImagePlugin
 
-    # a 128-colour palette keeps a busy transient under 100 kB at 800 px
+    # a 128-colour palette keeps a busy transient well under the size limit at 800 px
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", dpi=DPI)
     image = Image.open(buffer).convert("RGB").quantize(colors=128)
     info = PngImagePlugin.PngInfo()
-    info.add_text("Description", f"{about} {MAKER}")
+    info.add_text("Description", f"{about} Run: {args.run}, on {args.date}. {MAKER}")
     packed = io.BytesIO()
     image.save(packed, format="png", optimize=True, pnginfo=info)
-    if packed.tell() > 100_000:
-        raise PlotError(f"{path} would be {packed.tell()} bytes, over 100 kB")
-    with open(path, "wb") as handle:
+    if packed.tell() > LARGEST_BYTES:
+        raise MeasureError(f"{args.png} would be {packed.tell()} bytes, over {LARGEST_BYTES // 1000} kB")
+    with open(args.png, "wb") as handle:
         handle.write(packed.getvalue())
 
 
-def run_line(args):
-    return f"Run: {args.run}, on {args.date}."
-
+# plots
 
 def plot_lists(args):
-    folder = run_folder(args.out, "lists", args.corner)
-    corner = corner_of(folder, args.corner)
-    try:
-        table = measure.read_table(os.path.join(folder, "lists.dat"))
-        times = measure.column(table, "time")
-        u = [measure.node(table, f"u{k}") for k in range(8)]
-        levels = {name: measure.node(table, name) for name in ("dhi", "thr", "dlo")}
-        strobes = measure.crossings(times, measure.node(table, "clk"), corner["vdd"] / 2, rising=False)
-        spans = list_spans(table)
-    except measure.MeasureError as error:
-        raise PlotError(f"{folder}: {error}")
+    folder, corner = run_folder(args.out, "lists", args.corner)
+    table = measure.read_table(os.path.join(folder, "lists.dat"))
+    times = measure.column(table, "time")
+    u = [measure.node(table, f"u{k}") for k in range(8)]
+    levels = {name: measure.node(table, name) for name in ("dhi", "thr", "dlo")}
+    strobes = measure.crossings(times, measure.node(table, "clk"), corner["vdd"] / 2, rising=False)
+    spans = measure.named_spans(table)
     if not strobes:
-        raise PlotError(f"{folder}: the clock never falls through half the supply")
+        raise MeasureError(f"{folder}: the clock never falls through half the supply")
 
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(WIDTH_IN, 5.0))
@@ -245,17 +89,16 @@ def plot_lists(args):
     colors = plt.get_cmap("tab10").colors
     for k in range(8):
         axes.plot(microseconds, u[k], color=colors[k], linewidth=1.0, label=f"u{k}")
-    styles = {"dhi": ("#000000", "--"), "thr": ("#000000", "-"), "dlo": ("#000000", ":")}
-    for name, (color, style) in styles.items():
-        axes.plot(microseconds, levels[name], color=color, linestyle=style, linewidth=1.3, label=name)
+    for name, style in (("dhi", "--"), ("thr", "-"), ("dlo", ":")):
+        axes.plot(microseconds, levels[name], color="#000000", linestyle=style, linewidth=1.3, label=name)
 
     # list changes and strobes
     top = max(max(values) for values in u + list(levels.values()))
+    low = min(min(values) for values in u + list(levels.values()))
     for start, end, name, winner in spans:
         axes.axvline(1e6 * start, color="#888888", linewidth=0.8, linestyle=(0, (4, 3)))
         axes.text(1e6 * (start + end) / 2, top + 0.08, f"{name}\n(u{winner})", ha="center", va="bottom",
                   fontsize=8)
-    low = min(min(values) for values in u + list(levels.values()))
     axes.plot([1e6 * t for t in strobes], [low - 0.06] * len(strobes), linestyle="none", marker="|",
               markersize=5, color="#999999", label="strobe")
     axes.set_ylim(low - 0.12, top + 0.30)
@@ -264,90 +107,84 @@ def plot_lists(args):
     axes.set_ylabel("V")
     axes.set_title(f"Lists bench at {corner['text']}: u nodes, dhi, dlo and thr")
     axes.legend(loc="center left", bbox_to_anchor=(1.01, 0.5), fontsize=8, frameon=False)
-    caption(figure, [
-        run_line(args),
-        "Nominal, without mismatch.",
-        EXTRACTED,
-        "Dashed lines mark the list changes, and the ticks at the bottom the strobes (clk falling).",
-        MAKER,
-    ])
-    save(figure, args.png, f"Lists bench at {corner['name']}. {run_line(args)}")
-    print(f"plots: {args.png}, {len(spans)} lists, {len(strobes)} strobes, {len(times)} points at "
-          f"{corner['text']}")
+    caption(figure, args, ["Nominal, without mismatch.", EXTRACTED,
+                           "Dashed lines mark the list changes, and the ticks at the bottom the strobes (clk falling)."])
+    save(figure, args, f"Lists bench at {corner['name']}.")
+    print(f"plots: {args.png}, {len(spans)} lists, {len(strobes)} strobes at {corner['text']}")
 
 
 def plot_levels(args):
     rows = []
     for name in args.corners.split(","):
-        folder = run_folder(args.out, "levels", name)
-        corner = corner_of(folder, name)
-        lists, figures = read_levels(os.path.join(folder, "post.log"))
-        rows.append((corner, summarize_levels(lists), figures))
+        folder, corner = run_folder(args.out, "levels", name)
+        held = measure.list_levels(measure.read_table(os.path.join(folder, "levels.dat")))
+        summary = {"winner": min(row["winner"] for row in held.values()),
+                   "loser": max(row["loser"] for row in held.values()),
+                   "winner_margin": min(row["winner"] - row["thr"] for row in held.values()),
+                   "loser_margin": min(row["thr"] - row["loser"] for row in held.values())}
+        for level in ("dhi", "thr", "dlo"):
+            values = [row[level] for row in held.values()]
+            summary[level] = statistics.fmean(values)
+            summary[level + "_spread"] = max(values) - min(values)
+        rows.append((corner, summary))
 
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(WIDTH_IN, 5.4))
     figure.subplots_adjust(left=0.08, right=0.80, top=0.93, bottom=0.27)
     places = range(len(rows))
-    series = (
-        ("worst_winner", "worst main winner", "#1f77b4", "o", "-"),
-        ("dhi", "dhi", "#000000", "^", "--"),
-        ("thr", "thr", "#000000", "s", "-"),
-        ("dlo", "dlo", "#000000", "v", ":"),
-        ("highest_loser", "highest main loser", "#d62728", "o", "-"),
-    )
-    for key, label, color, marker, style in series:
-        axes.plot(places, [summary[key] for _, summary, _ in rows], color=color, marker=marker,
-                  linestyle=style, linewidth=1.0, markersize=5, label=label)
-    for place, (_, summary, figures) in zip(places, rows):
-        axes.annotate(f"{figures['winner_margin_mv']:.0f} mV", (place, summary["worst_winner"]),
-                      xytext=(0, -16), textcoords="offset points", ha="center", fontsize=7.5, color="#1f77b4")
-        axes.annotate(f"{figures['loser_margin_mv']:.0f} mV", (place, summary["highest_loser"]),
-                      xytext=(0, 10), textcoords="offset points", ha="center", fontsize=7.5, color="#d62728")
+    for key, label, color, marker, style in (("winner", "worst main winner", "#1f77b4", "o", "-"),
+                                             ("dhi", "dhi", "#000000", "^", "--"),
+                                             ("thr", "thr", "#000000", "s", "-"),
+                                             ("dlo", "dlo", "#000000", "v", ":"),
+                                             ("loser", "highest main loser", "#d62728", "o", "-")):
+        axes.plot(places, [summary[key] for _, summary in rows], color=color, marker=marker, linestyle=style,
+                  linewidth=1.0, markersize=5, label=label)
+    for place, (_, summary) in zip(places, rows):
+        axes.annotate(f"{1000 * summary['winner_margin']:.0f} mV", (place, summary["winner"]), xytext=(0, -16),
+                      textcoords="offset points", ha="center", fontsize=7.5, color="#1f77b4")
+        axes.annotate(f"{1000 * summary['loser_margin']:.0f} mV", (place, summary["loser"]), xytext=(0, 10),
+                      textcoords="offset points", ha="center", fontsize=7.5, color="#d62728")
     axes.set_xticks(list(places))
-    labels = []
-    for corner, _, _ in rows:
-        facts = corner["facts"]
-        labels.append("\n".join([corner["name"]] + [", ".join(facts[k:k + 2]) for k in range(0, len(facts), 2)]))
-    axes.set_xticklabels(labels, fontsize=7.5)
+    axes.set_xticklabels([corner_label(corner) for corner, _ in rows], fontsize=7.5)
     axes.set_xlim(-0.5, len(rows) - 0.5)
-    axes.set_ylim(0, 1.1 * max(summary["dhi"] for _, summary, _ in rows))
+    axes.set_ylim(0, 1.1 * max(summary["dhi"] for _, summary in rows))
     axes.set_ylabel("V")
     axes.set_title("Levels bench at each corner: decision levels and the main array's u nodes")
     axes.legend(loc="center left", bbox_to_anchor=(1.01, 0.5), fontsize=8, frameon=False)
-    spread = max(max(summary[f"{level}_spread"] for _, summary, _ in rows) for level in ("dhi", "thr", "dlo"))
-    caption(figure, [
-        run_line(args),
-        "Nominal, without mismatch. Levels at the end of the upper, lower and permuted lists. The winner is the "
-        "worst and the loser the highest over the three lists, and dhi, thr and dlo are their means over the lists, "
-        f"which differ by at most {1000 * spread:.1f} mV. The numbers give the bench's winner_margin_mv (winner "
-        "above thr) and loser_margin_mv (loser below thr).",
-        EXTRACTED,
-        MAKER,
-    ])
-    save(figure, args.png, f"Levels bench at {args.corners}. {run_line(args)}")
-    for corner, summary, figures in rows:
-        print(f"plots: {corner['name']} worst winner {summary['worst_winner']:.4f} V, dhi {summary['dhi']:.4f} V, "
-              f"thr {summary['thr']:.4f} V, dlo {summary['dlo']:.4f} V, highest loser "
-              f"{summary['highest_loser']:.4f} V, winner margin {figures['winner_margin_mv']:.1f} mV, "
-              f"loser margin {figures['loser_margin_mv']:.1f} mV")
+    spread = max(summary[f"{level}_spread"] for _, summary in rows for level in ("dhi", "thr", "dlo"))
+    caption(figure, args, [
+        "Nominal, without mismatch. Levels at the end of the upper, lower, permuted and dim lists. The winner is "
+        "the worst and the loser the highest over the four lists, and dhi, thr and dlo are their means over the "
+        f"lists, which differ by at most {1000 * spread:.1f} mV. The numbers give the winner's margin above thr "
+        "and the loser's below it.", EXTRACTED])
+    save(figure, args, f"Levels bench at {args.corners}.")
+    for corner, summary in rows:
+        print(f"plots: {corner['name']} worst winner {summary['winner']:.4f} V, dhi {summary['dhi']:.4f} V, "
+              f"thr {summary['thr']:.4f} V, dlo {summary['dlo']:.4f} V, highest loser {summary['loser']:.4f} V")
 
 
 def plot_offset(args):
-    values, folders = read_offsets(args.out, args.corner, args.samples)
-    corner = corner_of(folders[0], args.corner)
-    seeds = sorted(seed_of(folder) for folder in folders)
+    folders = measure.sample_folders(args.out, "offset", args.corner, args.samples)
+    if len(folders) < 2:
+        raise MeasureError("a sigma needs at least two samples")
+    values = []
+    for folder in folders:
+        measure.check_extracted(folder)
+        values.append(measure.printed_figure(os.path.join(folder, "run.log"), "offset_pct"))
+    corner = measure.run_corner(folders[0], args.corner)
+    seeds = sorted(measure.run_seed(folder) for folder in folders)
     if seeds == list(range(seeds[0], seeds[0] + len(seeds))):
         seed_text = f"Seeds {seeds[0]} to {seeds[-1]}."
     else:
         seed_text = "Seeds " + ", ".join(str(seed) for seed in seeds) + "."
-    spread = sigma(values)
+    spread = statistics.stdev(values)
     mean = statistics.fmean(values)
 
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(WIDTH_IN, 4.4))
     figure.subplots_adjust(left=0.08, right=0.97, top=0.91, bottom=0.25)
-    ordered = sorted(values)
-    axes.plot(ordered, range(1, len(ordered) + 1), linestyle="none", marker="o", markersize=4.5, color="#1f77b4")
+    axes.plot(sorted(values), range(1, len(values) + 1), linestyle="none", marker="o", markersize=4.5,
+              color="#1f77b4")
     axes.axvline(0, color="#888888", linewidth=0.8)
     axes.axvline(mean, color="#000000", linewidth=0.8, linestyle="--")
     for side in (-1, 1):
@@ -360,33 +197,153 @@ def plot_offset(args):
     axes.set_ylabel("sample, sorted")
     axes.set_ylim(0, len(values) + 1)
     axes.set_title(f"Offset bench at {corner['text']}, {len(values)} fixed-seed mismatch samples")
-    caption(figure, [
-        run_line(args),
+    caption(figure, args, [
         f"{seed_text} The offset is the in1 current at which u1 crosses u0, less in0's {I_M_NA:g} nA, from the "
-        "bench's offset_pct (mean of the rising and falling trips). The dashed line is the mean and the dotted lines lie one sigma (sample standard "
-        "deviation) either side.",
-        EXTRACTED,
-        MAKER,
-    ])
-    save(figure, args.png, f"Offset bench at {corner['name']}, {len(values)} samples. {run_line(args)}")
+        "bench's offset_pct (mean of the rising and falling trips). The dashed line is the mean and the dotted "
+        "lines lie one sigma (sample standard deviation) either side.", EXTRACTED])
+    save(figure, args, f"Offset bench at {corner['name']}, {len(values)} samples.")
     print(f"plots: {args.png}, {len(values)} samples at {corner['text']}, sigma {spread:.4f}% of I_M, "
-          f"mean {mean:+.4f}%, range {min(values):+.4f}% to {max(values):+.4f}%")
+          f"mean {mean:+.4f}%")
+
+
+def step_window(tables, case):
+    """Time from the step, and the winner's move over its final move, up to the next step in the table."""
+    _, table_name, drive_name, node_name = case
+    table = tables[table_name]
+    times = table["time"]
+    start = winner_step.step_edge(times, measure.column(table, drive_name))[0]
+    later = [winner_step.step_edge(times, table[other[2]])[0] for other in winner_step.CASES
+             if other[1] == table_name and other[2] != drive_name]
+    end = min([t for t in later if t > start] + [times[-1]])
+    values = measure.column(table, node_name)
+    rest = measure.sample(times, values, start)
+    window = [k for k, t in enumerate(times) if start <= t <= end]
+    move = values[window[-1]] - rest
+    return [1e6 * (times[k] - start) for k in window], [(values[k] - rest) / move for k in window], move
+
+
+def plot_winner(args):
+    folder, corner = run_folder(args.out, "winner", args.corner)
+    names = {case[1] for case in winner_step.CASES}
+    tables = {name: measure.read_table(os.path.join(folder, name)) for name in names}
+    steps = winner_step.step_cases(tables)
+    ac = winner_step.read_ac(os.path.join(folder, winner_step.AC_TABLE))
+
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(WIDTH_IN, 4.8))
+    figure.subplots_adjust(left=0.08, right=0.97, top=0.93, bottom=0.25)
+    colors = {"main": "#1f77b4", "a": "#2ca02c", "b": "#9467bd", "dim": "#d62728"}
+    longest = 0.0
+    for case in winner_step.CASES:
+        name = case[0]
+        times, share, move = step_window(tables, case)
+        longest = max(longest, times[-1])
+        axes.plot(times, share, color=colors[name], linewidth=1.2,
+                  label=f"{CASE_LABELS[name]}: move {1000 * move:.3f} mV, margin {ac[name]:.1f} deg by ac, "
+                        f"{steps[name]['margin_deg']:.1f} deg by step")
+    axes.axhline(1, color="#888888", linewidth=0.8)
+    axes.axhline(0, color="#888888", linewidth=0.8)
+    axes.set_xlim(0, longest)
+    axes.set_xlabel("time after the step (us)")
+    axes.set_ylabel("winner's u, share of its final move")
+    axes.set_title(f"Winner bench at {corner['text']}: winner's u after a step into the common node")
+    axes.legend(loc="center right", fontsize=8)
+    caption(figure, args, [
+        "Nominal, without mismatch. A current step of 5 nA goes into the common node of each array with the upper "
+        "list applied (1 nA into the main array's for the dim list's winner). The winner's u falls, and is shown "
+        "as a share of its final move, so a dip below 0 is its move the wrong way and a rise above 1 its overshoot.",
+        EXTRACTED])
+    save(figure, args, f"Winner bench at {corner['name']}.")
+    for name, figures in steps.items():
+        print(f"plots: {name} ac {ac[name]:.1f} deg, step {figures['margin_deg']:.1f} deg, "
+              f"wrong way {100 * figures['wrong_way']:.1f}%, overshoot {100 * figures['overshoot']:.1f}%")
+
+
+def plot_near_loser(args):
+    rows = []
+    for name in args.corners.split(","):
+        folder, corner = run_folder(args.out, "near_loser", name)
+        points = measure.near_loser_points(os.path.join(folder, "near_loser.dat"))
+        rows.append((corner, points, measure.margin_point(points)))
+
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(WIDTH_IN, 4.8))
+    figure.subplots_adjust(left=0.08, right=0.97, top=0.93, bottom=0.25)
+    colors = plt.get_cmap("tab10").colors
+    for (corner, points, point), color in zip(rows, colors):
+        gaps = [(I_M_NA - current, margin) for current, margin in points if current < I_M_NA]
+        axes.plot([gap for gap, _ in gaps], [margin for _, margin in gaps], color=color, marker="o", markersize=3.5,
+                  linewidth=1.0, label=f"{corner['text']}: 100 mV at {point:.4f} nA")
+        axes.plot([I_M_NA - point], [100], color=color, marker="x", markersize=8)
+    axes.axhline(100, color="#000000", linewidth=0.8, linestyle="--")
+    axes.axvline(I_M_NA - 9.8, color="#000000", linewidth=0.8, linestyle=":")
+    axes.set_xscale("log")
+    axes.set_xlabel(f"winner's current less the loser's (nA), winner at {I_M_NA:g} nA")
+    axes.set_ylabel("loser's margin below thr (mV)")
+    axes.set_title("Near-loser bench at each corner: loser margin against the loser's current")
+    axes.legend(loc="upper left", fontsize=8)
+    ties = ", ".join(f"{margin:.0f} mV ({corner['name']})" for corner, points, _ in rows
+                     for current, margin in points if current == I_M_NA)
+    caption(figure, args, [
+        "Nominal, without mismatch. One loser of the upper list (in3) is raised toward the winner (in2). Every "
+        "operating point that the bench solved is shown, its fixed points and its bisection. The crosses mark "
+        "where the margin falls to 100 mV (dashed), and the dotted line the row's limit of 9.8 nA. "
+        f"At the tie the margin is {ties}.", EXTRACTED])
+    save(figure, args, f"Near-loser bench at {args.corners}.")
+    for corner, points, point in rows:
+        print(f"plots: {corner['name']} {len(points)} points, 100 mV at {point:.5f} nA")
+
+
+def plot_yield(args):
+    rows = measure.yield_lists(args.out)
+    dice = len({row["die"] for row in rows})
+    invalid = sum(1 for row in rows if not row["valid"])
+
+    plt = pyplot()
+    figure, panes = plt.subplots(1, 2, figsize=(WIDTH_IN, 4.4))
+    figure.subplots_adjust(left=0.08, right=0.97, top=0.90, bottom=0.27, wspace=0.25)
+    for axes, key, label, color in zip(panes, ("winner_margin_mv", "loser_margin_mv"),
+                                       ("winner above thr (mV)", "highest loser below thr (mV)"),
+                                       ("#1f77b4", "#d62728")):
+        values = [row[key] for row in rows]
+        axes.hist(values, bins=40, color=color, alpha=0.85, log=True)
+        axes.axvline(100, color="#000000", linewidth=0.8, linestyle="--")
+        spread = statistics.stdev(values) if len(values) > 1 else 0.0
+        axes.text(0.03, 0.95, f"worst {min(values):.1f} mV\nmean {statistics.fmean(values):.1f} mV\n"
+                  f"sigma {spread:.1f} mV", transform=axes.transAxes, va="top", fontsize=8.5,
+                  bbox={"facecolor": "white", "edgecolor": "#cccccc"})
+        axes.set_xlabel(label)
+        axes.set_ylabel("lists (log scale)")
+    figure.suptitle(f"Yield record at {args.corner}: {len(rows)} lists on {dice} dice, {invalid} of them invalid",
+                    fontsize=10)
+    caption(figure, args, [
+        f"Simulated on the {args.source}, every mismatch source drawn on each die. The dashed lines mark the "
+        "100 mV of the margin rows."])
+    save(figure, args, f"Yield record at {args.corner}.")
+    print(f"plots: {args.png}, {len(rows)} lists on {dice} dice, {invalid} invalid")
+
+
+PLOTS = {"lists": plot_lists, "levels": plot_levels, "offset": plot_offset, "winner": plot_winner,
+         "near_loser": plot_near_loser, "yield": plot_yield}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("plot", choices=("lists", "levels", "offset"))
-    parser.add_argument("out", help="the run's --out folder")
+    parser.add_argument("plot", choices=sorted(PLOTS))
+    parser.add_argument("out", help="the run's --out folder, or the yield record's lists.csv")
     parser.add_argument("png")
-    parser.add_argument("--run", required=True, help="the signoff sim command, for the caption")
+    parser.add_argument("--run", required=True, help="the command that made the run, for the caption")
     parser.add_argument("--date", required=True, help="the run's date, for the caption")
-    parser.add_argument("--corner", default="tt", help="lists and offset")
-    parser.add_argument("--corners", default="tt,ss,ff,fs_hot_low,ff_cold", help="levels")
+    parser.add_argument("--corner", default="tt", help="lists, offset, winner and yield")
+    parser.add_argument("--corners", default="tt,ss,ff,fs_hot_low,ff_cold", help="levels and near_loser")
     parser.add_argument("--samples", type=int, default=30, help="offset")
+    parser.add_argument("--source", default="", help="yield: what the record simulates")
     args = parser.parse_args(argv)
     try:
-        {"lists": plot_lists, "levels": plot_levels, "offset": plot_offset}[args.plot](args)
-    except PlotError as error:
+        if args.plot == "yield" and not args.source:
+            raise MeasureError("--source must say what the record simulates")
+        PLOTS[args.plot](args)
+    except MeasureError as error:
         print(f"plots {args.plot}: {error}", file=sys.stderr)
         return 1
     return 0
