@@ -267,8 +267,8 @@ def plot_near_loser(args):
         rows.append((corner, points, measure.margin_point(points)))
 
     plt = pyplot()
-    figure, axes = plt.subplots(figsize=(WIDTH_IN, 4.8))
-    figure.subplots_adjust(left=0.08, right=0.97, top=0.93, bottom=0.25)
+    figure, axes = plt.subplots(figsize=(WIDTH_IN, 5.0))
+    figure.subplots_adjust(left=0.08, right=0.97, top=0.93, bottom=0.29)
     colors = plt.get_cmap("tab10").colors
     for (corner, points, point), color in zip(rows, colors):
         gaps = [(I_M_NA - current, margin) for current, margin in points if current < I_M_NA]
