@@ -94,6 +94,64 @@ half a period after the strobe that made it. When the inputs change so that anot
 valid are correct again within 200 µs, the settling that the array's 200 fF pixel nodes allow at nanoamp
 currents.
 
+Array cell
+----------
+
+The main array and the two replicas are built from the same cell. Each array has eight cells and one common
+node (vc in the main array, vca and vcb in the replicas), which carries the gates of the eight T devices,
+the sources of every T*, a damping diode and one fixed tail unit. A cell's input current flows from its u
+node through the cascode into T's drain x. The winner's u rises until its T* units lift the common node so
+far that T sinks the winner's current. Every other T then sinks more than its input supplies, so a loser's T
+and cascode fall into their triode regions and its u stays about 60 mV above ground.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 20 42
+
+   * - Device
+     - Size (W/L)
+     - Connection
+     - Reason
+   * - T, nfet, each cell
+     - 6/8.5 µm (51 µm²)
+     - drain x, gate on the common node
+     - Its area sets the offset. A larger gate couples more of the common node into u and takes damping from
+       the winner loop.
+   * - cascode, nfet, each cell
+     - 2/1 µm
+     - from u to x, gate vcn
+     - It holds x near the winner's drain level x_w, so a loser's u no longer follows T's barrier lowering.
+   * - T*, nfet, each cell
+     - 4 units of 2/1 µm
+     - drain vdd, gate u, source on the common node
+     - The winner's four units carry the tail and the diode current, about 98 nA a unit at tt, near the top
+       of weak inversion.
+   * - u capacitor, MIM, each cell
+     - 4.4 × 4.4 µm, about 40 fF (main); 8.6 × 8.6 µm, about 150 fF (replicas)
+     - u to vss
+     - It damps the winner loop. The main array's is kept small so that a 1 nA winner still charges its u
+       within the settling time, and the replicas' inputs are static, so their u nodes can carry more.
+   * - damping diode, nfet, each array
+     - 8 fingers of 10/1 µm
+     - diode-connected on the common node
+     - A scaled copy of T at T's gate voltage. Its conductance damps the winner loop without coupling more
+       charge into u, and its current follows the winner's.
+   * - fixed tail, each array
+     - one 25 nA unit of bias
+     - common node to vss
+     - It keeps the loop of a dark array biased.
+
+The cascode gate vcn comes from the bias block. A copy of T (15/8.5 µm) under a copy of the cascode (5/1 µm)
+is fed with about 6 nA by a quarter-unit pfet (1/8 µm) on the vbp line, so both copies run at a quarter of a
+10 nA winner's current density and vcn follows the winner over process, supply and temperature. vcn must
+keep x_w well below thr and still hold the winner's T in saturation, about 4 U_T above ground. At the
+near-loser bench's 100 mV point, x_w lies between 250 mV (ff) and 367 mV (ss), at least 200 mV below thr
+(clean-clone CI run of 25 December 2026).
+
+With the upper list at tt, C_u is 104.5 fF including the 20 fF u wire, and each T* unit carries 97.6 nA, so
+the winner's 390 nA is the fixed 25 nA and about 365 nA through the damping diode (``signoff sim
+signoff/wta8.toml cell --corner tt``, 25 December 2026, extracted core).
+
 Results
 -------
 
@@ -227,9 +285,10 @@ Decision levels against corner
 .. image:: levels_corners.png
 
 The table gives the levels at the end of the levels bench's four lists (upper, lower, permuted and dim) at
-each corner, nominal, with the core extracted (clean-clone CI run of 25 December 2026). The plot above was
-drawn from a run of the cell before the cascode and shows the same trends at higher loser levels. dhi, dlo
-and thr differ by at most 0.2 mV between the lists.
+each corner, nominal, with the core extracted (clean-clone CI run of 25 December 2026). The plot above comes
+from ``signoff sim signoff/wta8.toml levels --corner tt,ss,ff,fs_hot_low,ff_cold --samples 0`` (25 December
+2026, extracted core), whose worst winners and highest losers equal the table's. dhi differs by at most 0.3 mV
+between the four lists (ff), and thr and dlo by less.
 
 .. list-table::
    :header-rows: 1
@@ -300,11 +359,11 @@ Settling
 .. image:: lists_ss.png
 
 The plot follows the lists bench at ss (``signoff sim signoff/wta8.toml lists --corner ss --samples 0``,
-25 December 2026, extracted core, on the cell before the cascode). The bench applies a dark step first (in0 at 1 nA, then in1 at 1 nA as well
-from 20 µs), then the upper, lower and permuted lists, each through a 200 fF pixel node. The u nodes and the
-pixel nodes are charged by the input currents themselves. The settling row is judged at ss (1.62 V, 0 C),
-where the last list settles in 179 µs against 200 µs, and every later strobe is correct (the same figure with
-the cascoded cell, clean-clone CI run of 25 December 2026).
+25 December 2026, extracted core). The bench applies a dark step first (in0 at 1 nA, then in1 at 1 nA as
+well from 20 µs), then the upper, lower and permuted lists, each through a 200 fF pixel node. The u nodes and
+the pixel nodes are charged by the input currents themselves. The settling row is judged at ss (1.62 V,
+0 C), where the last list settles in 179 µs against 200 µs, and every later strobe is correct (clean-clone
+CI run of 25 December 2026).
 
 At the first correct strobe after a change, the old winner lies only 5.0 mV (tt) to 35.8 mV (ff) below thr
 (the lists bench's strobe_loser_margin_mv, clean-clone CI run of 25 December 2026), so a comparator with an
@@ -314,16 +373,157 @@ unaffected. The StrongARM's kickback moves a u node by 16.5 mV (ss) to 36.1 mV (
 bench). The margins at the strobes are read 10 ns before each rising edge, so
 they include whatever is left of the last decision's kickback.
 
+Winner loops
+------------
+
+.. image:: winner_step_tt.png
+
+Each array's winner closes a loop through the common node. T* follows u onto the common node, and the
+common node sets the current that T sinks from u. Charge that the common node couples into u through T and
+T* works against the damping of this loop, and the damping diode adds conductance at the common node without
+adding to that charge.
+
+The winner bench measures each loop with the upper list applied and the comparators as load, in two ways.
+The ac figure comes from the damping of the winner's u against an ac current into the common node, and the
+step figure from the decay after a 5 nA step into it (1 nA for the dim list's winner, u6 at 1 nA with the
+other inputs dark). Each damping ratio is given as the phase margin of the equivalent second-order loop.
+The row takes the worse of the two, which is the ac figure at every corner. The table gives the margins in
+degrees (winner bench, clean-clone CI run of 25 December 2026, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Main array, ac / step
+     - Replica A, ac / step
+     - Replica B, ac / step
+     - Dim winner, ac / step
+     - Main array's step, wrong way and overshoot
+   * - tt
+     - 55.0 / 75.4
+     - 78.6 / 84.0
+     - 73.3 / 85.3
+     - 57.6 / 77.4
+     - 23.5%, 0.5%
+   * - ss
+     - 56.3 / 76.0
+     - 79.2 / 84.9
+     - 74.6 / 85.6
+     - 58.2 / 77.0
+     - 21.6%, 0.4%
+   * - ff
+     - 53.9 / 74.9
+     - 78.1 / 82.3
+     - 72.0 / 85.1
+     - 57.6 / 77.6
+     - 25.4%, 0.7%
+   * - fs_hot_low
+     - 57.4 / 77.3
+     - 79.6 / 82.2
+     - 75.3 / 86.0
+     - 60.9 / 79.2
+     - 21.3%, 0.5%
+   * - ff_cold
+     - 52.7 / 73.2
+     - 77.5 / 83.3
+     - 71.2 / 83.2
+     - 54.5 / 75.3
+     - 25.3%, 0.8%
+
+The plot above shows the winner's u after each step at tt as a share of its final move, which is about
+0.5 mV (``signoff sim signoff/wta8.toml winner --corner tt --samples 0``, 25 December 2026, extracted core,
+with the same margins as the CI run at tt). The main array's winner first moves the wrong way by 23.5% of
+its final move and settles within about 2 µs. The replicas' larger u capacitors slow their loops and damp
+them more. The dim winner's loop is the slowest, with a natural frequency of 78 kHz against 495 kHz for the
+main array's by the step fit, and settles within about 15 µs.
+
+Loser margin against loser current
+----------------------------------
+
+.. image:: near_loser_corners.png
+
+The near-loser bench raises one loser of the upper list (in3) toward the 10 nA winner (in2) and finds, by
+bisection to within 0.8 pA, the current at which the loser's margin below thr falls to 100 mV. The row
+asks for at least 9.8 nA. The table gives the margins in mV and the 100 mV point (near-loser bench,
+clean-clone CI run of 25 December 2026, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 9.0 nA
+     - 9.5 nA
+     - 9.8 nA
+     - 9.9 nA
+     - 100 mV point
+   * - tt
+     - 479
+     - 448
+     - 361
+     - 291
+     - 9.9937 nA
+   * - ss
+     - 525
+     - 485
+     - 361
+     - 287
+     - 9.9931 nA
+   * - ff
+     - 417
+     - 394
+     - 342
+     - 292
+     - 9.9940 nA
+   * - fs_hot_low
+     - 466
+     - 440
+     - 377
+     - 315
+     - 9.9942 nA
+   * - ff_cold
+     - 489
+     - 454
+     - 347
+     - 277
+     - 9.9932 nA
+
+A loser keeps 100 mV of margin until its current is within 0.06 to 0.07% of the winner's, so the loser
+margin of a list whose two largest inputs are Δ apart does not depend on their ratio. The margin falls by
+125 to 238 mV between 9 and 9.9 nA, and by a further 177 to 215 mV over the next 0.1 nA to the 100 mV point.
+At a tie the two u nodes share the winner level, 378 mV (ff) to 497 mV (ss) above thr in the run of the
+plot. The plot shows every operating point that the bench solved, against the winner's current less the
+loser's on a logarithmic scale (``signoff sim signoff/wta8.toml near_loser --corner
+tt,ss,ff,fs_hot_low,ff_cold --samples 0``, 25 December 2026, extracted core, with the same margins and
+100 mV points as the CI run).
+
 Offset
 ------
 
 .. image:: offset_samples.png
 
 The input-referred offset is the spread of the trip point of in1 against in0 at 10 nA, with the other six
-inputs at 9 nA. In 30 fixed-seed samples at tt it is 1.67% of I_M (offset bench, clean-clone CI run of
-25 December 2026, extracted core). The plot above was drawn from a run of the cell before the cascode, at
-1.53%. T carries almost all of the offset. A threshold spread of 3.356 mV·µm over the 51 µm² of T gives
-0.47 mV a device, and √2 · 0.47 mV · κ/U_T with κ = 0.66 at tt is 1.70% of the current.
+inputs at 9 nA. In 30 fixed-seed samples at tt it is 1.67% of I_M (offset bench, clean-clone CI run of 25
+December 2026, extracted core). The plot above comes from ``signoff sim signoff/wta8.toml offset --corner tt
+--samples 30`` (25 December 2026, extracted core), with the same seeds and sigma. T carries almost all of the
+offset. A threshold spread of 3.356 mV·µm over the 51 µm² of T gives 0.47 mV a device, and √2 · 0.47 mV ·
+κ/U_T with κ = 0.66 at tt is 1.70% of the current.
+
+Yield
+-----
+
+.. image:: yield_margins_ss.png
+
+The 30-sample rows cannot show the tail of the margin distribution. The yield record runs at least 10,000
+lists at tt and ss with every mismatch source drawn (T, T* and cascode of each cell, the replica sources and
+the level path's offsets), and writes the winner and loser margins, the code and the valid flag of each
+list of each drawn die. The record is pending, and the histogram above is drawn from its ss run by ``make
+plots-yield`` once it exists.
+
+.. slot for the yield figures, filled in once the record has run: its command and date, what it simulates
+   (model, schematic or extracted core), the dice and lists at tt and ss, the worst winner and loser
+   margins, and the wrong and invalid codes
+
+Yield figures: pending.
 
 Supply current
 --------------
