@@ -385,9 +385,10 @@ def yield_lists(path):
             row[name] = number(row[name], f"{where}: {name}")
         if not 0 <= row["code"] <= 7 or row["valid"] not in (0, 1):
             raise MeasureError(f"{where}: code {row['code']}, valid {row['valid']}")
-        if (row["die"], row["list"]) in seen:
-            raise MeasureError(f"{where}: die {row['die']} list {row['list']} given twice")
-        seen.add((row["die"], row["list"]))
+        key = (row["die"], row["list"], row["cell"])
+        if key in seen:
+            raise MeasureError(f"{where}: die {row['die']} list {row['list']} cell {row['cell']} given twice")
+        seen.add(key)
         found.append(row)
     if not found:
         raise MeasureError(f"{path} holds no lists")

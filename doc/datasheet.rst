@@ -513,17 +513,44 @@ Yield
 
 .. image:: yield_margins_ss.png
 
-The 30-sample rows cannot show the tail of the margin distribution. The yield record runs at least 10,000
-lists at tt and ss with every mismatch source drawn (T, T* and cascode of each cell, the replica sources and
-the level path's offsets), and writes the winner and loser margins, the code and the valid flag of each
-list of each drawn die. The record is pending, and the histogram above is drawn from its ss run by ``make
-plots-yield`` once it exists.
+The 30-sample rows cannot show the tail of the margin distribution, so the yield record runs the
+real-number model of 1000 dies a corner at tt and ss, each with every mismatch source drawn (T, T* and the
+cascode of each of the 24 cells, the 16 replica sources and the two level paths' offsets, each sigma fitted
+from 30-sample block runs at the same corner). Every die runs the upper list and the dim list with the lit
+input on each cell in turn, 16,000 lists a corner. The histogram above shows the margins at ss (``make
+yield``, 25 December 2026).
 
-.. slot for the yield figures, filled in once the record has run: its command and date, what it simulates
-   (model, schematic or extracted core), the dice and lists at tt and ss, the worst winner and loser
-   margins, and the wrong and invalid codes
+.. list-table::
+   :header-rows: 1
 
-Yield figures: pending.
+   * - Corner
+     - Lists
+     - Below 100 mV
+     - Invalid or wrong
+     - Worst winner margin
+     - Worst loser margin
+     - 0.1% point, winner, dim list
+   * - tt
+     - 16,000
+     - 0
+     - 0
+     - 258.9 mV
+     - 410.4 mV
+     - 267.7 mV
+   * - ss
+     - 16,000
+     - 0
+     - 0
+     - 274.6 mV
+     - 351.5 mV
+     - 301.3 mV
+
+The target of at most 10⁻³ of lists below 100 mV with none invalid or wrong is met at both corners. The
+dim list's winner sets the low end of the winner margins, and the upper list's losers the low end of the
+loser margins. The comparator offset (11.8 mV sigma) is not drawn, because the margins are taken at the
+comparator inputs. The model's spread was checked against 30 transistor samples of the near-loser bench at
+ss. Its sigma of the loser margin at 9.9 and 9.8 nA is 0.84 and 0.86 times the transistors', within the span
+that 30 samples allow.
 
 Supply current
 --------------

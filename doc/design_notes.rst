@@ -560,6 +560,48 @@ overflow error of the poly resistor model. With six load units the rerun of ever
 matrix and no error in the near-loser runs, and all 30 crossing runs met their rows (crossing runs of 25
 December 2026).
 
+Yield record
+------------
+
+The yield record (``make yield``) draws every mismatch source on each of 1000 dies a corner and runs the
+upper list and the dim list on the real-number model, each with the lit input on every cell in turn, so
+16,000 lists at tt and at ss. The model takes a threshold shift for T, T* and the cascode of each of the
+24 cells, a relative error for each replica source and an offset for each level path, and is unchanged
+when every draw is zero. Each sigma comes from 30 fixed-seed samples of a block run at the same corner:
+two new fit benches (eight diode-connected copies of T, the cascode and a cell's T* units at their working
+currents, and the 16 replica inputs through the input cascodes into the extracted core) and the stability
+bench's level errors. The fitted sigmas are 0.52 mV (T), 2.55 mV (cascode) and 1.37 mV (T*) against 0.47,
+2.37 and 1.19 mV from the kit's 3.356 mV um. No list of either corner had a margin below 100 mV, and none
+was invalid or wrong. The lowest margins were 258.9 mV (winner, dim list) and 410.4 mV (loser) at tt, and
+274.6 and 351.5 mV at ss. The near-loser bench's 30 samples at ss cross-check the model's spread at 9.9
+and 9.8 nA, where the model's sigma of the loser margin is 0.84 and 0.86 times the transistors' (yield
+record of 25 December 2026).
+
+Failures met:
+
+* Icarus takes no unpacked array as a function argument, and a continuous assignment does not follow a
+  variable that a function reads outside its arguments. The draws reach the arrays as one vector of real
+  bit patterns.
+* ``cell`` is a Verilog keyword, which broke the testbench's task arguments.
+* ``signoff sim --samples`` runs only the samples of a bench that no row uses, so each replica source's
+  error is taken against its mean over the samples.
+* Under mismatch, 17 of the near-loser bench's 30 samples at ss stop on the bench's bracket check (the
+  raised loser stays more than 100 mV below thr even at the tie), after printing the margins that the
+  cross-check uses. In the first record, with four follower load units, sample 3 ended on an overflow of
+  the poly resistor model during gmin stepping and was left out. The record on the six-unit follower has
+  no such sample.
+* Two readers of the record's table were written at the same time, one of which refused a die with more
+  than one row for a list family. The record's own reader now calls the measurement reader, which keys a
+  row on its die, list and cell.
+
+In the samples of the first record that finished the bisection, the near-loser bench's 100 mV point fell to
+9.62 to 9.99 nA at ss under mismatch, and a loser 1 to 2% below the winner takes over in about a sixth to a
+third of the dies (6 and 9 of 30 transistor samples, 157 and 315 of 1000 model dies, at 9.8 and 9.9 nA).
+That is the pair offset of 1.67% of I_M, and it touches no list whose two largest inputs are 1 nA apart.
+The record does not draw the comparator offset (its margins are those at the comparator inputs), the fixed
+tails, the damping diodes, the bias copies of the cascode gate, the input cascodes and pedestals, or the
+divider.
+
 Lower maximum at three corners
 ------------------------------
 
@@ -577,9 +619,8 @@ extracted core), within the 2% row and above the 1.4% stretch row. T was cut fro
 winner loops, and a larger T takes damping from them, as the attempts above show. With the cascode the
 offset no longer sets the loser margin of a list whose two largest inputs are 1 nA apart.
 
-The 30-sample rows cannot see the tail of the margin distribution. A yield record of at least 10,000 lists
-at tt and ss with every mismatch source drawn (T, T* and cascode of each cell, the replica sources, and the
-level path's offsets) is the next step, and is on the pending list until it runs.
+The yield record leaves the comparator offset, the tails, the damping diodes, the cascode-gate bias, the
+input cascodes and the divider undrawn.
 
 The comparator's offset sigma is 11.8 mV in 30 samples of its own bench at tt (3 sigma 35.3 mV against a
 budget of 35 mV). A larger input pair would close it at the cost of more kickback.

@@ -220,8 +220,10 @@ second. P1 and P5 concern the 32-input version and stand with it. Results come f
      - An nfet cascode of 2/1 um on T's drain in every cell, with its gate vcn from copies of T and the
        cascode at a quarter of a winner's density.
      - near-loser bench, the loser current at which the loser margin falls to 100 mV: 9.9931 nA (ss) to 9.9942
-       nA at the five corners against 9.8 nA, and a 9.5 nA loser keeps 394 to 485 mV. The yield record of
-       lists under every mismatch source is on the pending list.
+       nA at the five corners against 9.8 nA, and a 9.5 nA loser keeps 394 to 485 mV. The yield record
+       (``make yield``, real-number model, 25 December 2026) covers G2 with every mismatch source drawn:
+       16,000 lists at tt and at ss, none below 100 mV and none invalid or wrong, lowest margins 258.9 mV
+       (winner) and 410.4 mV (loser) at tt and 274.6 and 351.5 mV at ss.
    * - G3
      - The lower maximum lost headroom at ss when dlo was high, and lower_tracking_mismatch ran at tt alone.
      - moderate

@@ -17,7 +17,7 @@ NEAR_LOSER_RUN := signoff sim $(CONFIG) near_loser --corner $(CORNERS) --samples
 # the yield record is made by make yield; its caption must say what it simulates
 YIELD_CSV := build/yield/ss/lists.csv
 YIELD_RUN ?= make yield
-YIELD_SOURCE ?=
+YIELD_SOURCE ?= real-number model, its parameters fitted to the extracted core
 
 PLOTS := doc/lists_ss.png doc/levels_corners.png doc/offset_samples.png doc/winner_step_tt.png \
 	doc/near_loser_corners.png

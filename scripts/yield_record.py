@@ -19,6 +19,7 @@ import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure  # noqa: E402
 from model import MODEL_SOURCES  # noqa: E402
 
 CONFIG = "signoff/wta8.toml"
@@ -261,30 +262,15 @@ def write_lists(path, rows):
 def read_lists(path):
     """lists.csv back, with every field checked."""
     try:
-        with open(path, newline="") as handle:
-            reader = csv.reader(handle)
-            header = next(reader, None)
-            if tuple(header or ()) != HEADER:
-                raise YieldError(f"{path}: header {header}, expected {','.join(HEADER)}")
-            rows = []
-            for number, fields in enumerate(reader, start=2):
-                if len(fields) != len(HEADER):
-                    raise YieldError(f"{path} line {number}: {len(fields)} fields, expected {len(HEADER)}")
-                try:
-                    row = {"die": int(fields[0]), "list": fields[1], "cell": int(fields[2]),
-                           "winner_margin_mv": float(fields[3]), "loser_margin_mv": float(fields[4]),
-                           "code": int(fields[5]), "valid": int(fields[6])}
-                except ValueError:
-                    raise YieldError(f"{path} line {number}: a field is not a number")
-                if (row["list"] not in FAMILIES or not 0 <= row["cell"] < CELLS or not 0 <= row["code"] < CELLS
-                        or row["valid"] not in (0, 1) or not math.isfinite(row["winner_margin_mv"])
-                        or not math.isfinite(row["loser_margin_mv"])):
-                    raise YieldError(f"{path} line {number}: out of range")
-                rows.append(row)
-    except OSError as error:
-        raise YieldError(f"cannot read {path}: {error.strerror}")
-    if not rows:
-        raise YieldError(f"{path} holds no lists")
+        rows = measure.yield_lists(path)
+    except measure.MeasureError as error:
+        raise YieldError(str(error))
+    for number, row in enumerate(rows, start=2):
+        if not row["cell"].isdigit():
+            raise YieldError(f"{path} line {number}: cell '{row['cell']}' is not a number")
+        row["cell"] = int(row["cell"])
+        if row["list"] not in FAMILIES or not 0 <= row["cell"] < CELLS:
+            raise YieldError(f"{path} line {number}: out of range")
     return rows
 
 

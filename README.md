@@ -81,7 +81,9 @@ crossing runs (`make crossings`) are tabled with their date and commands; all ar
 | `make layout`, `make layout-png` | draws build/gds/wta_array.gds, and its picture in doc/ |
 | `make flow` | runs the PDK's stock OpenROAD flow on the logic for sky130hd into build/flow and prints its slack and routing violations |
 | `make model-record` | runs 10,000 random lists at each corner on the real-number model and writes doc/model_record.rst (about 20 minutes) |
+| `make yield` | fits every mismatch source from 30-sample block runs at tt and ss, runs 16,000 lists a corner on the real-number model of drawn dies with the 30-sample near-loser run at ss as a cross-check, and writes doc/yield.rst (about 20 minutes on 3 cores) |
 | `make plots` | runs the benches behind the datasheet's plots and draws them into doc/ (installs python3-matplotlib if it is missing) |
+| `make plots-yield` | draws the datasheet's histogram of the yield record's margins at ss, after `make yield` |
 
 CI is `.ci/run`, which calls `make test` and prints signoff/pending. Two whole runs on clean clones took 21 min 4 s and 18 min 37 s on 8 cores (25 December 2026).
 
@@ -104,4 +106,4 @@ signed off, and SIGNOFF OPEN means that everything failing is on the pending lis
 | layout/ | the klayout.db script that draws wta_array, and its picture script |
 | scripts/ | the netlist generator, the crossing runs, the flow script, the model record and the plots |
 | mk/ | the Makefile's rules for the logic, layout, flow, model record and plots |
-| doc/ | datasheet, design notes, design review, crossing runs, model record and the plots |
+| doc/ | datasheet, design notes, design review, crossing runs, model record, yield record and the plots |
