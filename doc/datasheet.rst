@@ -176,19 +176,19 @@ fixed-seed samples.
      - every corner, lists bench
    * - worst winner above thr (upper, lower, permuted and dim lists)
      - at least 100 mV
-     - 207.3 mV
+     - 207.0 mV
      - ff, levels bench
    * - worst loser below thr
      - at least 100 mV
-     - 417.3 mV
+     - 417.6 mV
      - ff, levels bench
    * - worst winner above thr, each of 30 samples
      - at least 100 mV
-     - 190.5 mV
+     - 192.0 mV
      - tt, ss, ff, levels bench
    * - worst loser below thr, each of 30 samples
      - at least 100 mV
-     - 403.1 mV
+     - 404.1 mV
      - tt, ss, ff, levels bench
    * - loser current beside a 10 nA winner at which its margin falls to 100 mV
      - at least 9.8 nA
@@ -208,7 +208,7 @@ fixed-seed samples.
      - tt, 30 samples, offset bench
    * - supply current, input and reference currents excluded
      - at most 2.6 µA
-     - 2.345 µA
+     - 2.459 µA
      - tt, supply bench
    * - model's worst winner margin against the transistors'
      - at most 15 mV
@@ -216,7 +216,7 @@ fixed-seed samples.
      - every corner, model bench
    * - follower and lower-maximum phase margin
      - at least 60 deg
-     - 71.3 deg
+     - 73.3 deg
      - every corner, stability bench
    * - winner-loop phase margin, worse of the ac damping and a common-node step
      - at least 45 deg
@@ -228,11 +228,11 @@ fixed-seed samples.
      - every corner, winner bench
    * - dhi against replica A's highest node
      - at most 10 mV
-     - 0.14 mV
+     - 0.29 mV
      - every corner, levels bench
    * - dlo against replica B's highest loser
      - at most 10 mV
-     - 1.66 mV (5.81 mV in 30 samples)
+     - 2.12 mV (4.81 mV in 30 samples)
      - every corner (tt, ss, ff), levels bench
    * - replica A's highest node against the main winner
      - at most 10 mV
@@ -303,44 +303,44 @@ between the four lists (ff), and thr and dlo by less.
      - Loser margin (mV)
    * - tt
      - 0.8337
-     - 1.0135
-     - 0.5357
-     - 0.0577
+     - 1.0138
+     - 0.5359
+     - 0.0578
      - 0.0565
-     - 298.1
-     - 479.2
+     - 298.0
+     - 479.4
    * - ss
      - 0.9431
-     - 1.1048
-     - 0.5815
-     - 0.0580
+     - 1.1050
+     - 0.5816
+     - 0.0581
      - 0.0567
-     - 361.6
-     - 524.7
+     - 361.5
+     - 524.9
    * - ff
      - 0.6820
-     - 0.8906
-     - 0.4749
-     - 0.0591
+     - 0.8910
+     - 0.4752
+     - 0.0592
      - 0.0575
-     - 207.3
-     - 417.3
+     - 207.0
+     - 417.6
    * - fs_hot_low
      - 0.7854
-     - 0.9896
-     - 0.5251
-     - 0.0605
+     - 0.9899
+     - 0.5255
+     - 0.0609
      - 0.0586
-     - 260.4
-     - 466.5
+     - 260.1
+     - 466.9
    * - ff_cold
      - 0.8672
-     - 1.0330
-     - 0.5449
-     - 0.0567
+     - 1.0333
+     - 0.5451
+     - 0.0568
      - 0.0555
-     - 322.3
-     - 489.4
+     - 322.1
+     - 489.6
 
 The worst winner is the dim list's 1 nA input, which sits 0.16 to 0.21 V below the 10 nA winners and sets
 the winner margin at every corner. thr follows the 10 nA winner of replica A, so the dim winner's margin is
@@ -350,8 +350,8 @@ A loser's T and its cascode work in their triode regions, so its u node sits abo
 corner. It rises toward the winner only when its current comes within about 0.07% of the winner's
 (near-loser bench), so the loser margin no longer follows the ratio of the two largest inputs. Under mismatch,
 dlo spreads from 54 to 121 mV over 30 samples at tt (offset bench, extracted core), with dhi between 0.999 and
-1.023 V. The levels bench's mismatch rows hold every sample: the worst winner margin is 190.5 mV (dim list)
-and the worst loser margin 403.1 mV, both at ff.
+1.023 V. The levels bench's mismatch rows hold every sample: the worst winner margin is 192.0 mV (dim list)
+and the worst loser margin 404.1 mV, both at ff.
 
 Settling
 --------
@@ -555,11 +555,12 @@ that 30 samples allow.
 Supply current
 --------------
 
-The block draws 2.345 µA from vdd at tt with the upper list applied and the clock running, the input and
+The block draws 2.459 µA from vdd at tt with the upper list applied and the clock running, the input and
 reference currents excluded (supply bench, clean-clone CI run of 25 December 2026). The three arrays take
-about 1.17 µA of it, each winner's T* carrying 390 nA at tt (the cell bench's four units of 97.6 nA): 25 nA
-of fixed tail and the rest through the damping diode. The followers, the lower maximum and the replica
-sources draw most of the remainder.
+about 1.17 µA of it, each winner's T* carrying 390 nA at tt (the cell bench's four units of 97.6 nA), that
+is 25 nA of fixed tail and the rest through the damping diode. Each level follower draws 25 nA in its input
+stage and 150 nA in its output stage, whose six load units also feed the divider. The lower maximum and the
+replica sources draw most of the remainder.
 
 Logic timing
 ------------
@@ -609,36 +610,36 @@ winner margin of the two (clean-clone CI run, 25 December 2026).
      - Difference (mV)
      - Fit error of T, cascode, T*, diode (ln I)
    * - tt
-     - 294.4
-     - 298.1
+     - 294.2
+     - 298.0
      - 3.7
      - 0.080, 0.039, 0.132, 0.023
    * - ss
-     - 358.9
-     - 361.6
+     - 358.7
+     - 361.5
      - 2.8
      - 0.066, 0.047, 0.150, 0.021
    * - ff
-     - 201.2
-     - 207.3
+     - 200.9
+     - 207.0
      - 6.1
      - 0.096, 0.044, 0.101, 0.021
    * - fs_hot_low
-     - 254.4
-     - 260.4
-     - 6.0
+     - 254.0
+     - 260.1
+     - 6.1
      - 0.095, 0.045, 0.098, 0.018
    * - ff_cold
-     - 319.0
-     - 322.3
+     - 318.8
+     - 322.1
      - 3.4
      - 0.066, 0.043, 0.192, 0.022
 
 The fit error is the largest difference in ln I over the fit window. T and the cascode are fitted where
 they carry 0.5 to 20 nA, T at drains of 0.04 to 0.6 V, from the losers' x to the winners'. Only the winner's
 T* conducts, and it carries the tail, so T* is fitted where its current lies within a factor of two of the
-tail at its own source. The model codes every list correctly, and its own margins are at least 201.2 mV
-(winner, dim list) and 410.5 mV (loser), both at ff.
+tail at its own source. The model codes every list correctly, and its own margins are at least 200.9 mV
+(winner, dim list) and 410.8 mV (loser), both at ff.
 
 The model bench also serves as a check of the replica sources. With one of replica B's 9 nA inputs built
 from ten unit mirrors (the planted fault tests/faults/replica_b_ten_units_at_nine.patch), replica B has two
@@ -662,7 +663,7 @@ comparator_noise bench freezes a StrongARM with clk high and both inputs at 0.56
 the metastable point, and integrates the input-referred noise from .noise between 1 kHz and 1/(2 t_d), where
 t_d is the decision time at 1 mV overdrive. At tt, t_d is 13.0 ns and the estimate is 8.6 mV rms
 (``signoff sim signoff/wta8.toml comparator_noise --corner tt``, 25 December 2026), against the smallest
-static margin of 190.5 mV under mismatch. The sign-off does not run this bench, because no row uses its
+static margin of 192.0 mV under mismatch. The sign-off does not run this bench, because no row uses its
 figures.
 
 Offset under the discrete library. The sign-off simulates the PDK's combined library, whose nfet_01v8 varies

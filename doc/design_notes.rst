@@ -402,7 +402,8 @@ ff_cold     52.7 / 73.2  77.5 / 83.3  71.2 / 83.2  54.5 / 75.3  25.3%, 0.8%     
 ==========  ===========  ===========  ===========  ===========  ====================  ====
 
 Before the rework a 10 nA step moved the main array's winner the wrong way by 37% and overshot by 51%. The dark step still
-settles in 179 us at ss (lists bench), and the supply is 2.345 uA at tt (supply bench).
+settles in 179 us at ss (lists bench), and the supply was 2.345 uA at tt (supply bench) before the follower
+change under "Upper follower starved at low passives".
 
 Calibration of the damping formula
 ----------------------------------
@@ -608,7 +609,7 @@ Lower maximum at three corners
 The third design review found the lower maximum short of headroom at ss when dlo was high (up to 0.87 V).
 With the cascode, dlo sits at 57 to 61 mV at the five corners, where the lower maximum's pfet inputs have
 ample headroom, and no change of the lower maximum was needed. lower_tracking_mismatch now runs at tt, ss and
-ff: the worst of 30 samples is 5.69, 5.81 and 5.73 mV against 10 mV (levels bench, clean-clone CI run of
+ff: the worst of 30 samples is 4.66, 4.65 and 4.81 mV against 10 mV (levels bench, clean-clone CI run of
 25 December 2026, extracted core).
 
 Open items

@@ -54,7 +54,7 @@ Findings on the plan
        every replica u node, and a T of 51 um2 (findings F2, F7 and G1).
      - winner bench: phase margin 52.7 to 57.4 deg for the main array against 45 (winner_loop_margin, met),
        ripple below 1 uV after a bump (level_ripple, met). Lists bench: 4 of 4 lists, settle 179 us at ss.
-       Supply 2.345 uA at tt.
+       Supply 2.459 uA at tt.
    * - R6
      - Kickback of a 0.5 um2 input pfet on a 60 fF node is 40 to 100 mV against a 20 mV budget.
      - minor
@@ -100,7 +100,7 @@ Three more cases were found by reading the plan and the specification.
      - The highest of the seven losers is taken by a maximum circuit whose output buffer is dlo's
        follower.
      - Built, with a maximum that has gain (finding F5). The levels bench compares dlo with the highest
-       of ub1 to ub7: 0.84 to 1.66 mV at the five corners (lower_tracking) and at most 5.81 mV in 30
+       of ub1 to ub7: 0.94 to 2.12 mV at the five corners (lower_tracking) and at most 4.81 mV in 30
        fixed-seed samples at tt, ss and ff (lower_tracking_mismatch), both met.
    * - S3
      - Only the 24 T devices were planned in the common-centroid pattern, so a gradient shifts the main T*
@@ -161,7 +161,7 @@ simulation and the crossings run outside CI. Every finding has its repair and th
      - dlo followed a soft maximum 78 to 95 mV above replica B's highest loser.
      - serious
      - One comparison amplifier a loser onto a shared follower node.
-     - levels bench: lower_tracking at most 1.66 mV and lower_tracking_mismatch at most 5.81 mV (tt, ss and
+     - levels bench: lower_tracking at most 2.12 mV and lower_tracking_mismatch at most 4.81 mV (tt, ss and
        ff), met.
    * - F6
      - ``make`` built only the logic.
@@ -228,7 +228,7 @@ second. P1 and P5 concern the 32-input version and stand with it. Results come f
      - The lower maximum lost headroom at ss when dlo was high, and lower_tracking_mismatch ran at tt alone.
      - moderate
      - The cascode keeps dlo at 57 to 61 mV at the five corners, so no change of the lower maximum was needed.
-     - levels bench, lower_tracking_mismatch in 30 samples at tt, ss and ff: 5.69, 5.81 and 5.73 mV at worst
+     - levels bench, lower_tracking_mismatch in 30 samples at tt, ss and ff: 4.66, 4.65 and 4.81 mV at worst
        against 10 mV.
    * - G4
      - dlo spread from 0.10 to 0.63 V over 30 samples of the offset bench, which is G2 seen in replica B.
@@ -255,8 +255,9 @@ second. P1 and P5 concern the 32-input version and stand with it. Results come f
      - serious
      - The diode's share of the tail follows the winner, but one fixed unit stays. A dim list (one 1 nA input,
        the rest dark) joins the levels bench, its nominal rows and its mismatch rows.
-     - levels bench: the dim list's winner sets the worst winner margin, 207.3 mV (ff) to 361.6 mV (ss)
-       nominal, and 265.4 (tt), 299.1 (ss) and 190.5 mV (ff) at worst over 30 samples, against 100 mV.
+     - levels bench: the dim list's winner sets the worst winner margin, 207.0 mV (ff) to 361.5 mV (ss)
+       nominal, and 267.1 (tt), 300.9 (ss) and 192.0 mV (ff) at worst over 30 samples, against 100 mV. The
+       yield record's dim lists give 258.9 mV (tt) and 274.6 mV (ss) at worst over 8,000 lists each.
    * - P4
      - A stacked T or a cascode does not shrink X, and the damping formula overstates the C_u lever.
      - serious

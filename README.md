@@ -36,28 +36,29 @@ parameters from block simulations at the same corner.
 | Figure | Limit | Result | Where |
 |---|---|---|---|
 | correct lists (dark step, upper, lower, permuted) | at least 3 | 4 | all five corners |
-| worst winner above thr (levels: upper, lower, permuted and dim lists) | at least 100 mV | 207.3 mV | all five corners |
-| worst loser below thr (levels) | at least 100 mV | 417.3 mV | all five corners |
-| worst winner above thr, each of 30 samples | at least 100 mV | 190.5 mV | tt, ss, ff |
-| worst loser below thr, each of 30 samples | at least 100 mV | 403.1 mV | tt, ss, ff |
+| worst winner above thr (levels: upper, lower, permuted and dim lists) | at least 100 mV | 207.0 mV | all five corners |
+| worst loser below thr (levels) | at least 100 mV | 417.6 mV | all five corners |
+| worst winner above thr, each of 30 samples | at least 100 mV | 192.0 mV | tt, ss, ff |
+| worst loser below thr, each of 30 samples | at least 100 mV | 404.1 mV | tt, ss, ff |
+| lists with a margin below 100 mV, and invalid or wrong codes, in 16,000 lists of drawn dies | at most 10⁻³, none | 0, none | tt, ss, `make yield` on the real-number model |
 | loser current beside a 10 nA winner at which its margin falls to 100 mV | at least 9.8 nA | 9.9931 nA | all five corners |
 | settling after a winner change, dark step included | at most 200 us | 179 us | ss |
-| supply current, inputs and reference excluded | at most 2.6 uA | 2.345 uA | tt |
-| follower and lower-maximum phase margin | at least 60 deg | 71.3 deg | all five corners |
+| supply current, inputs and reference excluded | at most 2.6 uA | 2.459 uA | tt |
+| follower and lower-maximum phase margin | at least 60 deg | 73.3 deg | all five corners |
 | winner-loop phase margin, worse of the closed-loop ac damping and a common-node step | at least 45 deg | 52.7 deg | all five corners |
 | ripple 300 to 400 us after a 5% bump of iref and of each tail | at most 1 mV | 0.00015 mV | all five corners |
 | input-referred offset sigma | at most 2% of I_M (stretch 1.4%) | 1.67%, stretch missed | tt, 30 samples |
 | replica excess (10 nA input over the highest 9 nA input), smallest of 30 samples | at least 0.4 nA | A 0.68 nA, B 0.56 nA | tt |
-| dhi against replica A's highest node | at most 10 mV | 0.14 mV | all five corners |
-| dlo against replica B's highest loser | at most 10 mV | 1.66 mV | all five corners |
-| the same, each of 30 samples | at most 10 mV | 5.81 mV | tt, ss, ff |
+| dhi against replica A's highest node | at most 10 mV | 0.29 mV | all five corners |
+| dlo against replica B's highest loser | at most 10 mV | 2.12 mV | all five corners |
+| the same, each of 30 samples | at most 10 mV | 4.81 mV | tt, ss, ff |
 | replica A's highest node against the main winner | at most 10 mV | 7.3 mV | all five corners |
-| replica B's highest loser against the main array's highest loser | at most 10 mV | 0.43 mV | all five corners |
+| replica B's highest loser against the main array's highest loser | at most 10 mV | 0.44 mV | all five corners |
 | winner's pin above its u node | at least 150 mV | 164.4 mV | all five corners |
 | wrong StrongARM decisions over an input ladder and on two high-impedance losers | 0 | 0 | all five corners |
 | logic bench failures, vectors, unknown bits after reset | 0, 256, 0 | 0, 256, 0 | Icarus |
 | model's worst winner margin against the transistors' | at most 15 mV | 6.1 mV | all five corners, model bench |
-| model's worst winner and loser margins, and wrong codes | at least 100 mV, 0 | 201.2 mV, 410.5 mV, 0 | all five corners, model bench |
+| model's worst winner and loser margins, and wrong codes | at least 100 mV, 0 | 200.9 mV, 410.8 mV, 0 | all five corners, model bench |
 | setup and hold slack of the logic, slow and fast libraries, 5% derate | at least 0 ns | 2500.14 ns, 0.27 ns | OpenROAD flow on sky130hd |
 | violations after detailed routing | 0 | 0 | OpenROAD flow on sky130hd |
 
@@ -85,7 +86,7 @@ crossing runs (`make crossings`) are tabled with their date and commands; all ar
 | `make plots` | runs the benches behind the datasheet's plots and draws them into doc/ (installs python3-matplotlib if it is missing) |
 | `make plots-yield` | draws the datasheet's histogram of the yield record's margins at ss, after `make yield` |
 
-CI is `.ci/run`, which calls `make test` and prints signoff/pending. Two whole runs on clean clones took 21 min 4 s and 18 min 37 s on 8 cores (25 December 2026).
+CI is `.ci/run`, which calls `make test` and prints signoff/pending. The last whole run on a clean clone took 27 min 35 s on 8 cores, with the plots' runs beside it for most of that time, and two earlier ones 21 min 4 s and 18 min 37 s (25 December 2026).
 
 The project needs `signoff`, the sign-off tool of the machine image, along with ngspice 45 with d_cosim, Icarus
 Verilog 13, the SKY130 PDK under $PDK_ROOT, a Python with KLayout's module named by $PYTHON_EXE, and
