@@ -120,7 +120,7 @@ and cascode fall into their triode regions and its u stays about 60 mV above gro
    * - cascode, nfet, each cell
      - 2/1 µm
      - from u to x, gate vcn
-     - It holds x near the winner's drain level x_w, so a loser's u no longer follows T's barrier lowering.
+     - It shields u from T's drain x, so a loser's u no longer follows T's barrier lowering.
    * - T*, nfet, each cell
      - 4 units of 2/1 µm
      - drain vdd, gate u, source on the common node

@@ -31,7 +31,7 @@ def cell(tag, node, common, k, cap, first, star_gate=None):
     notes = {
         "T": "51 um2, offset sigma about 1.7% against 2%, l outside the 4-8 um bin; a larger gate couples "
              "more of the common node into u and takes damping from the winner loop",
-        "K": "holds t's drain near x_w, so a loser's level no longer rides on t's barrier lowering",
+        "K": "shields u from t's drain, so a loser's level no longer rides on t's barrier lowering",
         "S": "four units carry the tail and the diode, about 98 nA a unit at tt, near the top of weak inversion",
         "C": ("about 40 fF, damping of the winner loop against the time a 1 nA winner takes to charge u"
               if cap == MAIN_CAP else
