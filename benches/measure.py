@@ -43,17 +43,11 @@ def read_table(path):
         raise MeasureError(f"{path} holds no data")
     names = lines[0]
     columns = {name: [] for name in names}
-    for number, row in enumerate(lines[1:], start=2):
+    for line, row in enumerate(lines[1:], start=2):
         if len(row) != len(names):
-            raise MeasureError(f"{path} line {number}: {len(row)} fields, expected {len(names)}")
+            raise MeasureError(f"{path} line {line}: {len(row)} fields, expected {len(names)}")
         for name, field in zip(names, row):
-            try:
-                value = float(field)
-            except ValueError:
-                raise MeasureError(f"{path} line {number}: '{field}' is not a number")
-            if not math.isfinite(value):
-                raise MeasureError(f"{path} line {number}: {name} is {field}")
-            columns[name].append(value)
+            columns[name].append(number(field, f"{path} line {line}, {name}"))
     return columns
 
 
