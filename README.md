@@ -86,7 +86,7 @@ crossing runs (`make crossings`) are tabled with their date and commands; all ar
 | `make plots` | runs the benches behind the datasheet's plots and draws them into doc/ (installs python3-matplotlib if it is missing) |
 | `make plots-yield` | draws the datasheet's histogram of the yield record's margins at ss, after `make yield` |
 
-CI is `.ci/run`, which calls `make test` and prints signoff/pending. The last whole run on a clean clone took 27 min 35 s on 8 cores, with the plots' runs beside it for most of that time, and two earlier ones 21 min 4 s and 18 min 37 s (25 December 2026).
+CI is `.ci/run`, which calls `make test` and prints signoff/pending. The last whole run on a clean clone took 23 min 50 s on 8 cores, and two earlier ones 21 min 4 s and 18 min 37 s (25 December 2026).
 
 The project needs `signoff`, the sign-off tool of the machine image, along with ngspice 45 with d_cosim, Icarus
 Verilog 13, the SKY130 PDK under $PDK_ROOT, a Python with KLayout's module named by $PYTHON_EXE, and
