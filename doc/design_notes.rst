@@ -623,6 +623,16 @@ offset no longer sets the loser margin of a list whose two largest inputs are 1 
 The yield record leaves the comparator offset, the tails, the damping diodes, the cascode-gate bias, the
 input cascodes and the divider undrawn.
 
+The crossing runs and the yield record of 25 December 2026 were made on the circuits as they stand. The
+only later change in circuits/ rewords the cascode's size comment in wta_array.spice, which no simulation
+reads.
+
+The near-loser row is read from operating points, one for each loser current. No transient with short steps
+has been run at the 100 mV point, where the array's gain is highest, so a slow drift or a second state there
+would not show. Under mismatch, 17 of 30 samples at ss stop on the bench's bracket check because the raised
+loser never comes within 100 mV of thr, which the bench reports as an error rather than as a margin above
+the row, so the bench cannot yet serve as a mismatch row.
+
 The comparator's offset sigma is 11.8 mV in 30 samples of its own bench at tt (3 sigma 35.3 mV against a
 budget of 35 mV). A larger input pair would close it at the cost of more kickback.
 
