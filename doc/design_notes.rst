@@ -623,9 +623,9 @@ offset no longer sets the loser margin of a list whose two largest inputs are 1 
 The yield record leaves the comparator offset, the tails, the damping diodes, the cascode-gate bias, the
 input cascodes and the divider undrawn.
 
-The crossing runs and the yield record of 25 December 2026 were made on the circuits as they stand. The
-only later change in circuits/ rewords the cascode's size comment in wta_array.spice, which no simulation
-reads.
+The crossing runs were rerun on the circuits as they stand. The yield record of 25 December 2026 was made
+before the last change in circuits/, which rewords the cascode's size comment in wta_array.spice and which
+no simulation reads, so its figures still hold.
 
 The near-loser row is read from operating points, one for each loser current. No transient with short steps
 has been run at the 100 mV point, where the array's gain is highest, so a slow drift or a second state there
