@@ -60,7 +60,7 @@ def wta_array():
     cells = 8
     ports = []
     for prefix, common in (("u", "vc"), ("ua", "vca"), ("ub", "vcb")):
-        ports += [f"{prefix}{k}" for k in range(cells)] + [common]
+        ports += [f"{prefix}{k}" for k in range(cells)] + (["udark"] if prefix == "u" else []) + [common]
     lines = [STAMP, f".subckt wta_array {' '.join(ports)} vcn vdd vss"]
     arrays = (
         ("main array", "", "u", "vc", MAIN_CAP),
@@ -71,6 +71,9 @@ def wta_array():
         lines.append(f"\n* {title}")
         for k in range(cells):
             lines += cell(tag, f"{prefix}{k}", common, k, cap, first=k == 0)
+        if not tag:
+            lines.append("* dark cell, a main cell fed with half of iref; it wins while every input is darker")
+            lines += cell(tag, "udark", common, "dark", cap, first=False)
         lines += damping_diode(tag, common)
     lines.append(".ends wta_array\n")
     return "\n".join(lines)
