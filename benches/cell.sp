@@ -14,6 +14,7 @@ Ia4 vdd au4 {ilose}
 Ia5 vdd au5 {ilose}
 Ia6 vdd au6 {ilose}
 Ia7 vdd au7 {ilose}
+Iad vdd audark 0.6n
 Ira0 vdd ara0 {iwin}
 Ira1 vdd ara1 {ilose}
 Ira2 vdd ara2 {ilose}
@@ -33,7 +34,7 @@ Irb7 vdd arb7 {ilose}
 Ita avc 0 {iunit}
 Itra avca 0 {iunit}
 Itrb avcb 0 {iunit}
-Xa au0 au1 au2 au3 au4 au5 au6 au7 avc ara0 ara1 ara2 ara3 ara4 ara5 ara6 ara7 avca
+Xa au0 au1 au2 au3 au4 au5 au6 au7 audark avc ara0 ara1 ara2 ara3 ara4 ara5 ara6 ara7 avca
 + arb0 arb1 arb2 arb3 arb4 arb5 arb6 arb7 avcb vcn vdda 0 wta_array
 * core a's own supply carries only the t* currents, so that it gives the current of a winner's t* unit
 Vdda vdda 0 {vdd}
@@ -52,6 +53,7 @@ Vb4 bu4 0 0
 Vb5 bu5 0 0
 Vb6 bu6 0 0
 Vb7 bu7 0 0
+Vbd budark 0 0
 Vbc bvc 0 dc 0 ac 0
 Irc0 vdd bra0 {iwin}
 Irc1 vdd bra1 {ilose}
@@ -71,7 +73,7 @@ Ird6 vdd brb6 {ilose}
 Ird7 vdd brb7 {ilose}
 Itrc bvca 0 {iunit}
 Itrd bvcb 0 {iunit}
-Xb bu0 bu1 bu2 bu3 bu4 bu5 bu6 bu7 bvc bra0 bra1 bra2 bra3 bra4 bra5 bra6 bra7 bvca
+Xb bu0 bu1 bu2 bu3 bu4 bu5 bu6 bu7 budark bvc bra0 bra1 bra2 bra3 bra4 bra5 bra6 bra7 bvca
 + brb0 brb1 brb2 brb3 brb4 brb5 brb6 brb7 bvcb vcn vdd 0 wta_array
 
 .control
@@ -84,6 +86,8 @@ foreach k 0 1 2 3 4 5 6 7
   let level = v(au$k)
   alter @vb$k[dc] = level
 end
+let level = v(audark)
+alter @vbd[dc] = level
 let level = v(avc)
 alter @vbc[dc] = level
 op

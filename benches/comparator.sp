@@ -21,7 +21,7 @@ Cpos1 inp1 0 60f
 Vneg1 innsrc1 0 PWL(0 0.45 71u 0.45 71.1u 0.55 141u 0.55 141.1u 0.7)
 Rneg1 innsrc1 inn1 2.5Meg
 Cneg1 inn1 0 1p
-Xcomparator1 inp1 inn1 clk out1 vdd1 0 strongarm
+Xcomparator1 inp1 inn1 clk vdd1 out1 vdd1 0 strongarm
 Cout1 out1 0 10f
 
 * floating u nodes, a near loser and a deep loser
@@ -31,7 +31,7 @@ Cpos2 inp2 0 60f
 Vneg2 innsrc2 0 0.45
 Rneg2 innsrc2 inn2 2.5Meg
 Cneg2 inn2 0 1p
-Xcomparator2 inp2 inn2 clk out2 vdd2 0 strongarm
+Xcomparator2 inp2 inn2 clk vdd2 out2 vdd2 0 strongarm
 Cout2 out2 0 10f
 
 Vpos3 inpsrc3 0 0.03
@@ -40,7 +40,7 @@ Cpos3 inp3 0 60f
 Vneg3 innsrc3 0 0.7
 Rneg3 innsrc3 inn3 2.5Meg
 Cneg3 inn3 0 1p
-Xcomparator3 inp3 inn3 clk out3 vdd3 0 strongarm
+Xcomparator3 inp3 inn3 clk vdd3 out3 vdd3 0 strongarm
 Cout3 out3 0 10f
 
 * trip point search
@@ -50,7 +50,7 @@ Cpos4 inp4 0 60f
 Vneg4 innsrc4 0 0.55
 Rneg4 innsrc4 inn4 2.5Meg
 Cneg4 inn4 0 1p
-Xcomparator4 inp4 inn4 clk out4 vdd4 0 strongarm
+Xcomparator4 inp4 inn4 clk vdd4 out4 vdd4 0 strongarm
 Cout4 out4 0 10f
 
 * gear integration, because trapezoidal steps leave false charge on the

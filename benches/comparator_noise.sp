@@ -6,7 +6,7 @@ Vsupply1 vdd1 0 {vdd}
 Vhigh clkhigh 0 {vdd}
 Vthr1 inn1 0 0.56
 Vin inp1 inn1 dc 0 ac 1
-Xfrozen inp1 inn1 clkhigh out1 vdd1 0 strongarm
+Xfrozen inp1 inn1 clkhigh vdd1 out1 vdd1 0 strongarm
 Cout1 out1 0 10f
 
 * clocked comparator at 1 mV overdrive, for the decision time
@@ -19,7 +19,7 @@ Cpos2 inp2 0 60f
 Vneg2 negsrc2 0 0.56
 Rneg2 negsrc2 inn2 2.5Meg
 Cneg2 inn2 0 1p
-Xclocked inp2 inn2 clk out2 vdd2 0 strongarm
+Xclocked inp2 inn2 clk vdd2 out2 vdd2 0 strongarm
 Cout2 out2 0 10f
 
 * gear and a low start, as in the comparator bench

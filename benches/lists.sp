@@ -35,8 +35,9 @@ Vclk clkin 0 pulse(0 {vdd} 3u 10n 10n 4.99u 10u)
 Rclk clkin clk 1k
 Vrst rstin 0 pwl(0 0 15u 0 15.01u {vdd})
 Rrst rstin rst_n 1k
+Rpd vdd pd_n 1k
 
-Xdut in0 in1 in2 in3 in4 in5 in6 in7 iref clk rst_n code0 code1 code2 valid dhi dlo thr vdd 0 wta8
+Xdut in0 in1 in2 in3 in4 in5 in6 in7 iref clk rst_n pd_n code0 code1 code2 valid dhi dlo thr vdd 0 wta8
 Ccode0 code0 0 10f
 Ccode1 code1 0 10f
 Ccode2 code2 0 10f

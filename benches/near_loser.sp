@@ -27,15 +27,17 @@ Cp7 in7 0 200f
 * analog core with the comparators as its load, their clock held low
 Rclk clkin clk 1k
 Vclk clkin 0 0
-Xdut in0 in1 in2 in3 in4 in5 in6 in7 iref u0 u1 u2 u3 u4 u5 u6 u7 dhi dlo thr vdd 0 wta8_core
-Xcmp0 u0 thr clk q0 vdd 0 strongarm
-Xcmp1 u1 thr clk q1 vdd 0 strongarm
-Xcmp2 u2 thr clk q2 vdd 0 strongarm
-Xcmp3 u3 thr clk q3 vdd 0 strongarm
-Xcmp4 u4 thr clk q4 vdd 0 strongarm
-Xcmp5 u5 thr clk q5 vdd 0 strongarm
-Xcmp6 u6 thr clk q6 vdd 0 strongarm
-Xcmp7 u7 thr clk q7 vdd 0 strongarm
+Rpd vdd pd_n 1k
+Xdut in0 in1 in2 in3 in4 in5 in6 in7 iref pd_n u0 u1 u2 u3 u4 u5 u6 u7 udark dhi dlo thr vdd 0 wta8_core
+Xcmp0 u0 thr clk pd_n q0 vdd 0 strongarm
+Xcmp1 u1 thr clk pd_n q1 vdd 0 strongarm
+Xcmp2 u2 thr clk pd_n q2 vdd 0 strongarm
+Xcmp3 u3 thr clk pd_n q3 vdd 0 strongarm
+Xcmp4 u4 thr clk pd_n q4 vdd 0 strongarm
+Xcmp5 u5 thr clk pd_n q5 vdd 0 strongarm
+Xcmp6 u6 thr clk pd_n q6 vdd 0 strongarm
+Xcmp7 u7 thr clk pd_n q7 vdd 0 strongarm
+Xcmpdark udark thr clk pd_n qdark vdd 0 strongarm
 Cu0 u0 0 20f
 Cu1 u1 0 20f
 Cu2 u2 0 20f
@@ -44,6 +46,7 @@ Cu4 u4 0 20f
 Cu5 u5 0 20f
 Cu6 u6 0 20f
 Cu7 u7 0 20f
+Cudark udark 0 20f
 
 .control
 * every operating point is found afresh, since continuation from the last point

@@ -29,7 +29,8 @@ Cp7 in7 0 200f
 * analog core alone, with the clock stopped: an idle comparator draws no gate current and sets no level,
 * so the trip is static; comparator kickback is a strobe-time effect, measured by the comparator and lists
 * benches and not included here
-Xdut in0 in1 in2 in3 in4 in5 in6 in7 iref u0 u1 u2 u3 u4 u5 u6 u7 dhi dlo thr vdd 0 wta8_core
+Rpd vdd pd_n 1k
+Xdut in0 in1 in2 in3 in4 in5 in6 in7 iref pd_n u0 u1 u2 u3 u4 u5 u6 u7 udark dhi dlo thr vdd 0 wta8_core
 
 .control
 save v(u0) v(u1) v(dhi) v(dlo) v(thr)

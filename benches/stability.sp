@@ -48,17 +48,17 @@ Vub6 ub6 0 0.059
 Vub7 ub7 0 0.056
 
 * upper level
-Xshift_hi ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 dhi sh_hi shfb_hi vbn vdd_hi 0 shifter
-Xfollow_hi sh_hi inn_hi dhi vbp vbn vdd_hi 0 follower
+Xshift_hi ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 dhi sh_hi shfb_hi vbn 0 vdd_hi 0 shifter
+Xfollow_hi sh_hi inn_hi dhi vbp vbn 0 vdd_hi 0 follower
 Vprobe_hi inn_hi shfb_hi dc 0 ac 0
 Iprobe_hi 0 shfb_hi dc 0 ac 0
 
 * lower level, maximum loop broken at its feedback gates
-Xmax_lo ub1 ub2 ub3 ub4 ub5 ub6 ub7 max_lo maxfb_lo vbp vbn vdd_lo 0 lower_max
+Xmax_lo ub1 ub2 ub3 ub4 ub5 ub6 ub7 max_lo maxfb_lo vbp vbn 0 vdd_lo 0 lower_max
 Vprobe_max maxfb_lo max_lo dc 0 ac 0
 Iprobe_max 0 max_lo dc 0 ac 0
 Cmax_lo max_lo 0 10f
-Xfollow_lo max_lo inn_lo dlo vbp vbn vdd_lo 0 follower
+Xfollow_lo max_lo inn_lo dlo vbp vbn 0 vdd_lo 0 follower
 Vprobe_lo inn_lo dlo dc 0 ac 0
 Iprobe_lo 0 dlo dc 0 ac 0
 
@@ -66,14 +66,15 @@ Iprobe_lo 0 dlo dc 0 ac 0
 Xdivider dhi dlo thr 0 divider
 Vclk clk 0 0
 Vu u 0 {ua_lose}
-Xcomp0 u thr clk out0 vdd 0 strongarm
-Xcomp1 u thr clk out1 vdd 0 strongarm
-Xcomp2 u thr clk out2 vdd 0 strongarm
-Xcomp3 u thr clk out3 vdd 0 strongarm
-Xcomp4 u thr clk out4 vdd 0 strongarm
-Xcomp5 u thr clk out5 vdd 0 strongarm
-Xcomp6 u thr clk out6 vdd 0 strongarm
-Xcomp7 u thr clk out7 vdd 0 strongarm
+Xcomp0 u thr clk vdd out0 vdd 0 strongarm
+Xcomp1 u thr clk vdd out1 vdd 0 strongarm
+Xcomp2 u thr clk vdd out2 vdd 0 strongarm
+Xcomp3 u thr clk vdd out3 vdd 0 strongarm
+Xcomp4 u thr clk vdd out4 vdd 0 strongarm
+Xcomp5 u thr clk vdd out5 vdd 0 strongarm
+Xcomp6 u thr clk vdd out6 vdd 0 strongarm
+Xcomp7 u thr clk vdd out7 vdd 0 strongarm
+Xcomp8 u thr clk vdd out8 vdd 0 strongarm
 
 * settle the idle latches, since an operating point can rest on their metastable point
 .nodeset v(out0)=0 v(xcomp0.outb)={vdd}
@@ -84,6 +85,7 @@ Xcomp7 u thr clk out7 vdd 0 strongarm
 .nodeset v(out5)=0 v(xcomp5.outb)={vdd}
 .nodeset v(out6)=0 v(xcomp6.outb)={vdd}
 .nodeset v(out7)=0 v(xcomp7.outb)={vdd}
+.nodeset v(out8)=0 v(xcomp8.outb)={vdd}
 
 .control
 * operating point

@@ -1,5 +1,5 @@
 * level follower, pfet-input two-stage miller amplifier
-.subckt follower inp inn out vbp vbn vdd vss
+.subckt follower inp inn out vbp vbn pd vdd vss
 
 * first stage
 * vbn belongs to the shared bias bus and is not used in this block
@@ -22,4 +22,8 @@ XM12 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 XC1 zero gate sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, unity gain near 25 kHz
 XR1 zero split vss sky130_fd_pr__res_xhigh_po_0p35 l=100 $ half of 1.5 MOhm, above 1/gm of xm6
 XR2 split out vss sky130_fd_pr__res_xhigh_po_0p35 l=100 $ other half
+
+* power-down
+XMP1 gate pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2 out pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the divider and thr follow to ground
 .ends

@@ -1,5 +1,5 @@
 * lower maximum, one comparison amplifier a loser onto a shared follower node
-.subckt lower_max in1 in2 in3 in4 in5 in6 in7 out fb vbp vbn vdd vss
+.subckt lower_max in1 in2 in3 in4 in5 in6 in7 out fb vbp vbn pd vdd vss
 
 * loser 1
 XT1 tail1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 25 nA
@@ -69,4 +69,14 @@ XC7 drive7 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ matches xc1
 * is the highest input to within its offset and n*U_T*ln(7) over the loop gain
 XS1 out vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, 50 nA puts the second pole near 100 kHz
 XS2 out vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+
+* power-down
+XMP1 drive1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2 drive2 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP3 drive3 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP4 drive4 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5 drive5 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP6 drive6 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP7 drive7 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP8 out pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends

@@ -1,5 +1,5 @@
 * nfet level shifter, the highest input wins
-.subckt shifter in0 in1 in2 in3 in4 in5 in6 in7 fb sh shfb vbn vdd vss
+.subckt shifter in0 in1 in2 in3 in4 in5 in6 in7 fb sh shfb vbn pd vdd vss
 
 * input followers
 XM0 vdd in0 sh vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 um2 for matching to xm10, vgs about 0.65 V
@@ -17,4 +17,8 @@ XM9 sh vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 XM10 vdd fb shfb vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the winning input follower
 XM11 shfb vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, equal to xm8 and xm9
 XM12 shfb vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
+
+* power-down
+XMP1 sh pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2 shfb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends

@@ -1,9 +1,11 @@
 * strongarm comparator with sr latch
-.subckt strongarm inp inn clk out vdd vss
+.subckt strongarm inp inn clk pd_n out vdd vss
 
-* clock inverter
-XM1 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l, low crowbar on 10 ns edges
+* clock gate, nand of clk and pd_n, so the latch stays reset in power-down
+XM1 clkb clk clks vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l, low crowbar on 10 ns edges
 XM2 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l, low crowbar on 10 ns edges
+XM26 clks pd_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM27 clkb pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * tail and input pair
 XM3 tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak tail, slower tail rise and less kickback

@@ -1,24 +1,25 @@
 * wta8 top level and its analog core
 
-.subckt wta8_core in0 in1 in2 in3 in4 in5 in6 in7 iref u0 u1 u2 u3 u4 u5 u6 u7 dhi dlo thr vdd vss
+.subckt wta8_core in0 in1 in2 in3 in4 in5 in6 in7 iref pd_n u0 u1 u2 u3 u4 u5 u6 u7 udark dhi dlo thr vdd vss
 
 * bias, cascodes and replica sources
-Xbias iref vbp vbn vcas vcn vped vc vca vcb vdd vss bias
-Xin in0 in1 in2 in3 in4 in5 in6 in7 u0 u1 u2 u3 u4 u5 u6 u7 vcas vped vdd inputs
-Xina pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 vcas vped vdd inputs
-Xinb pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 vcas vped vdd inputs
-Xrs iref pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 vdd vss replica_sources
+Xbias iref vref vbp vbn vcas vcn vped vc vca vcb pd_n pd vdd vss bias
+Xin in0 in1 in2 in3 in4 in5 in6 in7 u0 u1 u2 u3 u4 u5 u6 u7 vcas vped pd vdd vss inputs
+Xina pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 vcas vped pd vdd vss inputs
+Xinb pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 vcas vped pd vdd vss inputs
+Xrs vref pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 vdd vss replica_sources
+Xdark vref vcas vped pd udark vdd vss dark_reference
 
 * main array and replicas
-Xarr u0 u1 u2 u3 u4 u5 u6 u7 vc ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 vca ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 vcb vcn vdd vss wta_array
+Xarr u0 u1 u2 u3 u4 u5 u6 u7 udark vc ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 vca ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 vcb vcn vdd vss wta_array
 
 * upper level, highest node of replica a
-Xshhi ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 dhi shhi shfbhi vbn vdd vss shifter
-Xfhi shhi shfbhi dhi vbp vbn vdd vss follower
+Xshhi ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 dhi shhi shfbhi vbn pd vdd vss shifter
+Xfhi shhi shfbhi dhi vbp vbn pd vdd vss follower
 
 * lower level, highest loser of replica b
-Xmaxlo ub1 ub2 ub3 ub4 ub5 ub6 ub7 maxlo maxlo vbp vbn vdd vss lower_max
-Xflo maxlo dlo dlo vbp vbn vdd vss follower
+Xmaxlo ub1 ub2 ub3 ub4 ub5 ub6 ub7 maxlo maxlo vbp vbn pd vdd vss lower_max
+Xflo maxlo dlo dlo vbp vbn pd vdd vss follower
 
 * threshold
 Xdiv dhi dlo thr vss divider
@@ -49,21 +50,22 @@ Cdhi dhi vss 20f
 Cdlo dlo vss 20f
 .ends wta8_core
 
-.subckt wta8 in0 in1 in2 in3 in4 in5 in6 in7 iref clk rst_n code0 code1 code2 valid dhi dlo thr vdd vss
-Xcore in0 in1 in2 in3 in4 in5 in6 in7 iref u0 u1 u2 u3 u4 u5 u6 u7 dhi dlo thr vdd vss wta8_core
+.subckt wta8 in0 in1 in2 in3 in4 in5 in6 in7 iref clk rst_n pd_n code0 code1 code2 valid dhi dlo thr vdd vss
+Xcore in0 in1 in2 in3 in4 in5 in6 in7 iref pd_n u0 u1 u2 u3 u4 u5 u6 u7 udark dhi dlo thr vdd vss wta8_core
 
 * comparators
-Xcmp0 u0 thr clk q0 vdd vss strongarm
-Xcmp1 u1 thr clk q1 vdd vss strongarm
-Xcmp2 u2 thr clk q2 vdd vss strongarm
-Xcmp3 u3 thr clk q3 vdd vss strongarm
-Xcmp4 u4 thr clk q4 vdd vss strongarm
-Xcmp5 u5 thr clk q5 vdd vss strongarm
-Xcmp6 u6 thr clk q6 vdd vss strongarm
-Xcmp7 u7 thr clk q7 vdd vss strongarm
+Xcmp0 u0 thr clk pd_n q0 vdd vss strongarm
+Xcmp1 u1 thr clk pd_n q1 vdd vss strongarm
+Xcmp2 u2 thr clk pd_n q2 vdd vss strongarm
+Xcmp3 u3 thr clk pd_n q3 vdd vss strongarm
+Xcmp4 u4 thr clk pd_n q4 vdd vss strongarm
+Xcmp5 u5 thr clk pd_n q5 vdd vss strongarm
+Xcmp6 u6 thr clk pd_n q6 vdd vss strongarm
+Xcmp7 u7 thr clk pd_n q7 vdd vss strongarm
+Xcmpdark udark thr clk pd_n qdark vdd vss strongarm
 
 * encoder and validity check
-Xlogic q0 q1 q2 q3 q4 q5 q6 q7 clk rst_n code0 code1 code2 valid vdd vss logic
+Xlogic q0 q1 q2 q3 q4 q5 q6 q7 qdark clk rst_n pd_n code0 code1 code2 valid vdd vss logic
 
 * estimated wire loads
 * u: about 200 um of metal 2 from the array past the cascode to the comparator, 0.1 fF/um
@@ -75,6 +77,8 @@ Cu4 u4 vss 20f
 Cu5 u5 vss 20f
 Cu6 u6 vss 20f
 Cu7 u7 vss 20f
-* clk: about 600 um to eight comparators and the logic
+Cudark udark vss 20f
+* clk and pd_n: about 600 um to nine comparators and the logic
 Cclk clk vss 60f
+Cpd pd_n vss 60f
 .ends wta8
