@@ -3,13 +3,19 @@
 module wta8_logic (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       pd_n,
     input  logic [7:0] comp,
+    input  logic       dark,
     output logic [2:0] code,
     output logic       valid
 );
 
+    logic       clear_n;
     logic       single;
     logic [2:0] index;
+
+    // reset and power-down share one asynchronous clear
+    assign clear_n = rst_n & pd_n;
 
     // exactly one comparator high
     assign single = (comp != 8'd0) && ((comp & (comp - 8'd1)) == 8'd0);
@@ -23,13 +29,13 @@ module wta8_logic (
     end
 
     // sampled on the falling edge because the comparator latches change just after the rising one
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(negedge clk or negedge clear_n) begin
+        if (!clear_n) begin
             code  <= 3'd0;
             valid <= 1'b0;
         end else begin
-            valid <= single;
-            if (single)
+            valid <= single && !dark;
+            if (single && !dark)
                 code <= index;
         end
     end
