@@ -28,6 +28,15 @@ T_DRAIN_V = (0.04, 0.6)         # losers' x to winners' x
 K_DRAIN_V = (0.02, 1.0)         # cascode from a loser's few millivolts to a winner's u - x
 STAR_SPAN = 2.0                 # T* within this factor of the tail current at its source
 
+# the levels bench's lists beyond the family, in its select order; the dark cell wins as cell 8
+DARK = 8
+DARK_LISTS = (("dark", DARK), ("quarter", DARK))
+OVER_RANGE_LISTS = (("over20", 2), ("over50", 2))
+MODEL_LISTS = tuple(LISTS) + DARK_LISTS + OVER_RANGE_LISTS
+
+# half of iref, the dark cell's current while the dark reference is not in the netlist; no figure is made with it
+STAND_IN_DARK_CURRENT = 0.5e-9
+
 
 class ModelError(Exception):
     pass
@@ -209,7 +218,7 @@ Vdd vdd 0 {vdd}
 Vu0 u0 0 0
 Vvc vc 0 0.3
 Vvcn vcn 0 {vdd}
-Xarr u0 0 0 0 0 0 0 0 vc 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vcn vdd 0 wta_array
+Xarr u0 0 0 0 0 0 0 0 0 vc 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vcn vdd 0 wta_array
 .control
 set wr_singlescale
 set wr_vecnames
@@ -227,12 +236,28 @@ wrdata cascode.dat i(Vu0) v(vcn)
 """
 
 
-def bias_deck(env, vdd, common):
+def has_dark_reference(netlist):
+    """Whether the netlist that signoff wrote holds the dark reference block."""
+    try:
+        with open(netlist) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ModelError(f"cannot read {netlist}: {error.strerror}")
+    return re.search(r"^\s*\.subckt\s+dark_reference\s", text, re.IGNORECASE | re.MULTILINE) is not None
+
+
+def bias_deck(env, vdd, common, dark=True):
     held = []
     for k in range(8):
         level = 1.0 if k == 0 else 0.06
         held += [f"Vu{k} u{k} 0 0.5", f"Vua{k} ua{k} 0 {level}", f"Vub{k} ub{k} 0 {level}"]
-    names = " ".join([f"i(Vua{k})" for k in range(8)] + [f"i(Vub{k})" for k in range(8)] + ["i(Vu0)", "v(vcn)"])
+    names = [f"i(Vua{k})" for k in range(8)] + [f"i(Vub{k})" for k in range(8)] + ["i(Vu0)", "v(vcn)"]
+
+    # the dark reference runs with pd low, its udark held where a main u node is
+    reference = ""
+    if dark:
+        reference = "Xdark iref vcas vped 0 udark vdd 0 dark_reference\nVudark udark 0 0.5\n"
+        names.append("i(Vudark)")
     return f"""* pin currents, cascode gate and fixed tails with the array nodes held
 {header(env)}
 Vdd vdd 0 {vdd}
@@ -242,13 +267,13 @@ Xin p0 p1 p2 p3 p4 p5 p6 p7 u0 u1 u2 u3 u4 u5 u6 u7 vcas vped vdd inputs
 Xina pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 vcas vped vdd inputs
 Xinb pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 vcas vped vdd inputs
 Xrs iref pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 vdd 0 replica_sources
-Vvc vc 0 {common[0]}
+{reference}Vvc vc 0 {common[0]}
 Vvca vca 0 {common[0]}
 Vvcb vcb 0 {common[0]}
 {chr(10).join(held)}
 .control
 op
-print {names} i(Vvc) i(Vvca) i(Vvcb)
+print {" ".join(names)} i(Vvc) i(Vvca) i(Vvcb)
 alter Vvc {common[1]}
 alter Vvca {common[1]}
 alter Vvcb {common[1]}
@@ -374,11 +399,12 @@ def run_model(folder, params, corner, bench="benches/model_tb.sv", plusargs=()):
     return result.stdout
 
 
-LIST_FIELDS = ("name", "winner", "code", "valid", "thr", "dhi", "dlo") + tuple(f"u{k}" for k in range(8))
+LEVELS = tuple(f"u{k}" for k in range(8)) + ("udark",)
+LIST_FIELDS = ("name", "winner", "code", "valid", "thr", "dhi", "dlo") + LEVELS
 
 
 def model_lists(text):
-    """The model bench's list lines: list NAME WINNER CODE VALID THR DHI DLO U0..U7."""
+    """The model bench's list lines: list NAME WINNER CODE VALID THR DHI DLO U0..U7 UDARK, the dark cell's winner 8."""
     found = []
     for line in text.splitlines():
         fields = line.split()
@@ -391,7 +417,7 @@ def model_lists(text):
             entry.update({key: float(value) for key, value in zip(LIST_FIELDS[4:], fields[5:])})
         except ValueError:
             raise ModelError(f"list line holds a field that is not a number: {line.strip()}")
-        if not 0 <= entry["winner"] <= 7 or any(not math.isfinite(entry[key]) for key in LIST_FIELDS[4:]):
+        if not 0 <= entry["winner"] <= DARK or any(not math.isfinite(entry[key]) for key in LIST_FIELDS[4:]):
             raise ModelError(f"list line out of range: {line.strip()}")
         found.append(entry)
     if not found:
@@ -402,22 +428,93 @@ def model_lists(text):
 def check_lists(entries):
     """The model must run the levels bench's lists, in its order and with its winners."""
     ran = [(entry["name"], entry["winner"]) for entry in entries]
-    if ran != list(LISTS):
-        raise ModelError(f"model ran lists {ran}, expected {list(LISTS)}")
+    if ran != list(MODEL_LISTS):
+        raise ModelError(f"model ran lists {ran}, expected {list(MODEL_LISTS)}")
+
+
+def margins(entry):
+    """The winner above thr and thr above the highest loser, in V, the dark cell being one of the nine cells."""
+    u = [entry[name] for name in LEVELS]
+    winner = entry["winner"]
+    return u[winner] - entry["thr"], entry["thr"] - max(v for k, v in enumerate(u) if k != winner)
 
 
 def model_figures(entries):
-    """Worst winner and loser margins over the lists, and the count of wrong or invalid codes."""
+    """Worst winner and loser margins over the family's lists, wrong or invalid codes, and the dark flag's margin.
+
+    A list of the family must give its winner's code with valid high, and a dark list must give valid low.
+    """
+    family = [name for name, _ in LISTS]
+    dark = [name for name, _ in DARK_LISTS]
+    by_name = {entry["name"]: entry for entry in entries}
+    missing = [name for name in family + ["dark"] if name not in by_name]
+    if missing:
+        raise ModelError(f"model ran no {', '.join(missing)} list")
+
     winner_margin, loser_margin, wrong = math.inf, math.inf, 0
     for entry in entries:
-        u = [entry[f"u{k}"] for k in range(8)]
-        winner = entry["winner"]
-        winner_margin = min(winner_margin, u[winner] - entry["thr"])
-        loser_margin = min(loser_margin, entry["thr"] - max(v for k, v in enumerate(u) if k != winner))
-        if entry["valid"] != 1 or entry["code"] != winner:
+        if entry["name"] in family:
+            winner, loser = margins(entry)
+            winner_margin = min(winner_margin, winner)
+            loser_margin = min(loser_margin, loser)
+            if entry["valid"] != 1 or entry["code"] != entry["winner"]:
+                wrong += 1
+        elif entry["name"] in dark and entry["valid"] != 0:
             wrong += 1
+
+    # udark above thr when every input is dark, and below it beside the dim list's 1 nA winner
+    dim = by_name["dim"]
+    dark_margin = min(by_name["dark"]["udark"] - by_name["dark"]["thr"], dim["thr"] - dim["udark"])
     return {"model_winner_margin_mv": 1000 * winner_margin, "model_loser_margin_mv": 1000 * loser_margin,
-            "model_wrong_codes": wrong}
+            "model_wrong_codes": wrong, "model_dark_margin_mv": 1000 * dark_margin}
+
+
+def over_range(entries):
+    """A line for each over-range list, which no row judges."""
+    lines = []
+    for entry in entries:
+        if (entry["name"], entry["winner"]) in OVER_RANGE_LISTS:
+            winner, loser = margins(entry)
+            lines.append(f"over-range list {entry['name']}: code {entry['code']}, valid {entry['valid']}, winner "
+                         f"{1000 * winner:.1f} mV above thr, highest loser {1000 * loser:.1f} mV below it")
+    return lines
+
+
+POWER_LINE = re.compile(r"^power (\w+) (now|later) ([0-7]) ([01]) ([01]{9})$")
+POWER_STEPS = ("powered_down", "supply_low", "supply_high", "restored")
+
+
+def check_power(text, winner=2):
+    """Power-down and a supply out of range must clear code, valid and every decision, and power must come back.
+
+    Right after the supply is restored nothing has been strobed, so only the later line shows the winner.
+    """
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("power"):
+            continue
+        match = POWER_LINE.match(line.strip())
+        if not match:
+            raise ModelError(f"unreadable power line: {line.strip()}")
+        key = (match.group(1), match.group(2))
+        if key in found:
+            raise ModelError(f"power line {' '.join(key)} given twice")
+        found[key] = (int(match.group(3)), int(match.group(4)), match.group(5))
+    expected = {(step, when): (0, 0, "0" * 9) for step in POWER_STEPS for when in ("now", "later")}
+    expected[("restored", "later")] = (winner, 1, "0" * (8 - winner) + "1" + "0" * winner)
+    if sorted(found) != sorted(expected):
+        raise ModelError(f"model printed power lines {sorted(found)}, expected {sorted(expected)}")
+    for key, value in expected.items():
+        if found[key] != value:
+            raise ModelError(f"{' '.join(key)}: code {found[key][0]}, valid {found[key][1]}, decisions "
+                             f"{found[key][2]}, expected {value[0]}, {value[1]}, {value[2]}")
+
+
+def figure_lines(figures, dark=True):
+    """'name = value' lines for signoff, or on the stand-in dark current lines that no row reads."""
+    if dark:
+        return [f"{name} = {value:.6g}" for name, value in figures.items()]
+    return [f"stand-in {name}: {value:.6g}" for name, value in figures.items()]
 
 
 def margin_error(model_margin, transistor_margin):
@@ -428,9 +525,16 @@ SWEEP_COLUMNS = {"cell": ("v-sweep", "i(vu0)", "i(vdd)", "v(vc)"), "diode": ("v-
                  "cascode": ("v-sweep", "i(vu0)", "v(vcn)")}
 
 
-def bias_params(output, common, vdd):
-    """Replica pin currents, pedestal, cascode gate and fixed tail from the bias deck's two operating points."""
+def bias_params(output, common, vdd, dark=True):
+    """Replica pin currents, pedestal, dark current, cascode gate and fixed tail from the bias deck's two
+    operating points.
+
+    The dark cell's input is the dark reference's current less the pedestal, which the model adds back. Without
+    the dark reference the stand-in is used.
+    """
     names = [f"i(vua{k})" for k in range(8)] + [f"i(vub{k})" for k in range(8)] + ["i(vu0)", "v(vcn)"]
+    if dark:
+        names.append("i(vudark)")
     pins = printed(output, names)
     tails = [match for match in (re.match(r"^\s*i\(vvc\)\s*=\s*(\S+)\s*$", line) for line in output.splitlines())
              if match]
@@ -445,10 +549,11 @@ def bias_params(output, common, vdd):
         params[f"REPLICA_A{k}"] = pins[f"i(vua{k})"]
         params[f"REPLICA_B{k}"] = pins[f"i(vub{k})"]
     params["PEDESTAL"] = pins["i(vu0)"]
+    params["DARK_CURRENT"] = pins["i(vudark)"] - pins["i(vu0)"] if dark else STAND_IN_DARK_CURRENT
     params["FIXED_TAIL_I"] = tail[0]
     params["FIXED_TAIL_G"] = (tail[1] - tail[0]) / (common[1] - common[0])
     params["FIXED_TAIL_V"] = common[0]
-    for name in [n for n in params if n.startswith(("REPLICA", "PEDESTAL", "FIXED_TAIL_I"))]:
+    for name in [n for n in params if n.startswith(("REPLICA", "PEDESTAL", "DARK_CURRENT", "FIXED_TAIL_I"))]:
         if not 0 < params[name] < 1e-6:
             raise ModelError(f"{name} is {params[name]} A, outside the block's range")
     params["VCN"] = pins["v(vcn)"]
@@ -469,14 +574,14 @@ def sweep_tables(folder):
     return tables
 
 
-def characterise(env, corner, vdd, temp):
+def characterise(env, corner, vdd, temp, dark=True):
     folder = env["dir"]
     vt = BOLTZMANN * (temp + 273.15) / CHARGE
     params = {"VT": vt, "VDD": vdd}
 
-    # pin currents, cascode gate and fixed tails
+    # pin currents, dark current, cascode gate and fixed tails
     common = (0.3, 0.5)
-    params.update(bias_params(run_spice(folder, "bias", bias_deck(env, vdd, common)), common, vdd))
+    params.update(bias_params(run_spice(folder, "bias", bias_deck(env, vdd, common, dark)), common, vdd, dark))
 
     # T, cascode, diode and T*
     run_spice(folder, "devices", device_deck(env, vdd))
@@ -494,6 +599,9 @@ def characterise(env, corner, vdd, temp):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--no-transistors", action="store_true", help="characterise and run the model only")
+    parser.add_argument("--dark-stand-in", action="store_true",
+                        help=f"without the dark reference, run on a dark current of {STAND_IN_DARK_CURRENT * 1e9} nA "
+                             "and print no figure")
     args = parser.parse_args(argv)
     try:
         env = {key: os.environ.get(f"SIGNOFF_{key.upper()}") for key in ("dir", "header", "netlist", "corner")}
@@ -503,19 +611,27 @@ def main(argv=None):
         vdd = float(os.environ["SIGNOFF_VDD"])
         temp = float(os.environ["SIGNOFF_TEMP"])
 
-        params, quality = characterise(env, env["corner"], vdd, temp)
+        dark = has_dark_reference(env["netlist"])
+        if not dark and not args.dark_stand_in:
+            raise ModelError("the netlist holds no dark_reference, so the dark cell's current is unknown")
+        params, quality = characterise(env, env["corner"], vdd, temp, dark)
         for name, value in params.items():
             print(f"parameter {name} = {value:.6g}")
         print(f"fit in ln I: T within {quality['t_fit_error']:.4f}, cascode within {quality['k_fit_error']:.4f}, "
               f"T* within {quality['star_fit_error']:.4f}, diode within {quality['diode_fit_error']:.4f}; "
               f"common node {quality['gate_low']:.3f} to {quality['gate_high']:.3f} V, "
               f"cascode gate {quality['cascode_low']:.3f} to {quality['cascode_high']:.3f} V")
+        if not dark:
+            print(f"the dark current is the stand-in of {STAND_IN_DARK_CURRENT * 1e9} nA, not a block simulation")
 
         text = run_model(env["dir"], params, env["corner"])
         print(text.rstrip())
         entries = model_lists(text)
         check_lists(entries)
+        check_power(text)
         model = model_figures(entries)
+        for line in over_range(entries):
+            print(line)
 
         figures = dict(model)
         if not args.no_transistors:
@@ -528,8 +644,12 @@ def main(argv=None):
     except (ModelError, MeasureError, OSError, KeyError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for line in figure_lines(figures, dark):
+        print(line)
+    if not dark:
+        print(f"model: the dark current is the stand-in of {STAND_IN_DARK_CURRENT * 1e9} nA, so no figure is given",
+              file=sys.stderr)
+        return 1
     return 0
 
 

@@ -3,18 +3,33 @@
 module lazzaro_array
     import wta8_params::*;
 (
-    input  real          i0, i1, i2, i3, i4, i5, i6, i7,
-    input  logic [1535:0] shifts,
-    output real          u0, u1, u2, u3, u4, u5, u6, u7,
-    output real          v
+    input  real           i0, i1, i2, i3, i4, i5, i6, i7, idark,
+    input  logic [1727:0] shifts,
+    output real           u0, u1, u2, u3, u4, u5, u6, u7, udark,
+    output real           v
 );
     localparam int STEPS = 32;
+    localparam int CELLS = 9;
+    localparam int DARK = 8;
 
-    // threshold shifts in volts, each 64 bits of a real: T of cells 0 to 7, then the cascodes, then T*.
-    // Icarus takes no unpacked array as a function argument, and a continuous assignment does not see
-    // what a function reads outside its arguments, so the shifts travel as one vector.
-    function automatic real shift_of(input logic [1535:0] bits, input int index);
+    // threshold shifts in volts, each 64 bits of a real: T of cells 0 to 7, then their cascodes, then their T*,
+    // then T, cascode and T* of the dark cell. Icarus takes no unpacked array as a function argument, and a
+    // continuous assignment does not see what a function reads outside its arguments, so the shifts travel as
+    // one vector.
+    function automatic real shift_of(input logic [1727:0] bits, input int index);
         return $bitstoreal(bits[64 * index +: 64]);
+    endfunction
+
+    function automatic real t_shift_of(input logic [1727:0] bits, input int place);
+        return shift_of(bits, place == DARK ? 24 : place);
+    endfunction
+
+    function automatic real k_shift_of(input logic [1727:0] bits, input int place);
+        return shift_of(bits, place == DARK ? 25 : 8 + place);
+    endfunction
+
+    function automatic real s_shift_of(input logic [1727:0] bits, input int place);
+        return shift_of(bits, place == DARK ? 26 : 16 + place);
     endfunction
 
     // equation numbers follow section 3 of "Designing a Winner-Loser Gap for WTA in Subthreshold.
@@ -90,26 +105,30 @@ module lazzaro_array
 
     // equations 19 and 20 with I_C(V) from the fixed tail and the diode: G(V) falls with V and
     // I_C(V) rises, so bisect for G(V) = I_C(V)
-    function automatic real common_node(input real c0, c1, c2, c3, c4, c5, c6, c7, input logic [1535:0] bits);
+    function automatic real common_node(input real c0, c1, c2, c3, c4, c5, c6, c7, c8,
+                                        input logic [1727:0] bits);
         real low, high, middle, drive;
-        real current [0:7];
-        real t_shift [0:7];
-        real k_shift [0:7];
-        real s_shift [0:7];
+        real current [0:CELLS - 1];
+        real t_shift [0:CELLS - 1];
+        real k_shift [0:CELLS - 1];
+        real s_shift [0:CELLS - 1];
         current[0] = c0; current[1] = c1; current[2] = c2; current[3] = c3;
-        current[4] = c4; current[5] = c5; current[6] = c6; current[7] = c7;
-        for (int k = 0; k < 8; k++) begin
-            t_shift[k] = shift_of(bits, k);
-            k_shift[k] = shift_of(bits, 8 + k);
-            s_shift[k] = shift_of(bits, 16 + k);
+        current[4] = c4; current[5] = c5; current[6] = c6; current[7] = c7; current[DARK] = c8;
+        for (int k = 0; k < CELLS; k++) begin
+            t_shift[k] = t_shift_of(bits, k);
+            k_shift[k] = k_shift_of(bits, k);
+            s_shift[k] = s_shift_of(bits, k);
         end
         low = 0.0;
         high = VDD;
         repeat (STEPS) begin
             middle = 0.5 * (low + high);
             drive = 0.0;
-            for (int k = 0; k < 8; k++)
-                drive += star_current(level(current[k], middle, t_shift[k], k_shift[k]) - s_shift[k], middle);
+
+            // a cell with no input, as the replicas' ninth, is left out: its u sits at ground and its T* is off
+            for (int k = 0; k < CELLS; k++)
+                if (current[k] > 0.0)
+                    drive += star_current(level(current[k], middle, t_shift[k], k_shift[k]) - s_shift[k], middle);
             if (drive > tail_current(middle))
                 low = middle;
             else
@@ -118,14 +137,15 @@ module lazzaro_array
         return 0.5 * (low + high);
     endfunction
 
-    assign v  = common_node(i0, i1, i2, i3, i4, i5, i6, i7, shifts);
-    assign u0 = level(i0, v, shift_of(shifts, 0), shift_of(shifts, 8));
-    assign u1 = level(i1, v, shift_of(shifts, 1), shift_of(shifts, 9));
-    assign u2 = level(i2, v, shift_of(shifts, 2), shift_of(shifts, 10));
-    assign u3 = level(i3, v, shift_of(shifts, 3), shift_of(shifts, 11));
-    assign u4 = level(i4, v, shift_of(shifts, 4), shift_of(shifts, 12));
-    assign u5 = level(i5, v, shift_of(shifts, 5), shift_of(shifts, 13));
-    assign u6 = level(i6, v, shift_of(shifts, 6), shift_of(shifts, 14));
-    assign u7 = level(i7, v, shift_of(shifts, 7), shift_of(shifts, 15));
+    assign v     = common_node(i0, i1, i2, i3, i4, i5, i6, i7, idark, shifts);
+    assign u0    = level(i0, v, t_shift_of(shifts, 0), k_shift_of(shifts, 0));
+    assign u1    = level(i1, v, t_shift_of(shifts, 1), k_shift_of(shifts, 1));
+    assign u2    = level(i2, v, t_shift_of(shifts, 2), k_shift_of(shifts, 2));
+    assign u3    = level(i3, v, t_shift_of(shifts, 3), k_shift_of(shifts, 3));
+    assign u4    = level(i4, v, t_shift_of(shifts, 4), k_shift_of(shifts, 4));
+    assign u5    = level(i5, v, t_shift_of(shifts, 5), k_shift_of(shifts, 5));
+    assign u6    = level(i6, v, t_shift_of(shifts, 6), k_shift_of(shifts, 6));
+    assign u7    = level(i7, v, t_shift_of(shifts, 7), k_shift_of(shifts, 7));
+    assign udark = level(idark, v, t_shift_of(shifts, DARK), k_shift_of(shifts, DARK));
 
 endmodule

@@ -8,7 +8,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import model  # noqa: E402
 import model_record  # noqa: E402
 
+ROOT = os.path.join(os.path.dirname(__file__), "..")
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+SCRATCH = os.path.join(ROOT, "build", "unit_model")
 VT = 0.025865
 VDD = 1.8
 
@@ -61,15 +63,51 @@ def fits(tables, params=FIXED):
 
 
 def list_line(name, winner, code, valid, thr, u):
+    """u holds u0 to u7 and udark."""
     return f"list {name} {winner} {code} {valid} {thr:.6f} 0.99 0.12 " + " ".join(f"{v:.6f}" for v in u)
 
 
-def bias_output(vcn=0.8037, tail=(-5.5e-8, -5.72e-8)):
+def levels(winner=None, high=0.99, low=0.06, dark=0.02):
+    u = [low] * 8 + [dark]
+    if winner is not None:
+        u[winner] = high
+    return u
+
+
+def bench_lines(changes=None):
+    """The eight list lines of a good model run at thr 0.56 V, with some lines replaced by name."""
+    lines = {}
+    for name, winner in model.MODEL_LISTS:
+        if winner == model.DARK:
+            lines[name] = list_line(name, winner, 6, 0, 0.56, levels(winner=model.DARK, high=0.79, dark=0.79))
+        else:
+            lines[name] = list_line(name, winner, winner, 1, 0.56, levels(winner))
+    lines.update(changes or {})
+    return "\n".join(lines.values())
+
+
+POWER_TEXT = "\n".join([f"power {step} {when} 0 0 000000000" for step in model.POWER_STEPS[:3]
+                        for when in ("now", "later")] + ["power restored now 0 0 000000000",
+                                                         "power restored later 2 1 000000100"]) + "\n"
+
+
+def bias_output(vcn=0.8037, tail=(-5.5e-8, -5.72e-8), dark=6.1e-10):
     lines = [f"i(vua{k}) = {1.0e-08 if k == 0 else 9.0e-09:.6e}" for k in range(8)]
     lines += [f"i(vub{k}) = {1.0e-08 if k == 0 else 9.0e-09:.6e}" for k in range(8)]
-    lines += ["i(vu0) = 1.097e-10", f"v(vcn) = {vcn}", f"i(vvc) = {tail[0]}", "i(vvca) = -5.5e-08",
-              "i(vvcb) = -5.5e-08", f"i(vvc) = {tail[1]}", "i(vvca) = -5.7e-08", "i(vvcb) = -5.7e-08"]
+    lines += ["i(vu0) = 1.097e-10", f"v(vcn) = {vcn}"]
+    if dark is not None:
+        lines.append(f"i(vudark) = {dark}")
+    lines += [f"i(vvc) = {tail[0]}", "i(vvca) = -5.5e-08", "i(vvcb) = -5.5e-08", f"i(vvc) = {tail[1]}",
+              "i(vvca) = -5.7e-08", "i(vvcb) = -5.7e-08"]
     return "\n".join(lines) + "\n"
+
+
+def scratch_file(name, text):
+    os.makedirs(SCRATCH, exist_ok=True)
+    path = os.path.join(SCRATCH, name)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
 
 
 class DeviceFit(unittest.TestCase):
@@ -158,12 +196,62 @@ class Bias(unittest.TestCase):
         self.assertAlmostEqual(params["REPLICA_A0"], 1e-8)
         self.assertAlmostEqual(params["PEDESTAL"], 1.097e-10)
 
+    def test_dark_current_is_the_reference_less_the_pedestal(self):
+        params = model.bias_params(bias_output(), (0.3, 0.5), VDD)
+        self.assertAlmostEqual(params["DARK_CURRENT"] / 5.003e-10, 1, places=9)
+        doubled = model.bias_params(bias_output(dark=1.1103e-9), (0.3, 0.5), VDD)
+        self.assertAlmostEqual(doubled["DARK_CURRENT"] / params["DARK_CURRENT"], 2, places=9)
+
+    def test_stand_in_without_the_dark_reference(self):
+        params = model.bias_params(bias_output(dark=None), (0.3, 0.5), VDD, dark=False)
+        self.assertEqual(params["DARK_CURRENT"], model.STAND_IN_DARK_CURRENT)
+        self.assertEqual(model.STAND_IN_DARK_CURRENT, 0.5e-9)
+
     def test_missing_or_garbled_output_fails(self):
         cases = (bias_output().replace("v(vcn)", "v(vcx)"), bias_output(vcn=2.1), bias_output(tail=(-5.5e-8, "nan?")),
-                 bias_output(tail=(5.5e-8, 5.7e-8)), "\n".join(bias_output().splitlines()[:-3]))
+                 bias_output(tail=(5.5e-8, 5.7e-8)), "\n".join(bias_output().splitlines()[:-3]),
+                 bias_output(dark=None), bias_output(dark=-6.1e-10), bias_output(dark="6.1e-10x"))
         for output in cases:
             with self.assertRaises(model.ModelError):
                 model.bias_params(output, (0.3, 0.5), VDD)
+
+
+class DarkReference(unittest.TestCase):
+
+    def test_found_in_the_netlist(self):
+        present = scratch_file("with.spice", "* cells\n.SUBCKT dark_reference vref vcas vped pd udark vdd vss\n.ends\n")
+        absent = scratch_file("without.spice", "* cells\n.subckt dark_reference_old a b\n.ends\n"
+                                               "* .subckt dark_reference in a comment\n")
+        self.assertTrue(model.has_dark_reference(present))
+        self.assertFalse(model.has_dark_reference(absent))
+        with self.assertRaises(model.ModelError):
+            model.has_dark_reference(os.path.join(SCRATCH, "no_such.spice"))
+
+    def test_bias_deck_holds_the_reference_only_when_found(self):
+        env = {"header": "corner.spice", "netlist": "cells.spice"}
+        with_reference = model.bias_deck(env, VDD, (0.3, 0.5))
+        self.assertIn("Xdark iref vcas vped 0 udark vdd 0 dark_reference", with_reference)
+        self.assertIn("i(Vudark)", with_reference)
+        without = model.bias_deck(env, VDD, (0.3, 0.5), dark=False)
+        self.assertNotIn("dark_reference", without)
+        self.assertNotIn("udark", without)
+
+    def test_device_deck_follows_the_array_ports(self):
+        with open(os.path.join(ROOT, "circuits", "wta_array.spice")) as handle:
+            ports = next(line.split()[2:] for line in handle if line.startswith(".subckt wta_array"))
+        deck = model.device_deck({"header": "corner.spice", "netlist": "cells.spice"}, VDD)
+        nodes = next(line.split()[1:-1] for line in deck.splitlines() if line.startswith("Xarr"))
+        self.assertEqual(len(nodes), len(ports))
+        self.assertEqual(nodes[ports.index("u0")], "u0")
+        self.assertEqual(nodes[ports.index("vc")], "vc")
+        self.assertEqual(nodes[ports.index("vcn")], "vcn")
+        self.assertEqual(nodes[ports.index("udark")], "0")
+
+    def test_stand_in_prints_no_figure(self):
+        figures = {"model_winner_margin_mv": 294.2, "model_wrong_codes": 0}
+        self.assertEqual(model.figure_lines(figures), ["model_winner_margin_mv = 294.2", "model_wrong_codes = 0"])
+        for line in model.figure_lines(figures, dark=False):
+            self.assertNotRegex(line, r"^\w+\s*=")
 
 
 class LevelPath(unittest.TestCase):
@@ -197,54 +285,144 @@ class LevelPath(unittest.TestCase):
 class ModelLists(unittest.TestCase):
 
     def test_known_margins(self):
-        u = [0.12] * 8
-        u[2] = 0.99
-        text = list_line("upper", 2, 2, 1, 0.56, u)
-        figures = model.model_figures(model.model_lists(text))
+        figures = model.model_figures(model.model_lists(bench_lines()))
         self.assertAlmostEqual(figures["model_winner_margin_mv"], 430.0, places=6)
-        self.assertAlmostEqual(figures["model_loser_margin_mv"], 440.0, places=6)
+        self.assertAlmostEqual(figures["model_loser_margin_mv"], 500.0, places=6)
         self.assertEqual(figures["model_wrong_codes"], 0)
+        self.assertAlmostEqual(figures["model_dark_margin_mv"], 230.0, places=6)
+
+    def test_dark_cell_is_a_loser_of_the_family(self):
+        text = bench_lines({"lower": list_line("lower", 5, 5, 1, 0.56, levels(5, dark=0.31))})
+        self.assertAlmostEqual(model.model_figures(model.model_lists(text))["model_loser_margin_mv"], 250.0, places=6)
 
     def test_worst_in_both_orders(self):
-        low = [0.12] * 8
-        low[2] = 0.80
-        high = [0.30] * 8
-        high[2] = 0.99
+        low = levels(2, high=0.80, low=0.12)
+        high = levels(2, high=0.99, low=0.30)
         for first, second in ((low, high), (high, low)):
-            text = "\n".join([list_line("a", 2, 2, 1, 0.56, first), list_line("b", 2, 2, 1, 0.56, second)])
+            text = bench_lines({"upper": list_line("upper", 2, 2, 1, 0.56, first),
+                                "dim": list_line("dim", 6, 6, 1, 0.56, levels(6, high=second[2], low=second[0]))})
             figures = model.model_figures(model.model_lists(text))
             self.assertAlmostEqual(figures["model_winner_margin_mv"], 240.0, places=6)
             self.assertAlmostEqual(figures["model_loser_margin_mv"], 260.0, places=6)
 
+    def test_other_lists_set_no_margin(self):
+        # a low dark or over-range list leaves the family's margins alone
+        text = bench_lines({"dark": list_line("dark", 8, 6, 0, 0.56, levels(8, high=0.60, low=0.50, dark=0.60)),
+                            "over50": list_line("over50", 2, 2, 1, 0.56, levels(2, high=0.57, low=0.55))})
+        figures = model.model_figures(model.model_lists(text))
+        self.assertAlmostEqual(figures["model_winner_margin_mv"], 430.0, places=6)
+        self.assertAlmostEqual(figures["model_loser_margin_mv"], 500.0, places=6)
+        self.assertAlmostEqual(figures["model_dark_margin_mv"], 40.0, places=6)
+
+    def test_dark_margin_takes_each_side(self):
+        # udark below thr on the dark list, or above it on the dim list, gives a negative margin
+        below = bench_lines({"dark": list_line("dark", 8, 6, 0, 0.56, levels(8, high=0.50, dark=0.50))})
+        self.assertAlmostEqual(model.model_figures(model.model_lists(below))["model_dark_margin_mv"], -60.0,
+                               places=6)
+        above = bench_lines({"dim": list_line("dim", 6, 6, 1, 0.56, levels(6, dark=0.70))})
+        self.assertAlmostEqual(model.model_figures(model.model_lists(above))["model_dark_margin_mv"], -140.0,
+                               places=6)
+
     def test_wrong_and_invalid_codes_count(self):
-        u = [0.12] * 8
-        u[5] = 0.99
-        text = "\n".join([list_line("a", 5, 4, 1, 0.56, u), list_line("b", 5, 5, 0, 0.56, u),
-                          list_line("c", 5, 5, 1, 0.56, u)])
-        self.assertEqual(model.model_figures(model.model_lists(text))["model_wrong_codes"], 2)
+        text = bench_lines({"upper": list_line("upper", 2, 4, 1, 0.56, levels(2)),
+                            "lower": list_line("lower", 5, 5, 0, 0.56, levels(5)),
+                            "quarter": list_line("quarter", 8, 6, 1, 0.56, levels(8, high=0.79, dark=0.79)),
+                            "over20": list_line("over20", 2, 3, 1, 0.56, levels(2))})
+        self.assertEqual(model.model_figures(model.model_lists(text))["model_wrong_codes"], 3)
 
     def test_garbled_line_fails(self):
         with self.assertRaises(model.ModelError):
-            model.model_lists("list upper 2 2 1 0.56 0.99 0.12 0.1 0.1 nan-ish 0.1 0.1 0.1 0.1 0.1")
+            model.model_lists("list upper 2 2 1 0.56 0.99 0.12 0.1 0.1 nan-ish 0.1 0.1 0.1 0.1 0.1 0.1")
         with self.assertRaises(model.ModelError):
-            model.model_lists("list upper 2 2 1 0.56 0.99")
+            model.model_lists("list upper 2 2 1 0.56 0.99 0.12 0.1 0.1 0.1 0.1 0.1 0.1 0.1 0.1")
+        with self.assertRaises(model.ModelError):
+            model.model_lists("list dark 9 6 0 0.56 0.99 0.12 0.1 0.1 0.1 0.1 0.1 0.1 0.1 0.1 0.8")
         with self.assertRaises(model.ModelError):
             model.model_lists("nothing here")
 
     def test_lists_follow_the_levels_bench(self):
-        u = [0.05] * 8
-        lines = {name: list_line(name, winner, winner, 1, 0.5, u) for name, winner in model.LISTS}
-        model.check_lists(model.model_lists("\n".join(lines.values())))
-        for broken in (["upper", "lower", "permuted"], ["upper", "lower", "dim", "permuted"]):
-            with self.assertRaises(model.ModelError, msg=broken):
-                model.check_lists(model.model_lists("\n".join(lines[name] for name in broken)))
-        wrong_winner = "\n".join(list(lines.values())[:3] + [list_line("dim", 5, 5, 1, 0.5, u)])
+        self.assertEqual(model.MODEL_LISTS[:4], tuple(model.LISTS))
+        self.assertEqual([name for name, _ in model.MODEL_LISTS[4:]], ["dark", "quarter", "over20", "over50"])
+        model.check_lists(model.model_lists(bench_lines()))
+        lines = bench_lines().splitlines()
+        for broken in (lines[:7], lines[:3] + [lines[4], lines[3]] + lines[5:]):
+            with self.assertRaises(model.ModelError):
+                model.check_lists(model.model_lists("\n".join(broken)))
+        wrong_winner = bench_lines({"dark": list_line("dark", 6, 6, 0, 0.56, levels(6))})
         with self.assertRaises(model.ModelError):
             model.check_lists(model.model_lists(wrong_winner))
+
+    def test_over_range_lines(self):
+        lines = model.over_range(model.model_lists(bench_lines()))
+        self.assertEqual(len(lines), 2)
+        self.assertTrue(lines[0].startswith("over-range list over20: code 2, valid 1, winner 430.0 mV"))
+        for line in lines:
+            self.assertNotRegex(line, r"^\w+\s*=")
 
     def test_margin_error_both_orders(self):
         self.assertAlmostEqual(model.margin_error(416.6, 413.6), 3.0, places=9)
         self.assertAlmostEqual(model.margin_error(413.6, 416.6), 3.0, places=9)
+
+
+class Power(unittest.TestCase):
+
+    def test_cleared_and_restored(self):
+        model.check_power(POWER_TEXT)
+
+    def test_failures(self):
+        cases = (POWER_TEXT.replace("power powered_down later 0 0", "power powered_down later 0 1"),
+                 POWER_TEXT.replace("power supply_low now 0 0 000000000", "power supply_low now 0 0 000000100"),
+                 POWER_TEXT.replace("power supply_high later 0 0", "power supply_high later 2 0"),
+                 POWER_TEXT.replace("power restored later 2 1 000000100", "power restored later 2 0 000000100"),
+                 POWER_TEXT.replace("power restored later 2 1 000000100\n", ""),
+                 POWER_TEXT + "power restored later 2 1 000000100\n",
+                 POWER_TEXT.replace("power supply_low now 0 0 000000000", "power supply_low now 0 0 0000x0000"))
+        for text in cases:
+            with self.assertRaises(model.ModelError):
+                model.check_power(text)
+
+
+# parameters of the model bench at tt on the schematic core, with the stand-in dark current
+TT_PARAMS = {
+    "VT": 0.0258649, "VDD": 1.8, "REPLICA_A0": 1.04873e-08, "REPLICA_B0": 1.04873e-08, "PEDESTAL": 1.09741e-10,
+    "DARK_CURRENT": 5e-10, "FIXED_TAIL_I": 2.75307e-08, "FIXED_TAIL_G": 5.6555e-09, "FIXED_TAIL_V": 0.3,
+    "VCN": 0.811035, "T_I0": 2.61856e-13, "T_KAPPA": 0.657612, "T_ETA": 0.00187125, "K_I0": 1.06044e-13,
+    "K_KAPPA": 0.697323, "K_ETA": 0.00560866, "D_I0": 6.59219e-12, "D_KAPPA": 0.68202, "S_I0": 5.03749e-13,
+    "S_KAPPA": 0.757976, "HI_OFFSET": 0.0002761, "HI_SLOPE": -0.000387333, "HI_LEVEL": 0.9, "LO_OFFSET": 0.00129469,
+    "LO_SLOPE": -0.0112082, "LO_LEVEL": 0.04, "DIVIDER": 0.500057,
+    **{f"REPLICA_{side}{k}": 9.4603e-09 for side in "AB" for k in range(1, 8)}}
+
+
+class ModelRun(unittest.TestCase):
+    """The model bench on the real-number model itself, through Icarus."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.runs = {}
+        for name, dark in (("half", 5e-10), ("double", 1e-9)):
+            folder = os.path.join(SCRATCH, name)
+            os.makedirs(folder, exist_ok=True)
+            cls.runs[name] = model.run_model(folder, dict(TT_PARAMS, DARK_CURRENT=dark), "tt")
+
+    def test_every_list_and_power_step(self):
+        text = self.runs["half"]
+        entries = model.model_lists(text)
+        model.check_lists(entries)
+        model.check_power(text)
+        figures = model.model_figures(entries)
+        self.assertEqual(figures["model_wrong_codes"], 0)
+        self.assertGreater(figures["model_winner_margin_mv"], 100)
+        self.assertGreater(figures["model_loser_margin_mv"], 100)
+        self.assertGreater(figures["model_dark_margin_mv"], 100)
+
+    def test_thr_does_not_see_the_dark_current(self):
+        # dhi, dlo and thr come from the replicas alone
+        half = {entry["name"]: entry for entry in model.model_lists(self.runs["half"])}
+        double = {entry["name"]: entry for entry in model.model_lists(self.runs["double"])}
+        for name in half:
+            for level in ("thr", "dhi", "dlo"):
+                self.assertEqual(half[name][level], double[name][level], msg=f"{name} {level}")
+        self.assertGreater(double["dim"]["udark"], half["dim"]["udark"])
 
 
 class Package(unittest.TestCase):
