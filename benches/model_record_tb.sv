@@ -9,9 +9,10 @@ module model_record_tb;
 
     real in [0:7];
     real nominal [0:7];
-    real u [0:7];
+    real u [0:8];
     logic clk = 1'b0;
     logic rst_n = 1'b0;
+    logic pd_n = 1'b1;
     logic [2:0] code;
     logic valid;
     real dhi, dlo, thr;
@@ -26,9 +27,9 @@ module model_record_tb;
 
     wta8_model dut (
         .in0(in[0]), .in1(in[1]), .in2(in[2]), .in3(in[3]), .in4(in[4]), .in5(in[5]), .in6(in[6]), .in7(in[7]),
-        .clk(clk), .rst_n(rst_n), .mismatch('0), .code(code), .valid(valid),
-        .u0(u[0]), .u1(u[1]), .u2(u[2]), .u3(u[3]), .u4(u[4]), .u5(u[5]), .u6(u[6]), .u7(u[7]),
-        .dhi(dhi), .dlo(dlo), .thr(thr)
+        .clk(clk), .rst_n(rst_n), .pd_n(pd_n), .mismatch('0), .code(code), .valid(valid),
+        .u0(u[0]), .u1(u[1]), .u2(u[2]), .u3(u[3]), .u4(u[4]), .u5(u[5]), .u6(u[6]), .u7(u[7]), .udark(u[8]),
+        .dhi(dhi), .dlo(dlo), .thr(thr), .vdd(wta8_params::VDD), .vss(0.0)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -81,8 +82,9 @@ module model_record_tb;
 
             @(negedge clk);
             @(negedge clk);
+            // the dark cell is one of the losers
             highest_loser = 0.0;
-            for (int k = 0; k < 8; k++)
+            for (int k = 0; k < 9; k++)
                 if (k != winner && u[k] > highest_loser)
                     highest_loser = u[k];
             if (u[winner] - thr < winner_margin) winner_margin = u[winner] - thr;

@@ -4,22 +4,24 @@ module yield_tb;
 
     localparam real NA = 1e-9;
     localparam real PERIOD = 10000.0;
-    localparam int DRAWS = 90;
+    localparam int DRAWS = 93;
+    localparam int DARK = 8;
 
     real in [0:7];
-    real u [0:7];
+    real u [0:8];
     logic clk = 1'b0;
     logic rst_n = 1'b0;
-    logic [5759:0] mismatch = '0;
+    logic pd_n = 1'b1;
+    logic [5951:0] mismatch = '0;
     logic [2:0] code;
     logic valid;
     real dhi, dlo, thr;
 
     wta8_model dut (
         .in0(in[0]), .in1(in[1]), .in2(in[2]), .in3(in[3]), .in4(in[4]), .in5(in[5]), .in6(in[6]), .in7(in[7]),
-        .clk(clk), .rst_n(rst_n), .mismatch(mismatch), .code(code), .valid(valid),
-        .u0(u[0]), .u1(u[1]), .u2(u[2]), .u3(u[3]), .u4(u[4]), .u5(u[5]), .u6(u[6]), .u7(u[7]),
-        .dhi(dhi), .dlo(dlo), .thr(thr)
+        .clk(clk), .rst_n(rst_n), .pd_n(pd_n), .mismatch(mismatch), .code(code), .valid(valid),
+        .u0(u[0]), .u1(u[1]), .u2(u[2]), .u3(u[3]), .u4(u[4]), .u5(u[5]), .u6(u[6]), .u7(u[7]), .udark(u[DARK]),
+        .dhi(dhi), .dlo(dlo), .thr(thr), .vdd(wta8_params::VDD), .vss(0.0)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -29,18 +31,29 @@ module yield_tb;
         #1;
     endtask
 
-    // one list: the lit current on one place, the rest at the background current
+    function automatic real highest_loser(input int winner);
+        highest_loser = 0.0;
+        for (int k = 0; k <= DARK; k++)
+            if (k != winner && u[k] > highest_loser)
+                highest_loser = u[k];
+    endfunction
+
+    // one list: the lit current on one place, the rest at the background current; the dark cell is a loser
     task automatic run_list(input int die, input string family, input int place, input real lit, input real rest);
-        real highest_loser;
         for (int k = 0; k < 8; k++)
             in[k] = (k == place ? lit : rest) * NA;
         settle();
-        highest_loser = 0.0;
-        for (int k = 0; k < 8; k++)
-            if (k != place && u[k] > highest_loser)
-                highest_loser = u[k];
         $display("yield %0d %s %0d %.3f %.3f %0d %0b", die, family, place, 1000.0 * (u[place] - thr),
-                 1000.0 * (thr - highest_loser), code, valid);
+                 1000.0 * (thr - highest_loser(place)), code, valid);
+    endtask
+
+    // every input dark: the dark cell wins, and valid must stay low
+    task automatic run_dark(input int die);
+        for (int k = 0; k < 8; k++)
+            in[k] = 0.0;
+        settle();
+        $display("dark %0d %.3f %.3f %0d %0b", die, 1000.0 * (u[DARK] - thr), 1000.0 * (thr - highest_loser(DARK)),
+                 code, valid);
     endtask
 
     // the near-loser bench's list: the winner on input 2, input 3 raised to the given current
@@ -57,7 +70,7 @@ module yield_tb;
         string path;
         int file, die, dies, status;
         real value;
-        logic [5759:0] drawn;
+        logic [5951:0] drawn;
 
         if (!$value$plusargs("draws=%s", path)) begin
             $display("yield error no +draws file");
@@ -87,6 +100,7 @@ module yield_tb;
                 run_list(die, "upper", place, 10.0, 9.0);
             for (int place = 0; place < 8; place++)
                 run_list(die, "dim", place, 1.0, 0.0);
+            run_dark(die);
             run_near(die, 9.9);
             run_near(die, 9.8);
             dies++;

@@ -4,6 +4,6 @@
 model-record: rtl layout $(PLOT_DIR)/offset_tt.date
 	python3 scripts/model_record.py $(PLOT_DIR)/offset_tt/spec/values.csv
 
-# about 20 minutes on 3 cores
+# about 20 minutes a corner on 3 cores
 yield: rtl layout
 	python3 scripts/yield_record.py

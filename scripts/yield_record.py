@@ -24,12 +24,14 @@ from model import MODEL_SOURCES  # noqa: E402
 
 CONFIG = "signoff/wta8.toml"
 FIT_BENCHES = ("yield_cell", "yield_replica")
-CORNERS = ("tt", "ss")
+CORNERS = ("tt", "ss", "ff")
 SAMPLES = 30
 CELLS = 8
 ARRAYS = 3
-DRAWS = ARRAYS * 3 * CELLS + 2 * CELLS + 2
+DRAWS = ARRAYS * 3 * CELLS + 3 + 2 * CELLS + 2
 FAMILIES = ("upper", "dim")
+DARK_LIST = "dark"
+DARK_CELL = 8
 NEAR_PICOAMPS = (9900, 9800)
 MARGIN_MV = 100.0
 HEADER = ("die", "list", "cell", "winner_margin_mv", "loser_margin_mv", "code", "valid")
@@ -43,6 +45,7 @@ STAR_UNITS = 4
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 YIELD_LINE = re.compile(r"^yield (\d+) (upper|dim) ([0-7]) (-?\d+\.\d+) (-?\d+\.\d+) ([0-7]) ([01])$")
+DARK_LINE = re.compile(r"^dark (\d+) (-?\d+\.\d+) (-?\d+\.\d+) ([0-7]) ([01])$")
 NEAR_LINE = re.compile(r"^near (\d+) (\d+) (-?\d+\.\d+)$")
 DIES_LINE = re.compile(r"^yield dies (\d+)$")
 
@@ -178,18 +181,24 @@ def kit_sigmas():
 # draws
 
 def draw_die(generator, sigmas):
-    """One die's 90 draws in the model's order: per array T, cascode and T* shifts in volts, then the replica
-    sources' relative errors, then the upper and lower path offsets in volts."""
-    values = []
+    """One die's 93 draws in the model's order: T, cascode and T* shifts in volts of the main array's eight cells
+    and then of its dark cell, the same of each replica's eight cells, the replica sources' relative errors, and
+    the upper and lower path offsets in volts.
+
+    The dark cell's three shifts are drawn last, so a die's other draws are those that it had before the dark
+    cell was added.
+    """
+    arrays = []
     for _ in range(ARRAYS):
+        shifts = []
         for device in ("t", "cascode", "star"):
-            values += [generator.gauss(0.0, sigmas[device] / 1000) for _ in range(CELLS)]
+            shifts += [generator.gauss(0.0, sigmas[device] / 1000) for _ in range(CELLS)]
+        arrays.append(shifts)
     shared = generator.gauss(0.0, sigmas["shared"])
-    for _ in "ab":
-        for k in range(CELLS):
-            values.append(shared + generator.gauss(0.0, sigmas["ten" if k == 0 else "nine"]))
-    values += [generator.gauss(0.0, sigmas["upper"] / 1000), generator.gauss(0.0, sigmas["lower"] / 1000)]
-    return values
+    sources = [shared + generator.gauss(0.0, sigmas["ten" if k == 0 else "nine"]) for _ in "ab" for k in range(CELLS)]
+    paths = [generator.gauss(0.0, sigmas["upper"] / 1000), generator.gauss(0.0, sigmas["lower"] / 1000)]
+    dark = [generator.gauss(0.0, sigmas[device] / 1000) for device in ("t", "cascode", "star")]
+    return arrays[0] + dark + arrays[1] + arrays[2] + sources + paths
 
 
 def write_draws(path, first, dies, generator, sigmas):
@@ -201,17 +210,24 @@ def write_draws(path, first, dies, generator, sigmas):
 # model runs
 
 def parse_run(text, dies):
-    """The yield bench's lines for the given dies: every list and near-loser line of every die, and the count."""
-    rows, near, counted = [], [], None
+    """The yield bench's lines for the given dies: every list, dark list and near-loser line of every die, and the
+    count. A dark list comes back as a row of its own list, with the dark cell as its winner."""
+    rows, dark, near, counted = [], [], [], None
     for line in text.splitlines():
         line = line.strip()
-        if not line.startswith(("yield", "near")):
+        if not line.startswith(("yield", "dark", "near")):
             continue
         match = YIELD_LINE.match(line)
         if match:
             rows.append({"die": int(match.group(1)), "list": match.group(2), "cell": int(match.group(3)),
                          "winner_margin_mv": float(match.group(4)), "loser_margin_mv": float(match.group(5)),
                          "code": int(match.group(6)), "valid": int(match.group(7))})
+            continue
+        match = DARK_LINE.match(line)
+        if match:
+            dark.append({"die": int(match.group(1)), "list": DARK_LIST, "cell": DARK_CELL,
+                         "winner_margin_mv": float(match.group(2)), "loser_margin_mv": float(match.group(3)),
+                         "code": int(match.group(4)), "valid": int(match.group(5))})
             continue
         match = NEAR_LINE.match(line)
         if match:
@@ -230,10 +246,12 @@ def parse_run(text, dies):
     expected = sorted((die, family, cell) for die in dies for family in FAMILIES for cell in range(CELLS))
     if sorted((row["die"], row["list"], row["cell"]) for row in rows) != expected:
         raise YieldError("the yield bench's lists do not cover every die, family and cell exactly once")
+    if sorted(row["die"] for row in dark) != sorted(dies):
+        raise YieldError("the yield bench's dark lists do not cover every die exactly once")
     if sorted((entry["die"], entry["picoamps"]) for entry in near) != sorted(
             (die, picoamps) for die in dies for picoamps in NEAR_PICOAMPS):
         raise YieldError("the yield bench's near-loser lines do not cover every die exactly once")
-    return rows, near
+    return rows, dark, near
 
 
 def compile_bench(params, image):
@@ -251,16 +269,18 @@ def run_chunk(image, draws, dies):
 
 
 def write_lists(path, rows):
+    """lists.csv for the families, or dark.csv for the dark lists, in the same format."""
+    order = FAMILIES + (DARK_LIST,)
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(HEADER)
-        for row in sorted(rows, key=lambda r: (r["die"], FAMILIES.index(r["list"]), r["cell"])):
+        for row in sorted(rows, key=lambda r: (r["die"], order.index(r["list"]), r["cell"])):
             writer.writerow([row["die"], row["list"], row["cell"], f"{row['winner_margin_mv']:.3f}",
                              f"{row['loser_margin_mv']:.3f}", row["code"], row["valid"]])
 
 
-def read_lists(path):
-    """lists.csv back, with every field checked."""
+def read_lists(path, dark=False):
+    """lists.csv, or with dark dark.csv, back with every field checked."""
     try:
         rows = measure.yield_lists(path)
     except measure.MeasureError as error:
@@ -269,25 +289,34 @@ def read_lists(path):
         if not row["cell"].isdigit():
             raise YieldError(f"{path} line {number}: cell '{row['cell']}' is not a number")
         row["cell"] = int(row["cell"])
-        if row["list"] not in FAMILIES or not 0 <= row["cell"] < CELLS:
+        if dark:
+            if row["list"] != DARK_LIST or row["cell"] != DARK_CELL:
+                raise YieldError(f"{path} line {number}: not a dark list")
+        elif row["list"] not in FAMILIES or not 0 <= row["cell"] < CELLS:
             raise YieldError(f"{path} line {number}: out of range")
     return rows
 
 
 def counts(rows):
+    """A list is low below MARGIN_MV. A list of a family is invalid when valid is low and wrong when it gives
+    another code, and a dark list is wrong when valid is high."""
     low = [row for row in rows if min(row["winner_margin_mv"], row["loser_margin_mv"]) < MARGIN_MV]
     return {"lists": len(rows), "below": len(low), "below_fraction": len(low) / len(rows),
-            "invalid": sum(1 for row in rows if row["valid"] == 0),
-            "wrong": sum(1 for row in rows if row["valid"] == 1 and row["code"] != row["cell"]),
+            "invalid": sum(1 for row in rows if row["list"] != DARK_LIST and row["valid"] == 0),
+            "wrong": sum(1 for row in rows if row["valid"] == 1 and (row["list"] == DARK_LIST
+                                                                     or row["code"] != row["cell"])),
             "winner_worst": min(row["winner_margin_mv"] for row in rows),
             "loser_worst": min(row["loser_margin_mv"] for row in rows)}
 
 
-def record_figures(rows):
-    """Counts, fractions, worst margins and percentiles of a corner's lists, for each family and for all."""
+def record_figures(rows, dark=()):
+    """Counts, fractions, worst margins and percentiles of a corner's lists, for each family, the dark list and
+    all; the percentiles are those of the families."""
     if not rows:
         raise YieldError("no lists to count")
-    figures = {"all": counts(rows), "dies": len({row["die"] for row in rows})}
+    figures = {"all": counts(list(rows) + list(dark)), "dies": len({row["die"] for row in rows})}
+    if dark:
+        figures[DARK_LIST] = counts(dark)
     for family in FAMILIES:
         subset = [row for row in rows if row["list"] == family]
         if not subset:
@@ -400,17 +429,21 @@ def run_corner(corner, dies, seed, workers, folder, log):
         path = os.path.join(corner_folder, f"draws_{n}.txt")
         write_draws(path, first, count, generator, sigmas)
         chunks.append((path, list(range(first, first + count))))
-    rows, near = [], []
+    rows, dark, near = [], [], []
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        for chunk_rows, chunk_near in pool.map(lambda chunk: run_chunk(image, *chunk), chunks):
+        for chunk_rows, chunk_dark, chunk_near in pool.map(lambda chunk: run_chunk(image, *chunk), chunks):
             rows += chunk_rows
+            dark += chunk_dark
             near += chunk_near
     write_lists(os.path.join(corner_folder, "lists.csv"), rows)
+    write_lists(os.path.join(corner_folder, "dark.csv"), dark)
     timing["model runs"] = time.monotonic() - start
-    log(f"{corner}: {len(rows)} lists done")
+    log(f"{corner}: {len(rows) + len(dark)} lists done")
 
-    return {"sigmas": sigmas, "figures": record_figures(read_lists(os.path.join(corner_folder, "lists.csv"))),
-            "near": near_figures(near), "commands": commands, "timing": timing}
+    figures = record_figures(read_lists(os.path.join(corner_folder, "lists.csv")),
+                             read_lists(os.path.join(corner_folder, "dark.csv"), dark=True))
+    return {"sigmas": sigmas, "figures": figures, "near": near_figures(near), "commands": commands,
+            "timing": timing}
 
 
 # record
@@ -441,7 +474,7 @@ def rst_table(header, rows):
     return lines + [rule]
 
 
-def document(records, bench, command, seed, dies, today):
+def document(records, bench, command, seed, dies, today, trial=False):
     kit = kit_sigmas()
     lines = [
         ".. generated by scripts/yield_record.py, do not edit",
@@ -449,28 +482,54 @@ def document(records, bench, command, seed, dies, today):
         "Yield record",
         "============",
         "",
-        "The yield record runs the characteristic lists on the real-number model of many dies, each with every",
-        "mismatch source drawn. A die draws a threshold shift for T, T* and the cascode of each of the 24 cells",
-        "(main array and both replicas), a relative error for each of the 16 replica sources, and an offset for",
-        "the upper level path (shifter and follower) and for the lower level path (lower maximum and follower).",
-        "Every die runs the upper list (one input at 10 nA, the other seven at 9 nA) and the dim list (one input",
-        "at 1 nA, the rest dark), each with the lit input on every cell in turn, so a die gives 16 lists.",
+        "The yield record runs the characteristic lists on the real-number model of many dies, each with the",
+        "mismatch sources listed below drawn. Every die runs the upper list (one input at 10 nA, the other seven",
+        "at 9 nA) and the dim list (one input at 1 nA, the rest dark), each with the lit input on every cell in",
+        "turn, and the dark list (every input dark), so a die gives 17 lists. In the dark list the dark cell",
+        "(half of iref and the pedestal) must win, so valid must stay low.",
         "",
-        f"A list counts as low when its winner margin or its loser margin is under {MARGIN_MV:.0f} mV, as invalid",
-        "when valid is low, and as wrong when valid is high with another code. The comparators of the model are",
-        "ideal, so the margins are those at the comparator inputs. The model's parameters come from the model",
-        "bench at the same corner (extracted core, schematic level path).",
+        f"A list counts as low when its winner margin or its loser margin is under {MARGIN_MV:.0f} mV. A list of the",
+        "upper or dim family counts as invalid when valid is low and as wrong when valid is high with another",
+        "code, and a dark list counts as wrong when valid is high. In the dark list the winner margin is udark",
+        "above thr and the loser margin is thr above the highest input's u node. The dark cell is a loser in the",
+        "other lists. The comparators of the model are ideal, so the margins are those at the comparator inputs.",
+        "The model's parameters, the dark cell's current among them, come from the model bench at the same",
+        "corner (extracted core, schematic level path and dark reference).",
         "",
-        f"Run on {today} with ``{command}``: {dies} dies a corner, seed {seed}. The table of every list is",
-        "build/yield/CORNER/lists.csv.",
+        "A die draws these sources of mismatch:",
         "",
+        "* a threshold shift of T, of T* (its four units as one) and of the cascode in each of the 25 cells, which",
+        "  are the main array's eight cells and its dark cell and the eight cells of each replica,",
+        "* a relative error of each of the 16 replica sources, with a part that all 16 share and a part of each",
+        "  input's own,",
+        "* an offset of the upper level path (shifter and follower) and of the lower level path (lower maximum and",
+        "  follower).",
+        "",
+        "These are not drawn and stay nominal on every die:",
+        "",
+        "* the comparator offset,",
+        "* the fixed tail of each array,",
+        "* the damping diode of each array,",
+        "* the cascode-gate bias (vcn and vcas),",
+        "* the input cascodes and the pedestals,",
+        "* the dark reference's mirror, which sets the dark cell's current,",
+        "* the divider.",
+        "",
+        f"Run on {today} with ``{command}``: {dies} dies a corner, seed {seed}. The tables of every list are",
+        "build/yield/CORNER/lists.csv and build/yield/CORNER/dark.csv.",
+        "",
+    ]
+    if trial:
+        lines += paragraph(f"This is a trial of the script on {dies} dies a corner, too few lists for the target, "
+                           "so it is no yield record.") + [""]
+    lines += [
         "Results",
         "-------",
         "",
     ]
     rows = []
     for corner, record in records.items():
-        for part in FAMILIES + ("all",):
+        for part in FAMILIES + (DARK_LIST, "all"):
             f = record["figures"][part]
             rows.append([corner, part, f["lists"], f["below"], f"{f['below_fraction']:.2e}", f["invalid"],
                          f["wrong"], f"{f['winner_worst']:.1f}", f"{f['loser_worst']:.1f}"])
@@ -512,7 +571,8 @@ def document(records, bench, command, seed, dies, today):
               "(schematic level path) gives the offsets of the two level paths as the spread of dhi_error_mv and",
               "dlo_error_mv. The kit's combined library varies vth0 alone, by "
               f"{NFET_PELGROM_MV_UM} mV um over the square root", "of the gate area for nfet_01v8, which gives "
-              "the last column as a cross-check.", ""]
+              "the last column as a cross-check. The dark cell's devices are those of a main cell, so it draws",
+              "with the same sigmas.", ""]
     rows = []
     names = [("t", "T threshold (mV)", True), ("cascode", "cascode threshold (mV)", True),
              ("star", "T* threshold, four units (mV)", True), ("shared", "replica sources, shared (%)", False),
@@ -589,7 +649,11 @@ def main(argv=None):
     parser.add_argument("--near-loser", help="reuse this folder of an earlier near-loser run with 30 samples")
     parser.add_argument("--command", default="make yield")
     parser.add_argument("--out", default="doc/yield.rst")
+    parser.add_argument("--trial", action="store_true",
+                        help="a trial of the script on fewer dies, written to build/yield/trial.rst and never to doc/")
     args = parser.parse_args(argv)
+    if args.trial:
+        args.out = os.path.join("build", "yield", "trial.rst")
     folder = os.path.join(ROOT, "build", "yield")
     os.makedirs(folder, exist_ok=True)
 
@@ -597,7 +661,7 @@ def main(argv=None):
         print(text, flush=True)
 
     try:
-        if args.dies * CELLS * len(FAMILIES) < 10000:
+        if args.dies * CELLS * len(FAMILIES) < 10000 and not args.trial:
             raise YieldError(f"{args.dies} dies give fewer than 10,000 lists")
         near_out = args.near_loser or os.path.join("build", "yield", f"near_loser_{args.near_corner}")
         near_command = (f"signoff sim {CONFIG} near_loser --corner {args.near_corner} --samples {SAMPLES} "
@@ -617,7 +681,7 @@ def main(argv=None):
         for corner in args.corners.split(","):
             records[corner] = run_corner(corner, args.dies, args.seed, args.workers, folder, log)
         today = datetime.date.today().isoformat()
-        text = document(records, bench, args.command, args.seed, args.dies, today)
+        text = document(records, bench, args.command, args.seed, args.dies, today, args.trial)
     except YieldError as error:
         print(f"yield: {error}", file=sys.stderr)
         return 1

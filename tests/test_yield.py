@@ -17,9 +17,12 @@ def read(name):
 
 class RunLines(unittest.TestCase):
     def test_whole_run(self):
-        rows, near = yield_record.parse_run(read("yield_run.txt"), [0, 1])
+        rows, dark, near = yield_record.parse_run(read("yield_run.txt"), [0, 1])
         self.assertEqual(len(rows), 32)
+        self.assertEqual(len(dark), 2)
         self.assertEqual(len(near), 4)
+        self.assertEqual(dark[1], {"die": 1, "list": "dark", "cell": 8, "winner_margin_mv": 249.87,
+                                   "loser_margin_mv": 519.843, "code": 7, "valid": 0})
         first = rows[0]
         self.assertEqual((first["die"], first["list"], first["cell"], first["code"], first["valid"]),
                          (0, "upper", 0, 0, 1))
@@ -29,6 +32,15 @@ class RunLines(unittest.TestCase):
     def test_missing_list_fails(self):
         with self.assertRaises(yield_record.YieldError):
             yield_record.parse_run(read("yield_run_missing.txt"), [0, 1])
+
+    def test_missing_dark_list_fails(self):
+        with self.assertRaises(yield_record.YieldError):
+            yield_record.parse_run(read("yield_run_no_dark.txt"), [0, 1])
+
+    def test_garbled_dark_line_fails(self):
+        text = read("yield_run.txt").replace("dark 1 249.870 519.843 7 0", "dark 1 249.870 519.843 7 2")
+        with self.assertRaises(yield_record.YieldError):
+            yield_record.parse_run(text, [0, 1])
 
     def test_garbled_line_fails(self):
         with self.assertRaises(yield_record.YieldError):
@@ -44,7 +56,7 @@ class RunLines(unittest.TestCase):
 
     def test_error_line_fails(self):
         with self.assertRaises(yield_record.YieldError):
-            yield_record.parse_run("yield error die 3 has 12 draws, expected 90\n", [3])
+            yield_record.parse_run("yield error die 3 has 12 draws, expected 93\n", [3])
 
 
 class SampleLogs(unittest.TestCase):
@@ -87,6 +99,35 @@ class ListsTable(unittest.TestCase):
         self.assertEqual(figures["all"]["winner_worst"], -20.0)
         self.assertEqual(figures["all"]["loser_worst"], -30.0)
         self.assertEqual(figures["worst_lists"]["loser_margin_mv"]["cell"], 5)
+
+    def test_dark_lists_count(self):
+        # die 1's dark list is valid, so it is wrong, and its 90 mV margin is low
+        rows = yield_record.read_lists(os.path.join(CASES, "yield_lists.csv"))
+        dark = yield_record.read_lists(os.path.join(CASES, "yield_dark.csv"), dark=True)
+        figures = yield_record.record_figures(rows, dark)
+        self.assertEqual(figures["dark"]["lists"], 2)
+        self.assertEqual(figures["dark"]["wrong"], 1)
+        self.assertEqual(figures["dark"]["invalid"], 0)
+        self.assertEqual(figures["dark"]["below"], 1)
+        self.assertEqual(figures["dark"]["winner_worst"], 90.0)
+        self.assertEqual(figures["all"]["lists"], 34)
+        self.assertEqual(figures["all"]["wrong"], 2)
+        self.assertEqual(figures["all"]["invalid"], 1)
+        self.assertEqual(figures["all"]["below"], 4)
+
+    def test_dark_and_family_tables_do_not_mix(self):
+        with self.assertRaises(yield_record.YieldError):
+            yield_record.read_lists(os.path.join(CASES, "yield_lists.csv"), dark=True)
+        with self.assertRaises(yield_record.YieldError):
+            yield_record.read_lists(os.path.join(CASES, "yield_dark.csv"))
+
+    def test_dark_round_trip(self):
+        dark = yield_record.read_lists(os.path.join(CASES, "yield_dark.csv"), dark=True)
+        path = os.path.join(CASES, "..", "..", "build", "unit_yield_dark.csv")
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        yield_record.write_lists(path, list(reversed(dark)))
+        with open(path) as handle:
+            self.assertEqual(handle.read(), read("yield_dark.csv"))
 
     def test_round_trip(self):
         rows = yield_record.read_lists(os.path.join(CASES, "yield_lists.csv"))
@@ -154,17 +195,30 @@ class Statistics(unittest.TestCase):
         self.assertAlmostEqual(kit["star"], 3.356 / math.sqrt(8))
 
     def test_draws_follow_the_model_order(self):
-        sigmas = {"t": 1.0, "cascode": 0.0, "star": 0.0, "shared": 0.0, "ten": 0.0, "nine": 0.0, "upper": 0.0,
-                  "lower": 2.0}
-        values = yield_record.draw_die(random.Random(1), sigmas)
-        self.assertEqual(len(values), yield_record.DRAWS)
-        self.assertEqual(yield_record.DRAWS, 90)
-        for array in range(3):
-            self.assertTrue(all(value != 0.0 for value in values[24 * array:24 * array + 8]))
-            self.assertTrue(all(value == 0.0 for value in values[24 * array + 8:24 * array + 24]))
-        self.assertTrue(all(value == 0.0 for value in values[72:89]))
-        self.assertNotEqual(values[89], 0.0)
+        # the main array's 24 shifts and its dark cell's 3, each replica's 24, 16 sources, 2 paths
+        zero = {"t": 0.0, "cascode": 0.0, "star": 0.0, "shared": 0.0, "ten": 0.0, "nine": 0.0, "upper": 0.0,
+                "lower": 0.0}
+        self.assertEqual(yield_record.DRAWS, 93)
+        places = {"t": [*range(0, 8), 24, *range(27, 35), *range(51, 59)],
+                  "cascode": [*range(8, 16), 25, *range(35, 43), *range(59, 67)],
+                  "star": [*range(16, 24), 26, *range(43, 51), *range(67, 75)],
+                  "ten": [75, 83], "nine": [*range(76, 83), *range(84, 91)], "upper": [91], "lower": [92]}
+        for source, expected in places.items():
+            values = yield_record.draw_die(random.Random(1), dict(zero, **{source: 2.0}))
+            self.assertEqual(len(values), yield_record.DRAWS)
+            self.assertEqual([k for k, value in enumerate(values) if value != 0.0], expected, msg=source)
+        values = yield_record.draw_die(random.Random(1), dict(zero, t=1.0, lower=2.0))
         self.assertLess(max(abs(value) for value in values), 0.01)
+
+    def test_dark_cell_is_drawn_last(self):
+        # every draw but the dark cell's three is the one that the die had before the dark cell
+        sigmas = {"t": 0.5, "cascode": 2.5, "star": 1.4, "shared": 0.011, "ten": 0.01, "nine": 0.01, "upper": 2.8,
+                  "lower": 2.0}
+        values = yield_record.draw_die(random.Random(4), sigmas)
+        generator = random.Random(4)
+        earlier = [generator.gauss(0.0, sigmas[device] / 1000) for _ in range(3)
+                   for device in ("t", "cascode", "star") for _ in range(8)]
+        self.assertEqual(values[:24] + values[27:75], earlier)
 
 
 if __name__ == "__main__":
