@@ -540,7 +540,10 @@ def document(records, bench, command, seed, dies, today, trial=False):
     for corner, record in records.items():
         f = record["figures"]["all"]
         met = f["below_fraction"] <= 1e-3 and f["invalid"] == 0 and f["wrong"] == 0
-        lines.append(f"The target is {'met' if met else 'missed'} at {corner}.")
+        if trial:
+            lines.append(f"A trial judges no target at {corner}.")
+        else:
+            lines.append(f"The target is {'met' if met else 'missed'} at {corner}.")
     lines += ["", "Margins of each list family in mV at the 0.1%, 1% and 50% points of its lists:", ""]
     rows = []
     for corner, record in records.items():
