@@ -14,9 +14,9 @@ Iref vpix iref 1n
 
 * list select: 0 upper (winner 2), 1 lower (winner 5), 2 permuted (winner 3), 3 dim (winner 6),
 * 4 dark and 5 quarter (the dark cell wins), 6 and 7 over range (20 and 50 nA on in2)
-* the upper list is held for 12 ms, so that the levels after the power-up are read long after the
-* reference line has settled
-Vsel sel 0 pwl(0 0 12.0m 0 12.001m 1 12.600m 1 12.601m 2 13.200m 2 13.201m 3 13.800m 3 13.801m 4 14.400m 4 14.401m 5 15.000m 5 15.001m 6 15.600m 6 15.601m 7)
+* the upper list is held for 3 ms after the power-up, about ten time constants of the reference line
+* once its boost has ended
+Vsel sel 0 pwl(0 0 3.0m 0 3.001m 1 3.600m 1 3.601m 2 4.200m 2 4.201m 3 4.800m 3 4.801m 4 5.400m 4 5.401m 5 6.000m 5 6.001m 6 6.600m 6 6.601m 7)
 B0 vpix in0 I = v(sel) < 0.5 ? 9n : v(sel) < 1.5 ? 9n : v(sel) < 2.5 ? 4n : v(sel) < 3.5 ? 0 : v(sel) < 4.5 ? 0 : v(sel) < 5.5 ? 0 : v(sel) < 6.5 ? 9n : 9n
 B1 vpix in1 I = v(sel) < 0.5 ? 9n : v(sel) < 1.5 ? 9n : v(sel) < 2.5 ? 1n : v(sel) < 3.5 ? 0 : v(sel) < 4.5 ? 0 : v(sel) < 5.5 ? 0 : v(sel) < 6.5 ? 9n : 9n
 B2 vpix in2 I = v(sel) < 0.5 ? 10n : v(sel) < 1.5 ? 9n : v(sel) < 2.5 ? 6n : v(sel) < 3.5 ? 0 : v(sel) < 4.5 ? 0 : v(sel) < 5.5 ? 0 : v(sel) < 6.5 ? 20n : 50n
@@ -64,7 +64,7 @@ save v(sel) v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7)
 + v(xdut.ua0) v(xdut.ua1) v(xdut.ua2) v(xdut.ua3) v(xdut.ua4) v(xdut.ua5) v(xdut.ua6) v(xdut.ua7)
 + v(xdut.ub0) v(xdut.ub1) v(xdut.ub2) v(xdut.ub3) v(xdut.ub4) v(xdut.ub5) v(xdut.ub6) v(xdut.ub7)
 + v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(thr) v(dhi) v(dlo) v(udark) i(vdd)
-tran 1u 16.2m 0 20u
+tran 1u 7.2m 0 20u
 set wr_singlescale
 set wr_vecnames
 wrdata levels.dat v(sel) v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7)

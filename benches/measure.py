@@ -9,7 +9,18 @@ import re
 import sys
 
 LISTS = (("upper", 2), ("lower", 5), ("permuted", 3), ("dim", 6))
-SEQUENCE = (("dark step", 1),) + LISTS[:3]
+DARK_CELL = 8
+DARK_LISTS = (("dark", DARK_CELL), ("quarter", DARK_CELL))
+OVER_RANGE_LISTS = (("over20", 2), ("over50", 2))
+LEVEL_LISTS = LISTS + DARK_LISTS + OVER_RANGE_LISTS
+NO_CODE = 8
+SEQUENCE = (("dark step", 1),) + LISTS[:3] + (("all dark", NO_CODE), ("in3 above in2", 3), ("in3 below in2", 2),
+                                              ("half-unit winner", 6))
+LISTED = ("in3 above in2", "in3 below in2", "half-unit winner")
+POWER_DOWN = 9
+WAKES = (("dark ramp", NO_CODE, "ramp"), ("dim ramp", 6, "ramp"), ("upper ramp", 2, "ramp"),
+         ("power-down", POWER_DOWN, None), ("dim wake", 6, "pd_n"), ("power-down", POWER_DOWN, None),
+         ("upper wake", 2, "pd_n"))
 SETTLE_LIMIT_US = 200.0
 
 
@@ -67,10 +78,10 @@ def node(table, name, index=None):
 
 # levels
 
-def held_rows(times, select):
-    """Last row of each list, from the bench's select waveform, which steps 0, 1, 2, 3 between lists."""
+def held_rows(times, select, count=len(LEVEL_LISTS)):
+    """Last row of each list, from the bench's select waveform, which steps 0, 1, 2 ... between lists."""
     rows = []
-    for index in range(len(LISTS)):
+    for index in range(count):
         held = [k for k, value in enumerate(select) if abs(value - index) < 0.01]
         if not held:
             raise MeasureError(f"list {index} is never held")
@@ -81,20 +92,31 @@ def held_rows(times, select):
 
 
 def list_levels(table):
-    """Levels at the end of each list, by list name."""
+    """Levels at the end of each list, by list name; u holds u0 to u7 and the dark cell's udark."""
     rows = held_rows(column(table, "time"), node(table, "sel"))
     found = {}
-    for row, (name, winner) in zip(rows, LISTS):
-        u = [node(table, f"u{k}", row) for k in range(8)]
-        levels = {"winner": u[winner], "loser": max(value for k, value in enumerate(u) if k != winner),
-                  "pin": node(table, f"in{winner}", row)}
+    for row, (name, winner) in zip(rows, LEVEL_LISTS):
+        u = [node(table, f"u{k}", row) for k in range(8)] + [node(table, "udark", row)]
+        levels = {"u": u, "winner": u[winner],
+                  "loser": max(value for k, value in enumerate(u) if k != winner)}
+        if winner != DARK_CELL:
+            levels["pin"] = node(table, f"in{winner}", row)
         for level in ("thr", "dhi", "dlo"):
             levels[level] = node(table, level, row)
         if name in ("upper", "lower"):
             levels["upper"] = max(node(table, f"ua{k}", row) for k in range(8))
             levels["lower"] = max(node(table, f"ub{k}", row) for k in range(1, 8))
+        if name in dict(OVER_RANGE_LISTS):
+            levels["supply"] = -column(table, "i(vdd)")[row]
         found[name] = levels
     return found
+
+
+def decision(u, thr):
+    """Code and valid that the comparators and the logic give for levels u (u0 to u7, udark)."""
+    high = [k for k in range(8) if u[k] > thr]
+    valid = len(high) == 1 and u[DARK_CELL] <= thr
+    return (high[0] if valid else None), valid
 
 
 def levels(table):
@@ -114,6 +136,24 @@ def levels(table):
             lower_match.append(abs(row["lower"] - row["loser"]))
         print(f"{name}: winner u{winner} {row['winner']:.4f} V, highest loser {row['loser']:.4f} V, "
               f"thr {row['thr']:.4f} V, dhi {row['dhi']:.4f} V, dlo {row['dlo']:.4f} V")
+
+    # dark flag: the dark cell above thr holds valid low, and below thr it leaves a dim winner valid
+    flags = {name: held[name]["u"][DARK_CELL] - held[name]["thr"] for name, _ in DARK_LISTS}
+    flags["dim"] = held["dim"]["thr"] - held["dim"]["u"][DARK_CELL]
+    for name in ("dark", "quarter", "dim"):
+        row = held[name]
+        code, valid = decision(row["u"], row["thr"])
+        brightest = max(row["u"][:8])
+        print(f"{name}: dark cell {row['u'][DARK_CELL]:.4f} V, brightest input {brightest:.4f} V, "
+              f"thr {row['thr']:.4f} V, flag margin {1000 * flags[name]:.1f} mV, valid {int(valid)}")
+
+    for name, winner in OVER_RANGE_LISTS:
+        row = held[name]
+        code, valid = decision(row["u"], row["thr"])
+        print(f"{name}: code {code if valid else '-'}, valid {int(valid)}, winner margin "
+              f"{1000 * (row['winner'] - row['thr']):.1f} mV, loser margin {1000 * (row['thr'] - row['loser']):.1f} mV, "
+              f"pin headroom {1000 * (row['pin'] - row['winner']):.1f} mV, supply {1e6 * row['supply']:.3f} uA")
+
     figures["winner_margin_mv"] = 1000 * min(winner_margins)
     figures["loser_margin_mv"] = 1000 * min(loser_margins)
     figures["dhi_error_mv"] = 1000 * max(dhi_errors)
@@ -121,6 +161,8 @@ def levels(table):
     figures["upper_match_mv"] = 1000 * max(upper_match)
     figures["lower_match_mv"] = 1000 * max(lower_match)
     figures["pin_headroom_mv"] = 1000 * min(headroom)
+    figures["dark_margin_mv"] = 1000 * min(flags["dark"], flags["dim"])
+    figures["quarter_margin_mv"] = 1000 * flags["quarter"]
     return figures
 
 
@@ -153,7 +195,7 @@ def sample(times, values, when):
 
 
 def segments(times, marker, shortest_s=1e-6):
-    """Spans of constant expected code, from the bench's marker waveform.
+    """Spans of constant expected code, from the bench's marker waveform; NO_CODE expects valid low.
 
     The marker ramps between codes, so spans shorter than shortest_s are the ramp and are dropped.
     """
@@ -164,11 +206,11 @@ def segments(times, marker, shortest_s=1e-6):
             spans.append((start, t, code))
             start, code = t, round(value)
     spans.append((start, times[-1], code))
-    return [span for span in spans if 0 <= span[2] <= 7 and span[1] - span[0] >= shortest_s]
+    return [span for span in spans if 0 <= span[2] <= POWER_DOWN and span[1] - span[0] >= shortest_s]
 
 
 def named_spans(table):
-    """Spans of the dark step and the three lists, as (start, end, name, winner)."""
+    """Spans of the sequence, as (start, end, name, winner)."""
     spans = segments(column(table, "time"), node(table, "expect"))
     if len(spans) != len(SEQUENCE):
         raise MeasureError(f"marker gives {len(spans)} lists, expected {len(SEQUENCE)}")
@@ -183,25 +225,28 @@ def named_spans(table):
 def lists(table, vdd, hold_s=1e-6, before_s=10e-9):
     times = column(table, "time")
     clk = node(table, "clk")
-    marker = node(table, "expect")
     code = [node(table, f"code{bit}") for bit in range(3)]
     valid = node(table, "valid")
-    u = [node(table, f"u{k}") for k in range(8)]
+    u = [node(table, f"u{k}") for k in range(8)] + [node(table, "udark")]
     thr = node(table, "thr")
     half = vdd / 2
     falls = crossings(times, clk, half, rising=False)
     rises = crossings(times, clk, half, rising=True)
     if not falls or not rises:
         raise MeasureError("the clock never crosses half the supply")
-    spans = segments(times, marker)
-    if len(spans) != len(SEQUENCE):
-        raise MeasureError(f"marker gives {len(spans)} lists, expected {len(SEQUENCE)}")
+    spans = named_spans(table)
+
+    def levels_at(t):
+        rise = max((r for r in rises if r < t), default=None)
+        if rise is None:
+            raise MeasureError(f"no rising edge before the strobe at {t * 1e6:.2f} us")
+        return rise, [sample(times, line, rise - before_s) - sample(times, thr, rise - before_s) for line in u]
 
     figures = {"correct_lists": 0}
     settle_times = []
     winner_margin, loser_margin, kickback = math.inf, math.inf, 0.0
-    print("strobe  time_us  list  code  valid  ok  u-thr_mV (u0..u7)")
-    for number, (start, end, expected) in enumerate(spans):
+    print("strobe  time_us  list  code  valid  ok  u-thr_mV (u0..u7, udark)")
+    for number, (start, end, name, expected) in enumerate(spans):
         strobes = [t for t in falls if start < t and t + hold_s < end]
         if not strobes:
             raise MeasureError(f"list {number} holds no strobe")
@@ -210,38 +255,100 @@ def lists(table, vdd, hold_s=1e-6, before_s=10e-9):
             bits = [sample(times, line, t + hold_s) > half for line in code]
             value = bits[0] + 2 * bits[1] + 4 * bits[2]
             is_valid = sample(times, valid, t + hold_s) > half
-            good.append(is_valid and value == expected)
-            rise = max((r for r in rises if r < t), default=None)
-            if rise is None:
-                raise MeasureError(f"no rising edge before the strobe at {t * 1e6:.2f} us")
-            levels = [sample(times, line, rise - before_s) - sample(times, thr, rise - before_s) for line in u]
+            good.append(not is_valid if expected == NO_CODE else is_valid and value == expected)
+            _, levels = levels_at(t)
             print(f"{len(good):6d} {t * 1e6:8.2f} {number:5d} {value:5d} {int(is_valid):6d} {int(good[-1]):3d}  "
                   + " ".join(f"{1000 * level:7.1f}" for level in levels))
         first = len(good)
         while first > 0 and good[first - 1]:
             first -= 1
-        if first == len(good):
+        settle = None if first == len(good) else strobes[first] + hold_s - start
+        if name in LISTED:
+            print(f"listed step, {name}: " + ("not settled by its end" if settle is None else
+                                              f"settled after {1e6 * settle:.1f} us") + ", judged by no row")
+            continue
+        if settle is None:
             print(f"list {number}: not settled by its end")
             continue
-        settle = strobes[first] + hold_s - start
         settle_times.append(settle)
         if settle * 1e6 <= SETTLE_LIMIT_US:
             figures["correct_lists"] += 1
         for t in strobes[first:]:
-            rise = max(r for r in rises if r < t)
-            levels = [sample(times, line, rise - before_s) - sample(times, thr, rise - before_s) for line in u]
+            rise, levels = levels_at(t)
             winner_margin = min(winner_margin, levels[expected])
             loser_margin = min(loser_margin, -max(v for k, v in enumerate(levels) if k != expected))
             window = [k for k, t_k in enumerate(times) if rise <= t_k <= rise + hold_s]
             for line in u:
                 rest = sample(times, line, rise - before_s)
                 kickback = max([kickback] + [abs(line[k] - rest) for k in window])
-    if len(settle_times) == len(spans):
+    if len(settle_times) == len(spans) - len(LISTED):
         figures["settle_us"] = 1e6 * max(settle_times)
     if math.isfinite(winner_margin):
         figures["strobe_winner_margin_mv"] = 1000 * winner_margin
         figures["strobe_loser_margin_mv"] = 1000 * loser_margin
         figures["kickback_mv"] = 1000 * kickback
+    return figures
+
+
+# wake-up
+
+def wake(table, vdd, hold_s=1e-6):
+    """Time from each supply ramp or rise of pd_n to the strobe from which code and valid stay right."""
+    times = column(table, "time")
+    clk = node(table, "clk")
+    code = [node(table, f"code{bit}") for bit in range(3)]
+    valid = node(table, "valid")
+    join = node(table, "xdut.xcore.xbias.join")
+    half = vdd / 2
+    falls = crossings(times, clk, half, rising=False)
+    spans = segments(times, node(table, "expect"))
+    if len(spans) != len(WAKES):
+        raise MeasureError(f"marker gives {len(spans)} spans, expected {len(WAKES)}")
+
+    settle, boost, errors = {"ramp": [], "pd_n": []}, [], 0
+    for (start, end, expected), (name, winner, event) in zip(spans, WAKES):
+        if expected != winner:
+            raise MeasureError(f"the {name} span expects {expected}, expected {winner}")
+        strobes = [t for t in falls if start < t and t + hold_s < end]
+        if not strobes:
+            raise MeasureError(f"the {name} span holds no strobe")
+        good, wrong = [], 0
+        for t in strobes:
+            bits = [sample(times, line, t + hold_s) > half for line in code]
+            value = bits[0] + 2 * bits[1] + 4 * bits[2]
+            is_valid = sample(times, valid, t + hold_s) > half
+            if expected == POWER_DOWN:
+                good.append(not is_valid and value == 0)
+            elif expected == NO_CODE:
+                good.append(not is_valid)
+            else:
+                good.append(is_valid and value == expected)
+                wrong += is_valid and value != expected
+        if expected == POWER_DOWN:
+            errors += good.count(False)
+            print(f"{name}: {len(good)} strobes, {good.count(False)} with code or valid high")
+            continue
+        first = len(good)
+        while first > 0 and good[first - 1]:
+            first -= 1
+        ended = crossings(times[:], join, half, rising=True)
+        ended = [t for t in ended if start <= t < end]
+        boost_us = 1e6 * (ended[0] - start) if ended else None
+        if ended:
+            boost.append(boost_us)
+        if first == len(good):
+            print(f"{name}: not settled by its end")
+            continue
+        settle[event].append(strobes[first] + hold_s - start)
+        print(f"{name}: right from {1e6 * (strobes[first] + hold_s - start):.1f} us, boost ended "
+              + ("never" if boost_us is None else f"at {boost_us:.1f} us") + f", {wrong} wrong valid codes before")
+    figures = {"powerdown_errors": errors}
+    wakes = [name for name, _, event in WAKES if event]
+    if len(boost) == len(wakes):
+        figures["boost_end_us"] = max(boost)
+    for event, figure in (("ramp", "wake_ramp_us"), ("pd_n", "wake_us")):
+        if len(settle[event]) == sum(1 for _, _, e in WAKES if e == event):
+            figures[figure] = 1e6 * max(settle[event])
     return figures
 
 
@@ -391,7 +498,7 @@ def yield_lists(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("levels", "lists"))
+    parser.add_argument("bench", choices=("levels", "lists", "wake"))
     parser.add_argument("table", nargs="?", help="default: BENCH.dat in $SIGNOFF_DIR")
     parser.add_argument("--vdd", type=float, default=None, help="default: $SIGNOFF_VDD")
     args = parser.parse_args(argv)
@@ -407,8 +514,8 @@ def main(argv=None):
             figures = levels(table)
         else:
             if args.vdd is None:
-                raise MeasureError("--vdd is needed for the lists bench")
-            figures = lists(table, args.vdd)
+                raise MeasureError(f"--vdd is needed for the {args.bench} bench")
+            figures = (lists if args.bench == "lists" else wake)(table, args.vdd)
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 1
