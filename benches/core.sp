@@ -5,6 +5,8 @@ wta_array core alone, the three arrays on one list
 * the levels are read at the end of a power-up transient, which needs no operating point and
 * fails if a winner loop still rings
 .param iwin = 10n ilose = 9n iunit = 25n itail = {iunit}
+* the dark cell's half of the 1 nA reference and its 0.1 nA pedestal
+.param idark = 0.6n
 
 * every ideal current ramps with the supply: at t = 0 the cascodes leave a u node no path, and a
 * fixed input charges it to kilovolts, which the run cannot discharge
@@ -19,6 +21,7 @@ Im4 vdd u4 pwl(0 0 10u {ilose})
 Im5 vdd u5 pwl(0 0 10u {ilose})
 Im6 vdd u6 pwl(0 0 10u {ilose})
 Im7 vdd u7 pwl(0 0 10u {ilose})
+Imdark vdd udark pwl(0 0 10u {idark})
 Ia0 vdd ua0 pwl(0 0 10u {ilose})
 Ia1 vdd ua1 pwl(0 0 10u {ilose})
 Ia2 vdd ua2 pwl(0 0 10u {iwin})
@@ -45,6 +48,7 @@ Cu4 u4 0 20f
 Cu5 u5 0 20f
 Cu6 u6 0 20f
 Cu7 u7 0 20f
+Cudark udark 0 20f
 Cua0 ua0 0 20f
 Cua1 ua1 0 20f
 Cua2 ua2 0 20f
@@ -72,10 +76,10 @@ Icn vdd vcn pwl(0 0 10u {iunit/4})
 XJ1 vcn vcn vxn 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XJ0 vxn vxn 0 0 sky130_fd_pr__nfet_01v8 w=15 l=8.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-Xdut u0 u1 u2 u3 u4 u5 u6 u7 vc ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 vca ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 vcb vcn vdd 0 wta_array
+Xdut u0 u1 u2 u3 u4 u5 u6 u7 udark vc ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 vca ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 vcb vcn vdd 0 wta_array
 
 .save v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7) v(ua0) v(ua1) v(ua2) v(ua3) v(ua4) v(ua5) v(ua6) v(ua7)
-+ v(ub0) v(ub1) v(ub2) v(ub3) v(ub4) v(ub5) v(ub6) v(ub7) v(vc) v(vca) v(vcb)
++ v(ub0) v(ub1) v(ub2) v(ub3) v(ub4) v(ub5) v(ub6) v(ub7) v(udark) v(vc) v(vca) v(vcb)
 
 * gear integration: trapezoidal steps rang the loser nodes at half the step rate (a 0.2 us period) at ss,
 * a numerical ringing of nodes driven by ideal sources; the winner loops' own ringing is for the winner bench
@@ -113,12 +117,15 @@ end
 
 let winner_match = abs(u_high - ua_high) * 1000
 let loser_match = abs(u_loser - ub_loser) * 1000
+let dark = v(udark)
+let dark_level = dark[length(dark) - 1]
 let core_match = winner_match
 if loser_match > winner_match
   let core_match = loser_match
 end
 echo "main_winner_v = $&u_high"
 echo "main_loser_v = $&u_loser"
+echo "main_dark_v = $&dark_level"
 echo "winner_match_mv = $&winner_match"
 echo "loser_match_mv = $&loser_match"
 echo "core_match_mv = $&core_match"

@@ -13,14 +13,16 @@ T_W, T_L = T_SIZE
 K_W, K_L = CASCODE_SIZE
 S_W, S_L = STAR_SIZE
 D_W, D_L = DIODE_SIZE
-CAPS = {"m": MAIN_CAP, "a": REPLICA_CAP, "b": REPLICA_CAP}
+CAPS = {"m": MAIN_CAP, "k": MAIN_CAP, "a": REPLICA_CAP, "b": REPLICA_CAP}
 SD = 0.6
 
-# placement, one letter a cell: main (m), replica a (a), replica b (b), dummy (d)
+# placement, one letter a cell: main (m), replica a (a), replica b (b), dark (k), dummy (d)
 # row 1 holds the letters of row 0 in reverse order. Every array then has four cells in each
 # row and its centroid at the array centre, and a linear gradient moves the three arrays alike.
 # The cells are translated copies and are never mirrored.
-ROWS = ["dmabmabmabmabd", "dbambambambamd"]
+# The dark cell is a main cell outside the pattern, at the end of row 0 with a dummy beyond it. It
+# carries half of iref, and any lit winner leads it by a factor of two, so it needs no matching.
+ROWS = ["dmabmabmabmabkd", "dbambambambamdd"]
 GROUPS = [0, 4]
 
 # horizontal bands, from the row origin
@@ -74,7 +76,7 @@ LAYERS = {
 PINS = {"met1": (68, 16), "met2": (69, 16)}
 TEXTS = {"met1": (68, 5), "met2": (69, 5)}
 CUTS = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17), "via2": (0.2, 0.2), "via3": (0.2, 0.2)}
-ARRAYS = {"m": ("u", "vc"), "a": ("ua", "vca"), "b": ("ub", "vcb")}
+ARRAYS = {"m": ("u", "vc"), "a": ("ua", "vca"), "b": ("ub", "vcb"), "k": ("udark", "vc")}
 
 if DIODE_FINGERS % 2:
     sys.exit(f"wta_array.py: {DIODE_FINGERS} diode fingers cannot be split into mirrored units")
@@ -263,7 +265,9 @@ for row, (pattern, group) in enumerate(zip(ROWS, GROUPS)):
     counts = {"m": 0, "a": 0, "b": 0}
     for i, kind in enumerate(pattern):
         u_net, c_net = "", "vss"
-        if kind in ARRAYS:
+        if kind == "k":
+            u_net, c_net = ARRAYS[kind]
+        elif kind in ARRAYS:
             prefix, c_net = ARRAYS[kind]
             u_net = f"{prefix}{group + counts[kind]}"
             counts[kind] += 1
@@ -274,7 +278,8 @@ for row, (pattern, group) in enumerate(zip(ROWS, GROUPS)):
     # vdd rail and buses
     rect("met1", CONNECTOR_X["vdd"] - CONNECTOR_W / 2, oy + RAIL_VDD[0], x_end, oy + RAIL_VDD[1])
     for net, band in BUS.items():
-        reach = active[-1] * PITCH_X + (K_G0 + K_L / 2 if net == "vcn" else T_X1 / 2) + 0.3
+        last = max(i for i in active if net == "vcn" or ARRAYS[pattern[i]][1] == net)
+        reach = last * PITCH_X + (K_G0 + K_L / 2 if net == "vcn" else T_X1 / 2) + 0.3
         rect("met2", CONNECTOR_X[net] - CONNECTOR_W / 2, oy + band[0], reach, oy + band[1])
 
     # drops to the connectors
@@ -288,8 +293,9 @@ for row, (pattern, group) in enumerate(zip(ROWS, GROUPS)):
 # a third tap row above the top t* devices, for latch-up spacing
 vss_band(len(ROWS) * PITCH_Y, x_end)
 
-# diode row, centred on the cell columns; sources reach up to row 0's tap row
-centre = ((len(ROWS[0]) - 1) * PITCH_X + T_X1) / 2
+# diode row, centred on the pattern's columns; sources reach up to row 0's tap row
+pattern_columns = [i for i, kind in enumerate(ROWS[0]) if kind in "mab"]
+centre = ((pattern_columns[0] + pattern_columns[-1]) * PITCH_X + T_X1) / 2
 pitch = max(PITCH_X, D_WIDTH + 1.0)
 units = [centre + (n - (len(D_PATTERN) - 1) / 2) * pitch - D_WIDTH / 2 for n in range(len(D_PATTERN))]
 reach = {}
