@@ -28,6 +28,7 @@ unit:
 
 test: rtl layout check-netlists unit
 	signoff run signoff/wta_array.toml
+	signoff run signoff/replica_sources.toml
 	signoff run $(CONFIG)
 
 crossings: rtl layout
