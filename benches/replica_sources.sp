@@ -1,8 +1,8 @@
 replica sources alone, excess of each replica's 10-unit input over its 9-unit inputs
 * vref comes from a 1 nA reference into one unit, as bias's iref diode XR0 gives it
-* every output is held at 1.19 V through an ammeter: the input cascodes put the replica pins at 1.195 V
-* (10 nA input) and 1.186 V (9 nA inputs) in the schematic replica bench of the whole block at tt
-.param vpin = 1.19
+* every output is held at vpin through an ammeter, a parameter of each corner: the level at which the input
+* cascodes hold the replica pins in the whole block's replica bench on the schematic (1.195 V at the 10 nA
+* input and 1.186 V at the 9 nA inputs at tt, 1.292 and 1.283 V at ss, 1.069 and 1.061 V at ff)
 
 Vdd vdd 0 {vdd}
 Iref vdd vref 1n
