@@ -14,8 +14,8 @@ Iref vpix iref 1n
 
 * list select: 0 upper (winner 2), 1 lower (winner 5), 2 permuted (winner 3), 3 dim (winner 6),
 * 4 dark and 5 quarter (the dark cell wins), 6 and 7 over range (20 and 50 nA on in2)
-* the upper list is held for 3 ms after the power-up, about ten time constants of the reference line
-* once its boost has ended
+* the upper list is held for 3 ms after the power-up; the reference line's boost ends within about
+* 0.3 ms and leaves vref within about a millivolt, which the 1 nA diode removes with a 2 ms time constant
 Vsel sel 0 pwl(0 0 3.0m 0 3.001m 1 3.600m 1 3.601m 2 4.200m 2 4.201m 3 4.800m 3 4.801m 4 5.400m 4 5.401m 5 6.000m 5 6.001m 6 6.600m 6 6.601m 7)
 B0 vpix in0 I = v(sel) < 0.5 ? 9n : v(sel) < 1.5 ? 9n : v(sel) < 2.5 ? 4n : v(sel) < 3.5 ? 0 : v(sel) < 4.5 ? 0 : v(sel) < 5.5 ? 0 : v(sel) < 6.5 ? 9n : 9n
 B1 vpix in1 I = v(sel) < 0.5 ? 9n : v(sel) < 1.5 ? 9n : v(sel) < 2.5 ? 1n : v(sel) < 3.5 ? 0 : v(sel) < 4.5 ? 0 : v(sel) < 5.5 ? 0 : v(sel) < 6.5 ? 9n : 9n

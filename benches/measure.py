@@ -18,9 +18,8 @@ SEQUENCE = (("dark step", 1),) + LISTS[:3] + (("all dark", NO_CODE), ("in3 above
                                               ("half-unit winner", 6))
 LISTED = ("in3 above in2", "in3 below in2", "half-unit winner")
 POWER_DOWN = 9
-WAKES = (("dark ramp", NO_CODE, "ramp"), ("dim ramp", 6, "ramp"), ("upper ramp", 2, "ramp"),
-         ("power-down", POWER_DOWN, None), ("dim wake", 6, "pd_n"), ("power-down", POWER_DOWN, None),
-         ("upper wake", 2, "pd_n"))
+WAKES = (("upper ramp", 2, "ramp"), ("dim ramp", 6, "ramp"), ("power-down", POWER_DOWN, None),
+         ("upper wake", 2, "pd_n"), ("power-down", POWER_DOWN, None), ("dim wake", 6, "pd_n"))
 SETTLE_LIMIT_US = 200.0
 
 
@@ -264,8 +263,9 @@ def lists(table, vdd, hold_s=1e-6, before_s=10e-9):
             first -= 1
         settle = None if first == len(good) else strobes[first] + hold_s - start
         if name in LISTED:
+            state = f"code {value} with valid {int(is_valid)} at its last strobe"
             print(f"listed step, {name}: " + ("not settled by its end" if settle is None else
-                                              f"settled after {1e6 * settle:.1f} us") + ", judged by no row")
+                                              f"settled after {1e6 * settle:.1f} us") + f", {state}, judged by no row")
             continue
         if settle is None:
             print(f"list {number}: not settled by its end")
@@ -273,6 +273,9 @@ def lists(table, vdd, hold_s=1e-6, before_s=10e-9):
         settle_times.append(settle)
         if settle * 1e6 <= SETTLE_LIMIT_US:
             figures["correct_lists"] += 1
+        if expected == NO_CODE:
+            # a dark frame is right while the dark cell or no input is above thr, so it has no margins
+            continue
         for t in strobes[first:]:
             rise, levels = levels_at(t)
             winner_margin = min(winner_margin, levels[expected])

@@ -1,20 +1,20 @@
-wta8 supply current in power-down, with the clock running and the pixels lit
+wta8 power-up with every input dark, then power-down with the pixels lit and the clock running
 .include $ROOT/circuits/wta8.spice
 
-* the block's own rail; pixel and reference currents come from their own
-Vdd vdd 0 {vdd}
-Vpix vpix 0 {vdd}
+* the block's own rail ramped from zero; pixel and reference currents come from their own
+Vdd vdd 0 pwl(0 0 10u {vdd})
+Vpix vpix 0 pwl(0 0 10u {vdd})
 Iref vpix iref 1n
 
-* upper list
-I0 vpix in0 9n
-I1 vpix in1 9n
-I2 vpix in2 10n
-I3 vpix in3 9n
-I4 vpix in4 9n
-I5 vpix in5 9n
-I6 vpix in6 9n
-I7 vpix in7 9n
+* every input dark through the power-up, then the upper list from 0.6 ms
+I0 vpix in0 pwl(0 0 600u 0 600.01u 9n)
+I1 vpix in1 pwl(0 0 600u 0 600.01u 9n)
+I2 vpix in2 pwl(0 0 600u 0 600.01u 10n)
+I3 vpix in3 pwl(0 0 600u 0 600.01u 9n)
+I4 vpix in4 pwl(0 0 600u 0 600.01u 9n)
+I5 vpix in5 pwl(0 0 600u 0 600.01u 9n)
+I6 vpix in6 pwl(0 0 600u 0 600.01u 9n)
+I7 vpix in7 pwl(0 0 600u 0 600.01u 9n)
 Cp0 in0 0 200f
 Cp1 in1 0 200f
 Cp2 in2 0 200f
@@ -24,10 +24,10 @@ Cp5 in5 0 200f
 Cp6 in6 0 200f
 Cp7 in7 0 200f
 
-* pd_n held low by its driver; the clock keeps running
-Vpd pdin 0 0
+* pd_n follows the supply and falls at 0.6 ms; the clock runs from then on
+Vpd pdin 0 pwl(0 0 10u {vdd} 600u {vdd} 600.01u 0)
 Rpd pdin pd_n 1k
-Vclk clkin 0 pulse(0 {vdd} 3u 10n 10n 4.99u 10u)
+Vclk clkin 0 pulse(0 {vdd} 603u 10n 10n 4.99u 10u)
 Rclk clkin clk 1k
 
 * analog core and comparators
@@ -52,13 +52,24 @@ Cu7 u7 0 20f
 Cudark udark 0 20f
 
 .control
-save i(Vdd) v(u2) v(thr) v(dhi) v(dlo) v(in2) v(xdut.vref) v(xdut.vbp) v(xdut.vc)
-tran 20n 200u 0 0.5u
+save i(Vdd) v(u2) v(udark) v(thr) v(in2) v(xdut.xbias.join)
+tran 20n 900u 0 2u
+
+* the dark power-up: the boost must end, and the dark cell must hold valid low
+meas tran boost_end when v(xdut.xbias.join)=0.8 rise=1
+meas tran dark_level find v(udark) at=590u
+meas tran thr_level find v(thr) at=590u
+let dark_boost_us = boost_end * 1e6
+let dark_start_mv = (dark_level - thr_level) * 1e3
+echo "dark_boost_us = $&dark_boost_us"
+echo "dark_start_mv = $&dark_start_mv"
+
+* power-down from 0.6 ms
 let total = -i(Vdd)
-meas tran supply avg total from=100u to=200u
-meas tran u_max max v(u2) from=100u to=200u
-meas tran thr_max max v(thr) from=100u to=200u
-meas tran pin_min min v(in2) from=100u to=200u
+meas tran supply avg total from=800u to=900u
+meas tran u_max max v(u2) from=800u to=900u
+meas tran thr_max max v(thr) from=800u to=900u
+meas tran pin_min min v(in2) from=800u to=900u
 let powerdown_na = supply * 1e9
 let powerdown_u_mv = u_max * 1e3
 let powerdown_thr_mv = thr_max * 1e3
