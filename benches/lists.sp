@@ -2,6 +2,9 @@ wta8 lists, reset then the dark step, the upper, lower and permuted lists, a dar
 .include $ROOT/circuits/wta8.spice
 .include $ROOT/circuits/logic.spice
 
+* the boost latch in bias has two solutions at an operating point; start it on the settled one
+.nodeset v(xdut.xcore.xbias.join)={vdd} v(xdut.xcore.xbias.wake)=0 v(xdut.xcore.xbias.en)=0 v(xdut.xcore.xbias.det)={vdd}
+
 * supplies; pixel and reference currents come from their own rail
 Vdd vdd 0 {vdd}
 Vpix vpix 0 {vdd}

@@ -295,60 +295,55 @@ def lists(table, vdd, hold_s=1e-6, before_s=10e-9):
 
 # wake-up
 
-def wake(table, vdd, hold_s=1e-6):
-    """Time from each supply ramp or rise of pd_n to the strobe from which code and valid stay right."""
+def wake(table, vdd, before_s=10e-9):
+    """Time from each supply ramp or rise of pd_n to the strobe from which the decision stays right.
+
+    Each decision is taken from u and thr just before a rising edge of the bench's strobe node, as the
+    comparators and the logic would give it.
+    """
     times = column(table, "time")
-    clk = node(table, "clk")
-    code = [node(table, f"code{bit}") for bit in range(3)]
-    valid = node(table, "valid")
-    join = node(table, "xdut.xcore.xbias.join")
+    u = [node(table, f"u{k}") for k in range(8)] + [node(table, "udark")]
+    thr = node(table, "thr")
+    join = node(table, "xdut.xbias.join")
     half = vdd / 2
-    falls = crossings(times, clk, half, rising=False)
+    rises = crossings(times, node(table, "clk"), half, rising=True)
     spans = segments(times, node(table, "expect"))
     if len(spans) != len(WAKES):
         raise MeasureError(f"marker gives {len(spans)} spans, expected {len(WAKES)}")
 
-    settle, boost, errors = {"ramp": [], "pd_n": []}, [], 0
+    settle, boost = {"ramp": [], "pd_n": []}, []
     for (start, end, expected), (name, winner, event) in zip(spans, WAKES):
         if expected != winner:
             raise MeasureError(f"the {name} span expects {expected}, expected {winner}")
-        strobes = [t for t in falls if start < t and t + hold_s < end]
+        if event is None:
+            continue
+        strobes = [t for t in rises if start < t - before_s and t < end]
         if not strobes:
             raise MeasureError(f"the {name} span holds no strobe")
         good, wrong = [], 0
         for t in strobes:
-            bits = [sample(times, line, t + hold_s) > half for line in code]
-            value = bits[0] + 2 * bits[1] + 4 * bits[2]
-            is_valid = sample(times, valid, t + hold_s) > half
-            if expected == POWER_DOWN:
-                good.append(not is_valid and value == 0)
-            elif expected == NO_CODE:
-                good.append(not is_valid)
+            code, valid = decision([sample(times, line, t - before_s) for line in u], sample(times, thr, t - before_s))
+            if expected == NO_CODE:
+                good.append(not valid)
             else:
-                good.append(is_valid and value == expected)
-                wrong += is_valid and value != expected
-        if expected == POWER_DOWN:
-            errors += good.count(False)
-            print(f"{name}: {len(good)} strobes, {good.count(False)} with code or valid high")
-            continue
+                good.append(valid and code == expected)
+                wrong += valid and code != expected
+        ended = [t for t in crossings(times, join, half, rising=True) if start <= t < end]
+        if ended:
+            boost.append(ended[0] - start)
         first = len(good)
         while first > 0 and good[first - 1]:
             first -= 1
-        ended = crossings(times[:], join, half, rising=True)
-        ended = [t for t in ended if start <= t < end]
-        boost_us = 1e6 * (ended[0] - start) if ended else None
-        if ended:
-            boost.append(boost_us)
+        boost_text = f"boost ended at {1e6 * (ended[0] - start):.1f} us" if ended else "boost never ended"
         if first == len(good):
-            print(f"{name}: not settled by its end")
+            print(f"{name}: not settled by its end, {boost_text}")
             continue
-        settle[event].append(strobes[first] + hold_s - start)
-        print(f"{name}: right from {1e6 * (strobes[first] + hold_s - start):.1f} us, boost ended "
-              + ("never" if boost_us is None else f"at {boost_us:.1f} us") + f", {wrong} wrong valid codes before")
-    figures = {"powerdown_errors": errors}
-    wakes = [name for name, _, event in WAKES if event]
-    if len(boost) == len(wakes):
-        figures["boost_end_us"] = max(boost)
+        settle[event].append(strobes[first] - start)
+        print(f"{name}: right from the strobe at {1e6 * (strobes[first] - start):.1f} us, {boost_text}, "
+              f"{wrong} wrong valid codes before")
+    figures = {}
+    if len(boost) == sum(1 for _, _, event in WAKES if event):
+        figures["boost_end_us"] = 1e6 * max(boost)
     for event, figure in (("ramp", "wake_ramp_us"), ("pd_n", "wake_us")):
         if len(settle[event]) == sum(1 for _, _, e in WAKES if e == event):
             figures[figure] = 1e6 * max(settle[event])

@@ -210,6 +210,12 @@ def header(env):
     return f".include {env['header']}\n.include {env['netlist']}\n"
 
 
+# an operating point has two solutions for the boost latch in bias; these start it on the settled one, with
+# the boost ended and iref joined to vref
+def boost_done(vdd):
+    return f".nodeset v(xbias.join)={vdd} v(xbias.wake)=0 v(xbias.en)=0 v(xbias.det)={vdd}"
+
+
 def device_deck(env, vdd):
     """Cell 0 of the main array and its damping diode, the other cells dark."""
     return f"""* T, cascode, T* and diode of the main array
@@ -256,17 +262,19 @@ def bias_deck(env, vdd, common, dark=True):
     # the dark reference runs with pd low, its udark held where a main u node is
     reference = ""
     if dark:
-        reference = "Xdark iref vcas vped 0 udark vdd 0 dark_reference\nVudark udark 0 0.5\n"
+        reference = "Xdark vref vcas vped 0 udark vdd 0 dark_reference\nVudark udark 0 0.5\n"
         names.append("i(Vudark)")
     return f"""* pin currents, cascode gate and fixed tails with the array nodes held
 {header(env)}
 Vdd vdd 0 {vdd}
 Iref vdd iref 1n
-Xbias iref vbp vbn vcas vcn vped vc vca vcb vdd 0 bias
-Xin p0 p1 p2 p3 p4 p5 p6 p7 u0 u1 u2 u3 u4 u5 u6 u7 vcas vped vdd inputs
-Xina pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 vcas vped vdd inputs
-Xinb pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 vcas vped vdd inputs
-Xrs iref pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 vdd 0 replica_sources
+Vpd pd_n 0 {vdd}
+{boost_done(vdd)}
+Xbias iref vref vbp vbn vcas vcn vped vc vca vcb pd_n pd vdd 0 bias
+Xin p0 p1 p2 p3 p4 p5 p6 p7 u0 u1 u2 u3 u4 u5 u6 u7 vcas vped pd vdd 0 inputs
+Xina pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 vcas vped pd vdd 0 inputs
+Xinb pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 vcas vped pd vdd 0 inputs
+Xrs vref pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 vdd 0 replica_sources
 {reference}Vvc vc 0 {common[0]}
 Vvca vca 0 {common[0]}
 Vvcb vcb 0 {common[0]}
@@ -295,7 +303,9 @@ def path_deck(env, vdd, upper, lower):
 {header(env)}
 Vdd vdd 0 {vdd}
 Iref vdd iref 1n
-Xbias iref vbp vbn vcas vcn vped vc vca vcb vdd 0 bias
+Vpd pd_n 0 {vdd}
+{boost_done(vdd)}
+Xbias iref vref vbp vbn vcas vcn vped vc vca vcb pd_n pd vdd 0 bias
 Vvc vc 0 0.4
 Vvca vca 0 0.4
 Vvcb vcb 0 0.4
@@ -303,10 +313,10 @@ Vhi ua0 0 {upper[0]}
 {losers}
 Vlo lo 0 {lower[0]}
 {lower_inputs}
-Xshhi ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 dhi shhi shfbhi vbn vdd 0 shifter
-Xfhi shhi shfbhi dhi vbp vbn vdd 0 follower
-Xmaxlo ub1 ub2 ub3 ub4 ub5 ub6 ub7 maxlo maxlo vbp vbn vdd 0 lower_max
-Xflo maxlo dlo dlo vbp vbn vdd 0 follower
+Xshhi ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 dhi shhi shfbhi vbn pd vdd 0 shifter
+Xfhi shhi shfbhi dhi vbp vbn pd vdd 0 follower
+Xmaxlo ub1 ub2 ub3 ub4 ub5 ub6 ub7 maxlo maxlo vbp vbn pd vdd 0 lower_max
+Xflo maxlo dlo dlo vbp vbn pd vdd 0 follower
 Xdiv dhi dlo thr 0 divider
 .control
 {chr(10).join(steps)}

@@ -1,6 +1,10 @@
 wta8 power-up with every input dark, then power-down with the pixels lit and the clock running
 .include $ROOT/circuits/wta8.spice
 
+* steps of at most 0.5 us: a longer step that failed at the end of the boost left dlo on a false state of
+* the poly resistor model
+.option reltol=1e-4
+
 * the block's own rail ramped from zero; pixel and reference currents come from their own
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vpix vpix 0 pwl(0 0 10u {vdd})
@@ -53,7 +57,7 @@ Cudark udark 0 20f
 
 .control
 save i(Vdd) v(u2) v(udark) v(thr) v(in2) v(xdut.xbias.join)
-tran 20n 900u 0 2u
+tran 20n 1200u 0 0.5u
 
 * the dark power-up: the boost must end, and the dark cell must hold valid low
 meas tran boost_end when v(xdut.xbias.join)=0.8 rise=1
@@ -66,10 +70,10 @@ echo "dark_start_mv = $&dark_start_mv"
 
 * power-down from 0.6 ms
 let total = -i(Vdd)
-meas tran supply avg total from=800u to=900u
-meas tran u_max max v(u2) from=800u to=900u
-meas tran thr_max max v(thr) from=800u to=900u
-meas tran pin_min min v(in2) from=800u to=900u
+meas tran supply avg total from=1100u to=1200u
+meas tran u_max max v(u2) from=1100u to=1200u
+meas tran thr_max max v(thr) from=1100u to=1200u
+meas tran pin_min min v(in2) from=1100u to=1200u
 let powerdown_na = supply * 1e9
 let powerdown_u_mv = u_max * 1e3
 let powerdown_thr_mv = thr_max * 1e3
