@@ -15,7 +15,7 @@ all: lists
 
 lists: rtl layout
 	signoff sim $(CONFIG) lists --corner tt
-	@grep -E '^ *(strobe|[0-9]+ +[0-9.]+ +[0-9]+ |list )' $(LISTS_LOG)
+	@grep -E '^ *(strobe|[0-9]+ +[0-9.]+ +[0-9]+ |list |listed )' $(LISTS_LOG)
 
 netlists:
 	python3 scripts/netlists.py

@@ -612,6 +612,96 @@ ample headroom, and no change of the lower maximum was needed. lower_tracking_mi
 ff: the worst of 30 samples is 4.66, 4.65 and 4.81 mV against 10 mV (levels bench, clean-clone CI run of
 25 December 2026, extracted core).
 
+Dark flag
+---------
+
+With every input dark, the array still has a winner, and in all eight mismatch samples of the fourth review
+at ss and ff one dark pin ended above thr, so valid was high with a dark pixel's code. The main array now
+has a ninth cell, the dark cell, fed with half of iref (two iref units in series) through an input's cascode
+and pedestal, so it ties with a pixel at Δ/2. It wins while every input is below that, its u node goes to a
+ninth StrongARM, and the logic holds valid low while that comparator is high. A comparator on the common node
+against a bias copy of T at Δ/2 was not used, because a 1 nA winner and Δ/2 differ there by only
+n·U_T·ln 2, about 24 mV at tt, against the comparator's offset sigma of 11.8 mV, while the dark cell beside
+a 1 nA winner is a loser about 400 mV below thr.
+
+The dark cell adds one T gate to the main common node. Its level with every input dark is 0.80 V at tt and
+0.65 V at ff, 264 mV and 171 mV above thr, and it is 512 mV (tt) and 450 mV (ff) below thr beside the dim
+list's 1 nA winner (levels bench, schematic core, before the layout). In the lists bench a dark frame after
+the permuted list drops valid 148 µs after the step at tt: the old winner's pixel node keeps charging its u
+node, and valid falls once the dark cell rises above thr.
+
+Power-down
+----------
+
+pd_n low turns off every bias line, tail, amplifier and pedestal, and grounds every u node, common node, dhi,
+dlo and the followers' inner nodes, so no gate floats. The input cascodes' gate goes to ground, so the pins
+sink the pixel currents into the grounded u nodes at about 0.7 to 0.8 V and no pin is left to charge without
+bound. The comparators' clock inverter became a NAND of clk and pd_n, which holds every latch in reset. The
+iref diode keeps its own node in power-down and goes on sinking iref from the pin, which the reference, not
+vdd, supplies.
+
+The first power-down bench entered power-down after a power-up with a maximum step of 2 µs, and read 36 µA at
+tt: dlo had gone to -0.93 V at the end of the boost, 250 µs into the power-up, a false state of the poly
+resistor model like those under "False states after the cell rework", and the divider held it in
+power-down. With steps of at most 0.5 µs, which the bench now uses, dlo settles at 58 mV and the current in
+power-down is 3.8 nA at tt, 3.4 nA at ss and 4.9 nA at ff (powerdown bench, schematic core).
+
+Reference line boost
+--------------------
+
+The mirror gates on the reference line (about 100 pF, from the boost's slew) are charged by the 1 nA iref
+diode alone, which settles them with a time constant of about 2 ms. The iref diode now has a node of its
+own, and a switch joins it to the line. After power-up or power-down a latch (wake) opens the switch and
+turns on a five-transistor follower whose pfet pair compares the iref node with the line, one of its pair
+diode-connected on the line. Once a quarter of the tail has moved to the reference side, a node det falls,
+and a timer then ends the boost, which closes the switch. The follower's offset and the iref node's own
+settling are the error left at the join, and the diode removes it with the 2 ms time constant. Attempts,
+each a power-up of the levels bench's circuit at tt unless stated (schematic core):
+
+==============================================================  ==============================================
+Change                                                          Result
+==============================================================  ==============================================
+tail from a 10/1 um nfet on the iref node, five pfet units      tail 67 nA, the line 95 µs a time constant,
+                                                                joined at 350 µs 14.6 mV below iref
+tail bias 40/1 um, ten units, det from a 1/4 um nfet against   tail 540 nA, the line in 20 µs, but det never
+a 1/3 um pfet                                                   fell: the narrow devices' ratio was 0.62, not
+                                                                0.33, so the detector balanced with the pair
+det from a 1/8 um nfet against three tail units in series,      joined at 60 to 80 µs, 3.2 mV high at tt and
+1 pF on det                                                     13 mV high at ff, where det fell in 20 µs while
+                                                                the iref node still settled from the power-up
+a timer after det, one 0.42/20 um pfet into 0.25 pF             the timer took 15 µs (12 nA), joined at 40 µs
+                                                                at tt, 7 mV high
+a timer of four 0.42/20 um pfets in series into 0.5 pF          joined at 250 µs (tt) and 290 µs (ff), 0.7 and
+                                                                0.4 mV from the final level
+==============================================================  ==============================================
+
+With the last circuit, the boost ends 189 to 360 µs after a supply ramp or a rise of pd_n, and the first
+right decision comes 43 to 193 µs after it at tt, ss and ff (wake bench, schematic core). The operating
+point benches start the latch with the boost ended, because an operating point can rest on either state.
+
+Wake-up bench
+-------------
+
+The first wake-up bench ran the whole circuit with the cosimulated logic through two supply ramps and two
+power-downs at steps of 0.5 µs. At tt it took 17 min 42 s of CPU, and ngspice stopped on "time reversal in
+Icarus Shim VPI" at the pd_n edges, which voids the run. A second version with steps of 2 µs was stopped,
+because 2 µs steps left dlo on the false state above. The bench now runs the analog core with the
+comparators in reset as its load, and takes each decision from u and thr just before the strobe, as the
+comparators and the logic would. It takes about 3 minutes a corner. The logic's power-down behaviour (code
+and valid low) is checked by the logic bench with every combination of pd_n, rst_n and the dark flag.
+
+Faults after the replica sources were drawn
+-------------------------------------------
+
+Two planted faults built replica B's inputs from the wrong number of unit mirrors in
+circuits/replica_sources.spice. Once replica_sources was drawn and simulated from its layout in every
+whole-circuit row, a patch of its schematic no longer reached the simulation, and neither fault would have
+been caught. The first became a top-level wiring slip, replica B's first two source outputs crossed at its
+cascodes (lower_match). The fault that the model must see is now the dark reference built from one whole
+unit, which the model bench reads from the dark reference's own simulation (model_codes), and the same
+patch is caught by the dark_frame row on the transistors. replica_sources' own configuration keeps its
+layout fault, caught by LVS.
+
 Open items
 ----------
 
