@@ -13,10 +13,16 @@ gives the smallest winner level of the family (dhi), and replica B's highest los
 level (dlo). A resistor divider takes their midpoint as thr. Because the replicas use the same devices as the
 main array, thr follows process, supply and temperature with the levels that it separates.
 
+A ninth cell of the main array, the dark cell, is fed with half of iref. It wins while every input is
+below about Δ/2, and its own comparator then holds valid low, so a dark frame reports no pixel. The pin
+pd_n powers the block down to a few nanoamperes, and a boost on the reference line brings the block back
+within a fraction of a millisecond.
+
 .. code-block:: text
 
-    in0..in7 -> cascodes -> main array ---------- u0..u7 ------------------------> 8 StrongARM -> logic -> code[2:0]
-    iref -> bias --+-- replica sources -> replica A -> shifter -> follower -> dhi --+             ^ clk          valid
+    in0..in7 -> cascodes -> main array ---------- u0..u7, udark ----------------> 9 StrongARM -> logic -> code[2:0]
+    iref -> bias --+-- dark reference -> dark cell (in the main array)               ^ clk, pd_n    valid
+                   +-- replica sources -> replica A -> shifter -> follower -> dhi --+
                    +-- replica sources -> replica B -> lower maximum -> follower -> dlo --+-- divider -> thr
 
 Pins
@@ -41,12 +47,17 @@ Pins
    * - rst_n
      - in
      - asynchronous reset of the logic, active low
+   * - pd_n
+     - in
+     - power-down, active low; low turns off every bias, tail, amplifier and pedestal, stops the
+       comparators and clears code and valid asynchronously
    * - code0 .. code2
      - out
      - index of the winner, registered on the falling edge of clk and held while valid is low
    * - valid
      - out
-     - high when exactly one comparator was high at the last strobe
+     - high when exactly one input comparator and not the dark cell's comparator was high at the last
+       strobe
    * - dhi, dlo, thr
      - out
      - decision levels and threshold, for observation only; no external load on them is characterised
@@ -76,23 +87,49 @@ Operating conditions
      - a current source with 200 fF shunt at each pin
 
 Every input pin also receives a pedestal of about 0.1 nA from the block, which keeps a dark input's cascode
-conducting. An input list whose two largest currents are at least Δ apart gives a unique winner. The block
-has no trim.
+conducting. An input list whose winner carries at least 1 nA and leads every other input by at least Δ gives
+a unique winner with valid high. While every input is below about Δ/2, valid is low. The block has no trim.
+
+Inputs above full scale still decode. The levels bench holds a 20 nA and a 50 nA winner beside 9 nA losers
+and prints their operating point (table below, OVER_RANGE). The damping diode's current follows the winner's,
+so the supply rises with an over-range winner, and the winner's pin comes closer to its u node.
 
 Operation
 ---------
 
-After the supply and iref are applied, the reference gate line settles with a time constant of about 2 ms
-(a 20 ms run of the levels bench, recorded in the design notes),
-so the first valid codes should not be used until about 10 ms after power-up. While rst_n is low, code is 0
-and valid is low.
-
 At every rising edge of clk each comparator compares its u node with thr. Its latch holds the decision
 until the next rising edge. At the falling edge the logic registers valid, which is high when exactly one
-comparator is high, and, when it is high, the index of that comparator as code. A code is therefore read
-half a period after the strobe that made it. When the inputs change so that another input wins, code and
-valid are correct again within 200 µs, the settling that the array's 200 fF pixel nodes allow at nanoamp
-currents.
+input comparator is high and the dark cell's comparator is low, and, when it is high, the index of that
+comparator as code. A code is therefore read half a period after the strobe that made it. While rst_n or
+pd_n is low, code is 0 and valid is low.
+
+When the inputs change within the family (a winner of at least 1 nA that leads every other input by at least
+Δ), code and valid are right again within 200 µs, the settling that the 200 fF pixel nodes allow at nanoamp
+currents. Settling grows as the lead shrinks, because the old winner's pixel node must discharge through its
+own u node. Steps outside the family are not covered by that figure, and the lists bench prints two of them
+(SETTLING_LISTED).
+
+Power-up and power-down
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The block needs no sequence beyond its supply, iref and pd_n. After the supply ramps up, or when pd_n
+rises, a boost drives the reference line to the iref diode's level and then hands the line back to the
+diode (Reference line boost, below). The first right code comes within WAKE_SUMMARY. Apply rst_n low for at
+least one clock period after the supply has ramped, so that the logic starts from a known state.
+
+In power-down (pd_n low) the block draws PD_SUMMARY from vdd with the pixels lit and the clock running
+(powerdown bench). The input pins sink their pixel currents to vss through their cascodes and sit at about
+0.7 to 0.8 V, and iref keeps flowing through its diode to vss, so neither source needs to be stopped. The
+clock may keep running; it is gated inside each comparator.
+
+Dark flag
+~~~~~~~~~
+
+The dark cell is a main-array cell whose input is half of iref, from two iref units in series, through an
+input cascode and a pedestal of its own. A pixel input therefore ties with it at Δ/2. With every input
+darker, the dark cell wins, its u node rises above thr and its comparator holds valid low. Beside a winner of
+at least 1 nA the dark cell is a loser like any other, about 400 mV below thr. At exactly Δ/2 either outcome
+can occur, and a 0.5 nA winner with the other inputs dark is one of the listed steps of the lists bench.
 
 Array cell
 ----------
@@ -551,6 +588,26 @@ loser margins. The comparator offset (11.8 mV sigma) is not drawn, because the m
 comparator inputs. The model's spread was checked against 30 transistor samples of the near-loser bench at
 ss. Its sigma of the loser margin at 9.9 and 9.8 nA is 0.84 and 0.86 times the transistors', within the span
 that 30 samples allow.
+
+Reference line boost
+--------------------
+
+About 100 pF of mirror gates hang on the reference line vref: the bias tails' mirror, the pedestal line, the
+dark reference and the 146 unit mirrors of the replica sources. The 1 nA iref diode alone charges them with a
+time constant of about 2 ms, so the block took about 10 ms to come up before the boost was added. The iref
+diode now keeps a small node of its own (the iref pin) and a switch joins it to vref.
+
+After a supply ramp, and whenever pd_n rises, a latch (wake) opens the switch and enables a five-transistor
+follower whose pfet pair compares the iref pin with vref, its second input diode-connected on vref, with a
+tail of about 0.5 µA from a 40/1 µm nfet on the iref pin. The follower brings vref to the pin in about
+20 µs. Once a quarter of its tail has moved to the pin's side, a detector falls, and a timer (four
+0.42/20 µm pfets in series into 0.5 pF) ends the boost about 150 µs later, which gives the follower and the
+pin itself time to settle. Ending the boost closes the switch and turns the follower off, so the settled
+circuit is the one without a boost, and every level returns to it with the diode's time constant. Two
+capacitors start the latch with the boost on when the supply ramps. An operating point can rest on either
+state of the latch, so the operating-point benches start it with the boost ended.
+
+BOOST_TABLE
 
 Supply current
 --------------

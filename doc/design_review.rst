@@ -264,3 +264,54 @@ second. P1 and P5 concern the 32-input version and stand with it. Results come f
      - X is taken from the cell's simulated vc-to-u transfer. The cell bench prints the cell's terms and the
        open-loop margin they give, and the formula was calibrated on a C_u sweep (design notes).
      - cell bench at tt: X 93.0 fF, 59.0 deg open loop at 185 kHz (``signoff sim``, extracted core).
+
+Fourth review, after the cell rework
+------------------------------------
+
+The cell rework was read again on the extracted core with operating points and transients. The findings,
+their fixes and the benches that now cover them follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering bench and result
+   * - H1
+     - A dark frame reported a valid code. With every input at 0 nA, one dark pin ended above thr in all 8
+       mismatch samples at ss and ff, and after a 3 ms dark power-up one dark node sat 239 to 245 mV above
+       thr at ss.
+     - serious
+     - A ninth main-array cell fed with half of iref through a cascode and pedestal of its own, with its own
+       comparator; the logic holds valid low while it is high.
+     - H1_RESULT
+   * - H2
+     - Settling grows as the lead of the winner shrinks, and the datasheet gave 200 µs without its condition.
+       in3 from 10.5 to 9.8 nA beside in2 at 10 nA took about 715 µs at ss, and a step to a 0.5 nA winner did
+       not settle in 260 µs.
+     - minor
+     - The datasheet states the settling for steps within the family, and the lists bench runs both steps
+       as listed cases with no row.
+     - H2_RESULT
+   * - H3
+     - An over-range winner lowers the pin headroom and raises the supply: a 50 nA winner left 110 to 133 mV
+       of headroom, and the supply rose to about 4 µA at tt.
+     - minor
+     - The levels bench prints a 20 nA and a 50 nA winner beside 9 nA losers, and the datasheet's operating
+       conditions give the behaviour.
+     - H3_RESULT
+   * - H4
+     - The datasheet's worst winner-loop figure was not the worst over the corners and the crossings.
+     - minor
+     - The datasheet names the worst over both, with its run.
+     - H4_RESULT
+   * - H5
+     - The yield record skipped ff, where the dim winner's margin is lowest, and claimed every mismatch
+       source as drawn.
+     - minor
+     - ``make yield`` runs tt, ss and ff with the dark list added, and doc/yield.rst names the sources that
+       are drawn and those that are not.
+     - H5_RESULT
