@@ -132,7 +132,9 @@ def levels(table):
             dhi_errors.append(abs(row["dhi"] - row["upper"]))
             dlo_errors.append(abs(row["dlo"] - row["lower"]))
             upper_match.append(abs(row["upper"] - row["winner"]))
-            lower_match.append(abs(row["lower"] - row["loser"]))
+            # replica B copies the main array's losers, so the dark cell is left out of this one
+            pixel_loser = max(value for k, value in enumerate(row["u"][:8]) if k != winner)
+            lower_match.append(abs(row["lower"] - pixel_loser))
         print(f"{name}: winner u{winner} {row['winner']:.4f} V, highest loser {row['loser']:.4f} V, "
               f"thr {row['thr']:.4f} V, dhi {row['dhi']:.4f} V, dlo {row['dlo']:.4f} V")
 

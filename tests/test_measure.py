@@ -34,37 +34,72 @@ def write_table(names, rows):
     return handle.name
 
 
-def run(argv):
+def drop_column(names, rows, name):
+    keep = [k for k, label in enumerate(names) if label != name]
+    if len(keep) == len(names):
+        raise ValueError(f"the table has no column {name}")
+    return [names[k] for k in keep], [[row[k] for k in keep] for row in rows]
+
+
+def run_printed(argv):
     out, err = io.StringIO(), io.StringIO()
     with redirect_stdout(out), redirect_stderr(err):
         status = measure.main(argv)
+    lines = out.getvalue().splitlines()
     figures = {}
-    for line in out.getvalue().splitlines():
+    for line in lines:
         if " = " in line:
             name, value = line.split(" = ")
             figures[name.strip()] = float(value)
-    return status, figures, err.getvalue()
+    return status, figures, err.getvalue(), lines
+
+
+def run(argv):
+    return run_printed(argv)[:3]
 
 
 # levels
 
-def levels_rows(winner_level=0.95, loser_level=0.12, thr=0.53, worst_loser=None, dim_level=None):
-    """Each list held over two time points, known margins at the second; worst_loser = (list, node, level)."""
-    names = ["time", "v(sel)"] + [f"v(xdut.u{k})" for k in range(8)] + [f"v(xdut.ua{k})" for k in range(8)]
-    names += [f"v(xdut.ub{k})" for k in range(8)] + [f"v(in{k})" for k in range(8)]
-    names += ["v(thr)", "v(dhi)", "v(dlo)"]
+DARK_INPUT = 0.005
+# winner above winner_level, pin above the winner, supply current
+OVER_RANGE = {"over20": (0.05, 0.16, 2.5e-6), "over50": (0.10, 0.12, 4.0e-6)}
+SUPPLY = 2.4e-6
+
+
+def levels_rows(winner_level=0.95, loser_level=0.12, thr=0.53, worst_loser=None, dim_level=None,
+                dark_level=0.70, dark_beside_dim=0.10, dark_loser=0.05, quarter_level=0.65, quarter_input=0.02,
+                over_loser=None):
+    """Each list held over two time points, known levels at the second; worst_loser = (list, node, level).
+
+    Every input of the dark lists is at 5 mV but in6 of the quarter list, and over_loser goes on u7 of the
+    50 nA list.
+    """
+    names = ["time", "v(sel)"] + [f"v(xdut.u{k})" for k in range(8)] + ["v(xdut.udark)"]
+    names += [f"v(xdut.ua{k})" for k in range(8)] + [f"v(xdut.ub{k})" for k in range(8)]
+    names += [f"v(in{k})" for k in range(8)] + ["v(thr)", "v(dhi)", "v(dlo)", "i(vdd)"]
     rows = []
-    for index, (name, winner) in enumerate(measure.LISTS):
-        u = [loser_level] * 8
-        u[winner] = dim_level if dim_level is not None and name == "dim" else winner_level
+    for index, (name, winner) in enumerate(measure.LEVEL_LISTS):
+        rise, headroom, supply = OVER_RANGE.get(name, (0.0, 0.2, SUPPLY))
+        if winner == measure.DARK_CELL:
+            u = [DARK_INPUT] * 8
+            if name == "quarter":
+                u[6] = quarter_input
+            udark = dark_level if name == "dark" else quarter_level
+            pins = [level + 0.2 for level in u]
+        else:
+            u = [loser_level] * 8
+            u[winner] = dim_level if dim_level is not None and name == "dim" else winner_level + rise
+            if over_loser is not None and name == "over50":
+                u[7] = over_loser
+            udark = dark_beside_dim if name == "dim" else dark_loser
+            pins = [winner_level + rise + headroom] * 8
         if worst_loser and worst_loser[0] == index:
             u[worst_loser[1]] = worst_loser[2]
         ua = [loser_level] * 8
         ua[0] = winner_level + 0.004
         ub = [loser_level + 0.002] * 8
         ub[0] = winner_level
-        pins = [winner_level + 0.2] * 8
-        values = u + ua + ub + pins + [thr, winner_level + 0.001, loser_level - 0.003]
+        values = u + [udark] + ua + ub + pins + [thr, winner_level + 0.001, loser_level - 0.003, -supply]
         # the first point of each list is still settling and must not be read
         rows.append([1e-3 * index, index] + [0.6] * len(values))
         rows.append([1e-3 * index + 5e-4, index] + values)
@@ -83,6 +118,8 @@ class Levels(unittest.TestCase):
         self.assertAlmostEqual(figures["upper_match_mv"], 4.0, places=3)
         self.assertAlmostEqual(figures["lower_match_mv"], 2.0, places=3)
         self.assertAlmostEqual(figures["pin_headroom_mv"], 200.0, places=3)
+        self.assertAlmostEqual(figures["dark_margin_mv"], 170.0, places=3)
+        self.assertAlmostEqual(figures["quarter_margin_mv"], 120.0, places=3)
 
     def test_worst_loser_in_either_list(self):
         for index, winner in ((0, 2), (2, 3), (3, 6)):
@@ -105,14 +142,23 @@ class Levels(unittest.TestCase):
         self.assertEqual(status, 0)
         self.assertLess(figures["winner_margin_mv"], 0)
 
+    def test_other_lists_leave_the_family_figures(self):
+        # the dark cell wins the dark lists at 170 and 120 mV, and the 50 nA list has a loser above thr and
+        # 120 mV of pin headroom
+        path = write_table(*levels_rows(over_loser=0.60))
+        status, figures, _ = run(["levels", path])
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["winner_margin_mv"], 420.0, places=3)
+        self.assertAlmostEqual(figures["loser_margin_mv"], 410.0, places=3)
+        self.assertAlmostEqual(figures["pin_headroom_mv"], 200.0, places=3)
+
     def test_missing_column_fails(self):
-        names, rows = levels_rows()
-        keep = [k for k, name in enumerate(names) if name != "v(thr)"]
-        path = write_table([names[k] for k in keep], [[row[k] for k in keep] for row in rows])
-        status, figures, err = run(["levels", path])
-        self.assertEqual(status, 1)
-        self.assertEqual(figures, {})
-        self.assertIn("v(thr)", err)
+        for name in ("v(thr)", "v(xdut.udark)", "i(vdd)"):
+            path = write_table(*drop_column(*levels_rows(), name))
+            status, figures, err = run(["levels", path])
+            self.assertEqual(status, 1)
+            self.assertEqual(figures, {})
+            self.assertIn(name.replace("xdut.", ""), err)
 
     def test_garbled_table_fails(self):
         status, figures, err = run(["levels", os.path.join(CASES, "levels_garbled.dat")])
@@ -126,10 +172,119 @@ class Levels(unittest.TestCase):
 
     def test_list_never_held_fails(self):
         names, rows = levels_rows()
-        path = write_table(names, rows[:4])
-        status, _, err = run(["levels", path])
-        self.assertEqual(status, 1)
-        self.assertIn("never held", err)
+        for kept, missing in ((4, 2), (14, 7)):
+            status, figures, err = run(["levels", write_table(names, rows[:kept])])
+            self.assertEqual(status, 1)
+            self.assertEqual(figures, {})
+            self.assertIn(f"list {missing} is never held", err)
+
+
+# dark flag
+
+class DarkFlag(unittest.TestCase):
+    def figures(self, **levels):
+        status, figures, _ = run(["levels", write_table(*levels_rows(**levels))])
+        self.assertEqual(status, 0)
+        return figures
+
+    def test_dark_list_sets_the_margin(self):
+        self.assertAlmostEqual(self.figures(dark_level=0.62)["dark_margin_mv"], 90.0, places=3)
+
+    def test_dark_cell_beside_the_dim_winner_sets_the_margin(self):
+        figures = self.figures(dark_beside_dim=0.45)
+        self.assertAlmostEqual(figures["dark_margin_mv"], 80.0, places=3)
+        self.assertAlmostEqual(figures["loser_margin_mv"], 80.0, places=3)
+
+    def test_dark_cell_below_thr_in_the_dark_list_is_negative(self):
+        self.assertAlmostEqual(self.figures(dark_level=0.40)["dark_margin_mv"], -130.0, places=3)
+
+    def test_dark_cell_above_thr_beside_the_dim_winner_is_negative(self):
+        figures = self.figures(dark_beside_dim=0.60)
+        self.assertAlmostEqual(figures["dark_margin_mv"], -70.0, places=3)
+        self.assertAlmostEqual(figures["loser_margin_mv"], -70.0, places=3)
+
+    def test_quarter_list_has_a_figure_of_its_own(self):
+        figures = self.figures(quarter_level=0.55)
+        self.assertAlmostEqual(figures["quarter_margin_mv"], 20.0, places=3)
+        self.assertAlmostEqual(figures["dark_margin_mv"], 170.0, places=3)
+        figures = self.figures(quarter_level=0.45)
+        self.assertAlmostEqual(figures["quarter_margin_mv"], -80.0, places=3)
+        self.assertAlmostEqual(figures["dark_margin_mv"], 170.0, places=3)
+
+
+# printed lines of the dark and over-range lists
+
+class LevelLines(unittest.TestCase):
+    def lines(self, **levels):
+        status, _, _, lines = run_printed(["levels", write_table(*levels_rows(**levels))])
+        self.assertEqual(status, 0)
+        return lines
+
+    def test_flag_lines(self):
+        lines = self.lines()
+        self.assertIn("dark: dark cell 0.7000 V, brightest input 0.0050 V, thr 0.5300 V, flag margin 170.0 mV, "
+                      "valid 0", lines)
+        self.assertIn("quarter: dark cell 0.6500 V, brightest input 0.0200 V, thr 0.5300 V, flag margin 120.0 mV, "
+                      "valid 0", lines)
+        self.assertIn("dim: dark cell 0.1000 V, brightest input 0.9500 V, thr 0.5300 V, flag margin 430.0 mV, "
+                      "valid 1", lines)
+
+    def test_quarter_input_above_the_dark_cell(self):
+        lines = self.lines(quarter_level=0.02, quarter_input=0.70)
+        self.assertIn("quarter: dark cell 0.0200 V, brightest input 0.7000 V, thr 0.5300 V, flag margin -510.0 mV, "
+                      "valid 1", lines)
+
+    def test_over_range_lines(self):
+        lines = self.lines()
+        self.assertIn("over20: code 2, valid 1, winner margin 470.0 mV, loser margin 410.0 mV, "
+                      "pin headroom 160.0 mV, supply 2.500 uA", lines)
+        self.assertIn("over50: code 2, valid 1, winner margin 520.0 mV, loser margin 410.0 mV, "
+                      "pin headroom 120.0 mV, supply 4.000 uA", lines)
+
+    def test_over_range_loser_above_thr_gives_no_code(self):
+        lines = self.lines(over_loser=0.60)
+        self.assertIn("over50: code -, valid 0, winner margin 520.0 mV, loser margin -70.0 mV, "
+                      "pin headroom 120.0 mV, supply 4.000 uA", lines)
+
+
+# comparators and logic
+
+def decision_levels(high=(), dark=0.1, thr=0.5):
+    u = [thr - 0.4] * 8 + [dark]
+    for k in high:
+        u[k] = thr + 0.4
+    return u
+
+
+class Decision(unittest.TestCase):
+    def test_single_input_above_thr(self):
+        for k in range(8):
+            self.assertEqual(measure.decision(decision_levels((k,)), 0.5), (k, True))
+
+    def test_two_inputs_above_thr_are_invalid(self):
+        self.assertEqual(measure.decision(decision_levels((2, 5)), 0.5), (None, False))
+        self.assertEqual(measure.decision(decision_levels(range(8)), 0.5), (None, False))
+
+    def test_no_input_above_thr_is_invalid(self):
+        self.assertEqual(measure.decision(decision_levels(), 0.5), (None, False))
+
+    def test_dark_cell_above_thr_holds_valid_low(self):
+        self.assertEqual(measure.decision(decision_levels((2,), dark=0.9), 0.5), (None, False))
+        self.assertEqual(measure.decision(decision_levels((), dark=0.9), 0.5), (None, False))
+
+    def test_levels_close_to_thr(self):
+        u = decision_levels(dark=0.5 - 1e-4)
+        u[3] = 0.5 + 1e-4
+        self.assertEqual(measure.decision(u, 0.5), (3, True))
+        u[3] = 0.5 - 1e-4
+        self.assertEqual(measure.decision(u, 0.5), (None, False))
+        u[3], u[measure.DARK_CELL] = 0.5 + 1e-4, 0.5 + 1e-4
+        self.assertEqual(measure.decision(u, 0.5), (None, False))
+
+    def test_follows_thr(self):
+        u = decision_levels((6,), thr=1.0)
+        self.assertEqual(measure.decision(u, 1.0), (6, True))
+        self.assertEqual(measure.decision(u, 0.4), (None, False))
 
 
 # lists
@@ -137,41 +292,78 @@ class Levels(unittest.TestCase):
 PERIOD = 10e-6
 RISE = 3e-6
 FALL = 8e-6
-STEPS = (20e-6, 280e-6, 540e-6, 800e-6, 1060e-6)
+SPAN = 260e-6
+STARTS = tuple(20e-6 + SPAN * k for k in range(len(measure.SEQUENCE)))
+END = STARTS[-1] + SPAN
+HELD = {"in3 above in2": {2: 0.48}, "in3 below in2": {3: 0.48}, "half-unit winner": {6: 0.56, 8: 0.45},
+        "all dark": {3: 0.45, 8: 0.62}}
 
 
-def lists_rows(settle_after=(30e-6, 30e-6, 30e-6, 30e-6), glitch=None, dt=0.25e-6, swap_bits=False):
-    """A clean run: each list registers its code settle_after past its step."""
+def clock(t):
+    # half the supply on the sample at each edge puts the crossing exactly on it
+    phase = round(t * 1e9) % round(PERIOD * 1e9)
+    if phase in (round(RISE * 1e9), round(FALL * 1e9)):
+        return VDD / 2
+    return VDD if RISE * 1e9 < phase < FALL * 1e9 else 0.0
+
+
+def span_index(n, firsts):
+    """Span of sample n, -1 before the first; -2 for the sample before a step, where the marker ramps."""
+    if n + 1 in firsts:
+        return -2
+    return max((k for k, first in enumerate(firsts) if first <= n), default=-1)
+
+
+def lists_rows(settle_after=None, force=(), dt=0.25e-6, swap_bits=False, never=(), dark_loser=0.1):
+    """Each list registers its code settle_after past its step; until then the outputs keep the last list's.
+
+    The dark frame drops valid and keeps the code. The dark frame and the listed steps have levels of their
+    own (HELD), which would show in the strobe margins if they were read. force holds (from, to, column,
+    level) and never the lists that do not settle.
+    """
     names = ["time", "v(clk)", "v(expect)", "v(code0)", "v(code1)", "v(code2)", "v(valid)",
-             "v(thr)", "v(dhi)", "v(dlo)"] + [f"v(xdut.u{k})" for k in range(8)]
+             "v(thr)", "v(dhi)", "v(dlo)"] + [f"v(xdut.u{k})" for k in range(8)] + ["v(xdut.udark)"]
     codes = [winner for _, winner in measure.SEQUENCE]
-    last = len(codes) - 1
+    settle_after = settle_after or [30e-6] * len(codes)
+    firsts = [round(start / dt) for start in STARTS]
+
+    # outputs before and after each list settles
+    states, state, held = [], (3, False), 3
+    for index, code in enumerate(codes):
+        settled = (held, False) if code == measure.NO_CODE else (code, True)
+        if code != measure.NO_CODE:
+            held = code
+        states.append((state, settled))
+        if index not in never:
+            state = settled
+
     rows = []
-    steps = int(STEPS[-1] / dt)
-    for n in range(steps + 1):
+    for n in range(round(END / dt) + 1):
         t = n * dt
-        phase = t % PERIOD
-        clk = VDD if RISE <= phase < FALL else 0.0
-        expect, code, valid = -1, 3, 0.0
-        for index in range(len(codes)):
-            if STEPS[index] <= t < STEPS[index + 1] or (index == last and t >= STEPS[-1]):
-                expect = codes[index]
-                if t >= STEPS[index] + settle_after[index]:
-                    code, valid = codes[index], VDD
-                else:
-                    code = codes[index - 1] if index else 3
-        if any(abs(t - step) < dt / 2 for step in STEPS[1:-1]):
+        index = span_index(n, firsts)
+        u = [0.1] * 8 + [dark_loser]
+        if index == -1:
+            expect, (code, valid) = -1, (3, False)
+        elif index == -2:
             # the marker's ramp between two codes passes through the codes in between
-            expect = 4
-        if glitch and glitch[0] <= t < glitch[1]:
-            valid = 0.0
+            expect, (code, valid) = 4, states[span_index(n + 1, firsts) - 1][1]
+        else:
+            expect = codes[index]
+            before, after = states[index]
+            ready = index not in never and n >= firsts[index] + round(settle_after[index] / dt)
+            code, valid = after if ready else before
+            if expect != measure.NO_CODE:
+                u[expect] = 0.95
+            for k, level in HELD.get(measure.SEQUENCE[index][0], {}).items():
+                u[k] = level
         bits = [(code >> b) & 1 for b in range(3)]
         if swap_bits:
             bits[0], bits[1] = bits[1], bits[0]
-        u = [0.1] * 8
-        if expect >= 0:
-            u[expect] = 0.95
-        rows.append([t, clk, expect] + [VDD * bit for bit in bits] + [valid, 0.5, 0.95, 0.1] + u)
+        row = [t, clock(t), expect] + [VDD * bit for bit in bits] + [VDD * valid, 0.5, 0.95, 0.1] + u
+        for begin, finish, name, level in force:
+            if begin <= t < finish:
+                row[names.index(name)] = level
+        rows.append(row)
     return names, rows
 
 
@@ -180,44 +372,48 @@ class Lists(unittest.TestCase):
     def setUpClass(cls):
         cls.clean = write_table(*lists_rows())
 
+    def figures(self, **options):
+        status, figures, _ = run(["lists", write_table(*lists_rows(**options)), "--vdd", str(VDD)])
+        self.assertEqual(status, 0)
+        return figures
+
     def test_clean_run(self):
         status, figures, _ = run(["lists", self.clean, "--vdd", str(VDD)])
         self.assertEqual(status, 0)
-        self.assertEqual(figures["correct_lists"], 4)
+        self.assertEqual(figures["correct_lists"], 5)
         # steps at 20 us, first registering edge at 58 us, sampled 1 us later
-        self.assertAlmostEqual(figures["settle_us"], 39.0, delta=0.3)
+        self.assertAlmostEqual(figures["settle_us"], 39.0, delta=0.01)
         self.assertAlmostEqual(figures["strobe_winner_margin_mv"], 450.0, delta=0.1)
         self.assertAlmostEqual(figures["strobe_loser_margin_mv"], 400.0, delta=0.1)
 
     def test_slowest_list_sets_settle(self):
-        for slow in range(4):
-            delays = [30e-6] * 4
+        for slow in range(5):
+            delays = [30e-6] * 8
             delays[slow] = 150e-6
-            path = write_table(*lists_rows(settle_after=delays))
-            status, figures, _ = run(["lists", path, "--vdd", str(VDD)])
-            self.assertEqual(status, 0)
-            self.assertAlmostEqual(figures["settle_us"], 159.0, delta=0.3)
-            self.assertEqual(figures["correct_lists"], 4)
+            figures = self.figures(settle_after=delays)
+            self.assertAlmostEqual(figures["settle_us"], 159.0, delta=0.01)
+            self.assertEqual(figures["correct_lists"], 5)
 
     def test_late_list_is_not_correct(self):
-        path = write_table(*lists_rows(settle_after=(30e-6, 230e-6, 30e-6, 30e-6)))
-        status, figures, _ = run(["lists", path, "--vdd", str(VDD)])
-        self.assertEqual(status, 0)
-        self.assertEqual(figures["correct_lists"], 3)
-        self.assertGreater(figures["settle_us"], 200)
+        for late in (1, 4):
+            delays = [30e-6] * 8
+            delays[late] = 230e-6
+            figures = self.figures(settle_after=delays)
+            self.assertEqual(figures["correct_lists"], 4)
+            self.assertAlmostEqual(figures["settle_us"], 239.0, delta=0.01)
 
     def test_glitch_after_settling_moves_settle(self):
-        path = write_table(*lists_rows(glitch=(395e-6, 400e-6)))
-        status, figures, _ = run(["lists", path, "--vdd", str(VDD)])
-        self.assertEqual(status, 0)
-        self.assertAlmostEqual(figures["settle_us"], 129.0, delta=0.3)
+        figures = self.figures(force=[(395e-6, 400e-6, "v(valid)", 0.0)])
+        self.assertAlmostEqual(figures["settle_us"], 129.0, delta=0.01)
 
     def test_swapped_code_bits_fail_lists(self):
-        path = write_table(*lists_rows(swap_bits=True))
-        status, figures, _ = run(["lists", path, "--vdd", str(VDD)])
-        self.assertEqual(status, 0)
-        self.assertEqual(figures["correct_lists"], 1)
+        # only the permuted list (code 3) and the dark frame survive
+        figures = self.figures(swap_bits=True)
+        self.assertEqual(figures["correct_lists"], 2)
         self.assertNotIn("settle_us", figures)
+
+    def test_dark_cell_is_a_loser(self):
+        self.assertAlmostEqual(self.figures(dark_loser=0.3)["strobe_loser_margin_mv"], 200.0, delta=0.1)
 
     def test_vdd_is_needed(self):
         env = os.environ.pop("SIGNOFF_VDD", None)
@@ -229,10 +425,91 @@ class Lists(unittest.TestCase):
         self.assertEqual(status, 1)
         self.assertEqual(figures, {})
 
+    def test_missing_column_fails(self):
+        for name in ("v(xdut.udark)", "v(valid)"):
+            path = write_table(*drop_column(*lists_rows(), name))
+            status, figures, err = run(["lists", path, "--vdd", str(VDD)])
+            self.assertEqual(status, 1)
+            self.assertEqual(figures, {})
+            self.assertIn(name.replace("xdut.", ""), err)
+
     def test_truncated_table_fails(self):
         status, figures, _ = run(["lists", os.path.join(CASES, "lists_truncated.dat"), "--vdd", "1.8"])
         self.assertEqual(status, 1)
         self.assertEqual(figures, {})
+
+
+# dark frame and listed steps of the lists bench
+
+DARK_FRAME = [name for name, _ in measure.SEQUENCE].index("all dark")
+
+
+class DarkFrame(unittest.TestCase):
+    def figures(self, **options):
+        status, figures, _ = run(["lists", write_table(*lists_rows(**options)), "--vdd", str(VDD)])
+        self.assertEqual(status, 0)
+        return figures
+
+    def test_valid_strobe_is_wrong(self):
+        # strobe at 1218 us, 158 us into the frame; the next, right one is at 1228 us
+        start = STARTS[DARK_FRAME]
+        figures = self.figures(force=[(start + 152e-6, start + 160e-6, "v(valid)", VDD)])
+        self.assertEqual(figures["correct_lists"], 5)
+        self.assertAlmostEqual(figures["settle_us"], 169.0, delta=0.01)
+
+    def test_frame_that_stays_valid_is_not_correct(self):
+        figures = self.figures(never=(DARK_FRAME,))
+        self.assertEqual(figures["correct_lists"], 4)
+        self.assertNotIn("settle_us", figures)
+
+    def test_code_is_not_read(self):
+        start = STARTS[DARK_FRAME]
+        figures = self.figures(force=[(start + 100e-6, start + SPAN, "v(code2)", VDD)])
+        self.assertEqual(figures["correct_lists"], 5)
+        self.assertAlmostEqual(figures["settle_us"], 39.0, delta=0.01)
+
+    def test_frame_adds_no_margins(self):
+        # read, the frame's levels would give 120 mV (dark cell) and 50 mV (u3)
+        figures = self.figures()
+        self.assertAlmostEqual(figures["strobe_winner_margin_mv"], 450.0, delta=0.1)
+        self.assertAlmostEqual(figures["strobe_loser_margin_mv"], 400.0, delta=0.1)
+
+
+class ListedSteps(unittest.TestCase):
+    LISTED = [k for k, (name, _) in enumerate(measure.SEQUENCE) if name in measure.LISTED]
+
+    def run_lists(self, **options):
+        status, figures, _, lines = run_printed(["lists", write_table(*lists_rows(**options)), "--vdd", str(VDD)])
+        self.assertEqual(status, 0)
+        return figures, lines
+
+    def test_sequence_holds_them(self):
+        self.assertEqual(self.LISTED, [5, 6, 7])
+
+    def test_unsettled_steps_are_not_counted(self):
+        figures, lines = self.run_lists(never=self.LISTED)
+        self.assertEqual(figures["correct_lists"], 5)
+        self.assertAlmostEqual(figures["settle_us"], 39.0, delta=0.01)
+        self.assertIn("listed step, in3 above in2: not settled by its end, code 3 with valid 0 at its last strobe, "
+                      "judged by no row", lines)
+        self.assertIn("listed step, half-unit winner: not settled by its end, code 3 with valid 0 at its last "
+                      "strobe, judged by no row", lines)
+
+    def test_slow_steps_leave_settle(self):
+        delays = [30e-6] * 8
+        for index in self.LISTED:
+            delays[index] = 230e-6
+        figures, lines = self.run_lists(settle_after=delays)
+        self.assertEqual(figures["correct_lists"], 5)
+        self.assertAlmostEqual(figures["settle_us"], 39.0, delta=0.01)
+        self.assertIn("listed step, in3 below in2: settled after 239.0 us, code 2 with valid 1 at its last strobe, "
+                      "judged by no row", lines)
+
+    def test_steps_add_no_margins(self):
+        # read, the listed steps' levels would give 60 mV (u6) and 20 mV (u2, u3) of margin
+        figures, _ = self.run_lists()
+        self.assertAlmostEqual(figures["strobe_winner_margin_mv"], 450.0, delta=0.1)
+        self.assertAlmostEqual(figures["strobe_loser_margin_mv"], 400.0, delta=0.1)
 
 
 # levels of each list
@@ -241,7 +518,7 @@ class ListLevels(unittest.TestCase):
     def test_known_levels(self):
         names, rows = levels_rows(worst_loser=(1, 7, 0.40), dim_level=0.70)
         held = measure.list_levels(measure.read_table(write_table(names, rows)))
-        self.assertEqual(list(held), [name for name, _ in measure.LISTS])
+        self.assertEqual(list(held), [name for name, _ in measure.LEVEL_LISTS])
         self.assertAlmostEqual(held["upper"]["winner"], 0.95)
         self.assertAlmostEqual(held["lower"]["loser"], 0.40)
         self.assertAlmostEqual(held["dim"]["winner"], 0.70)
@@ -249,6 +526,33 @@ class ListLevels(unittest.TestCase):
         self.assertAlmostEqual(held["lower"]["lower"], 0.122)
         self.assertAlmostEqual(held["permuted"]["thr"], 0.53)
         self.assertNotIn("upper", held["dim"])
+
+    def test_dark_and_over_range_lists(self):
+        held = measure.list_levels(measure.read_table(write_table(*levels_rows())))
+        self.assertEqual(len(held["upper"]["u"]), 9)
+        self.assertAlmostEqual(held["upper"]["u"][measure.DARK_CELL], 0.05)
+        self.assertAlmostEqual(held["dark"]["winner"], 0.70)
+        self.assertAlmostEqual(held["dark"]["loser"], DARK_INPUT)
+        self.assertAlmostEqual(held["quarter"]["winner"], 0.65)
+        self.assertAlmostEqual(held["quarter"]["loser"], 0.02)
+        self.assertAlmostEqual(held["over50"]["winner"], 1.05)
+        self.assertAlmostEqual(held["over50"]["pin"], 1.17)
+        self.assertAlmostEqual(held["over20"]["supply"], 2.5e-6)
+        self.assertAlmostEqual(held["over50"]["supply"], 4.0e-6)
+        for name in ("dark", "quarter"):
+            self.assertNotIn("pin", held[name])
+        for name in ("upper", "dim", "dark"):
+            self.assertNotIn("supply", held[name])
+
+    def test_dark_cell_is_a_loser_of_a_pixel_winner(self):
+        names, rows = levels_rows(dark_loser=0.30)
+        held = measure.list_levels(measure.read_table(write_table(names, rows)))
+        self.assertAlmostEqual(held["upper"]["loser"], 0.30)
+        status, figures, _ = run(["levels", write_table(names, rows)])
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["loser_margin_mv"], 230.0, places=3)
+        # replica B copies the main array's losers, not the dark cell
+        self.assertAlmostEqual(figures["lower_match_mv"], 2.0, places=3)
 
     def test_levels_figures_unchanged(self):
         names, rows = levels_rows(worst_loser=(1, 7, 0.40), dim_level=0.70)
@@ -261,7 +565,7 @@ class ListLevels(unittest.TestCase):
 
 # spans of the lists bench
 
-def marker_table(codes=(-1, 1, 2, 5, 3)):
+def marker_table(codes=(-1, 1, 2, 5, 3, 8, 3, 2, 6)):
     times, marker = [], []
     for index, code in enumerate(codes):
         for step in range(5):
@@ -273,24 +577,196 @@ def marker_table(codes=(-1, 1, 2, 5, 3)):
 class Spans(unittest.TestCase):
     def test_named_spans(self):
         spans = measure.named_spans(marker_table())
-        self.assertEqual([(name, winner) for _, _, name, winner in spans],
-                         [("dark step", 1), ("upper", 2), ("lower", 5), ("permuted", 3)])
+        self.assertEqual([(name, winner) for _, _, name, winner in spans], list(measure.SEQUENCE))
+        self.assertEqual([winner for _, _, _, winner in spans], [1, 2, 5, 3, measure.NO_CODE, 3, 2, 6])
         self.assertAlmostEqual(spans[0][0], 20e-6)
         self.assertAlmostEqual(spans[3][0], 80e-6)
+        self.assertAlmostEqual(spans[4][0], 100e-6)
+        self.assertAlmostEqual(spans[4][1], 120e-6)
 
     def test_swapped_lists_fail(self):
         with self.assertRaisesRegex(measure.MeasureError, "upper span expects code 5"):
-            measure.named_spans(marker_table((-1, 1, 5, 2, 3)))
+            measure.named_spans(marker_table((-1, 1, 5, 2, 3, 8, 3, 2, 6)))
+        with self.assertRaisesRegex(measure.MeasureError, "all dark span expects code 6"):
+            measure.named_spans(marker_table((-1, 1, 2, 5, 3, 6, 3, 2, 8)))
 
-    def test_missing_list_fails(self):
-        with self.assertRaisesRegex(measure.MeasureError, "3 lists"):
-            measure.named_spans(marker_table((-1, 1, 2, 5)))
+    def test_power_down_code_fails(self):
+        with self.assertRaisesRegex(measure.MeasureError, "all dark span expects code 9"):
+            measure.named_spans(marker_table((-1, 1, 2, 5, 3, 9, 3, 2, 6)))
+
+    def test_missing_or_extra_list_fails(self):
+        with self.assertRaisesRegex(measure.MeasureError, "7 lists"):
+            measure.named_spans(marker_table((-1, 1, 2, 5, 3, 8, 3, 2)))
+        with self.assertRaisesRegex(measure.MeasureError, "9 lists"):
+            measure.named_spans(marker_table((-1, 1, 2, 5, 3, 8, 3, 2, 6, 4)))
 
     def test_missing_marker_fails(self):
         table = marker_table()
         del table["v(expect)"]
         with self.assertRaisesRegex(measure.MeasureError, "expect"):
             measure.named_spans(table)
+
+
+# wake-up
+
+# span of each entry of WAKES; the supply is off from 400 to 460 us
+WAKE_SPANS = ((0.0, 400e-6), (460e-6, 860e-6), (860e-6, 960e-6), (960e-6, 1360e-6), (1360e-6, 1460e-6),
+              (1460e-6, 1860e-6))
+EVENTS = [k for k, (_, _, event) in enumerate(measure.WAKES) if event]
+JOIN = "v(xdut.xcore.xbias.join)"
+
+
+def wake_rows(settle=(30e-6, 50e-6, 70e-6, 90e-6), boost=(100e-6, 250e-6, 150e-6, 200e-6), dt=0.25e-6,
+              force=(), never=(), boost_never=(), join_held=False):
+    """Each wake-up is right from settle past its span's start, and join crosses half the supply at boost.
+
+    settle, boost, never and boost_never count the wake-ups alone (upper ramp, dim ramp, upper wake,
+    dim wake). join rises over 10 us and falls in power-down, unless join_held keeps it high from then on.
+    force holds (from, to, column, level).
+    """
+    names = ["time", "v(clk)", "v(expect)", "v(code0)", "v(code1)", "v(code2)", "v(valid)", "v(thr)", JOIN]
+    firsts = [round(start / dt) for start, _ in WAKE_SPANS]
+    lasts = [round(end / dt) for _, end in WAKE_SPANS]
+    rows = []
+    for n in range(lasts[-1] + 1):
+        t = n * dt
+        index = max(k for k, first in enumerate(firsts) if first <= n)
+        _, expect, event = measure.WAKES[index]
+        start = WAKE_SPANS[index][0]
+        code, valid, join = 0, False, 0.0
+        if event:
+            wake = EVENTS.index(index)
+            if wake not in never and t >= start + settle[wake]:
+                code, valid = expect, True
+            if join_held and not measure.WAKES[index - 1][2]:
+                join = VDD
+            elif wake not in boost_never:
+                join = VDD * min(1.0, max(0.0, (t - start - boost[wake] + 5e-6) / 10e-6))
+        elif join_held:
+            join = VDD
+        if n + 1 in firsts:
+            # the marker's ramp between two codes passes through the codes in between
+            expect = 4
+        elif n >= lasts[index]:
+            expect, code, valid, join = -1, 0, False, 0.0
+        bits = [(code >> b) & 1 for b in range(3)]
+        row = [t, clock(t), expect] + [VDD * bit for bit in bits] + [VDD * valid, 0.5, join]
+        for begin, finish, name, level in force:
+            if begin <= t < finish:
+                row[names.index(name)] = level
+        rows.append(row)
+    return names, rows
+
+
+class Wake(unittest.TestCase):
+    def figures(self, vdd=VDD, **options):
+        status, figures, _ = run(["wake", write_table(*wake_rows(**options)), "--vdd", str(vdd)])
+        self.assertEqual(status, 0)
+        return figures
+
+    def fails(self, names, rows, message):
+        status, figures, err = run(["wake", write_table(names, rows), "--vdd", str(VDD)])
+        self.assertEqual(status, 1)
+        self.assertEqual(figures, {})
+        self.assertIn(message, err)
+
+    def test_known_figures(self):
+        # each span starts on a multiple of 10 us, so the first right strobe is 9 us past the settle time
+        figures = self.figures()
+        self.assertAlmostEqual(figures["wake_ramp_us"], 59.0, delta=0.01)
+        self.assertAlmostEqual(figures["wake_us"], 99.0, delta=0.01)
+        self.assertAlmostEqual(figures["boost_end_us"], 250.0, delta=0.01)
+        self.assertEqual(figures["powerdown_errors"], 0)
+
+    def test_worst_span_in_either_order(self):
+        for settle, ramp, pd_n in (((50e-6, 30e-6, 90e-6, 70e-6), 59.0, 99.0),
+                                   ((120e-6, 20e-6, 20e-6, 160e-6), 129.0, 169.0),
+                                   ((20e-6, 120e-6, 160e-6, 20e-6), 129.0, 169.0)):
+            figures = self.figures(settle=settle)
+            self.assertAlmostEqual(figures["wake_ramp_us"], ramp, delta=0.01)
+            self.assertAlmostEqual(figures["wake_us"], pd_n, delta=0.01)
+        for slow in range(4):
+            boost = [100e-6] * 4
+            boost[slow] = 300e-6
+            self.assertAlmostEqual(self.figures(boost=boost)["boost_end_us"], 300.0, delta=0.01)
+
+    def test_boost_end_at_half_the_supply(self):
+        # join rises 1.8 V in 10 us, so half of 1.2 V is reached 5/3 us before half of 1.8 V
+        self.assertAlmostEqual(self.figures(vdd=1.2)["boost_end_us"], 250.0 - 5.0 / 3.0, delta=0.01)
+
+    def test_powerdown_strobe_with_valid_or_code_high(self):
+        # strobes at 878 us and 1398 us, read 1 us later
+        figures = self.figures(force=[(878.5e-6, 879.5e-6, "v(valid)", VDD)])
+        self.assertEqual(figures["powerdown_errors"], 1)
+        figures = self.figures(force=[(878.5e-6, 879.5e-6, "v(valid)", VDD),
+                                      (1398.5e-6, 1399.5e-6, "v(code1)", VDD)])
+        self.assertEqual(figures["powerdown_errors"], 2)
+        self.assertAlmostEqual(figures["wake_us"], 99.0, delta=0.01)
+        figures = self.figures(force=[(878.5e-6, 899.5e-6, "v(valid)", VDD)])
+        self.assertEqual(figures["powerdown_errors"], 3)
+
+    def test_wrong_strobe_outside_powerdown_is_not_a_powerdown_error(self):
+        figures = self.figures(force=[(968.5e-6, 969.5e-6, "v(valid)", VDD)])
+        self.assertEqual(figures["powerdown_errors"], 0)
+        self.assertAlmostEqual(figures["wake_us"], 99.0, delta=0.01)
+
+    def test_wrong_code_after_settling_moves_the_wake_up(self):
+        # the upper wake reads code 3 at 1199 us; the next strobe is right
+        figures = self.figures(force=[(1198.5e-6, 1199.5e-6, "v(code0)", VDD)])
+        self.assertAlmostEqual(figures["wake_us"], 249.0, delta=0.01)
+        self.assertAlmostEqual(figures["wake_ramp_us"], 59.0, delta=0.01)
+
+    def test_unsettled_wake_up_gives_no_figure(self):
+        figures = self.figures(never=(3,))
+        self.assertNotIn("wake_us", figures)
+        self.assertAlmostEqual(figures["wake_ramp_us"], 59.0, delta=0.01)
+        self.assertAlmostEqual(figures["boost_end_us"], 250.0, delta=0.01)
+        figures = self.figures(never=(0,))
+        self.assertNotIn("wake_ramp_us", figures)
+        self.assertAlmostEqual(figures["wake_us"], 99.0, delta=0.01)
+
+    def test_boost_that_never_ends_gives_no_figure(self):
+        for wake in range(4):
+            figures = self.figures(boost_never=(wake,))
+            self.assertNotIn("boost_end_us", figures)
+            self.assertAlmostEqual(figures["wake_us"], 99.0, delta=0.01)
+
+    def test_boost_that_ended_before_its_span_gives_no_figure(self):
+        self.assertNotIn("boost_end_us", self.figures(join_held=True))
+
+    def test_missing_column_fails(self):
+        for name in (JOIN, "v(valid)", "v(expect)", "v(code2)"):
+            self.fails(*drop_column(*wake_rows(), name), name)
+
+    def test_span_count_off_fails(self):
+        names, rows = wake_rows()
+        self.fails(names, [row for row in rows if row[0] < 1459e-6], "marker gives 5 spans, expected 6")
+        extra = [row[:] for row in rows[-800:]]
+        for row in extra:
+            row[0] += 200e-6
+            row[2] = measure.POWER_DOWN
+        self.fails(names, rows + extra, "marker gives 7 spans, expected 6")
+
+    def test_wrong_span_code_fails(self):
+        names, rows = wake_rows(force=[(960e-6, 1359e-6, "v(expect)", 6)])
+        self.fails(names, rows, "the upper wake span expects 6, expected 2")
+
+    def test_vdd_is_needed(self):
+        env = os.environ.pop("SIGNOFF_VDD", None)
+        try:
+            status, figures, err = run(["wake", write_table(*wake_rows())])
+        finally:
+            if env is not None:
+                os.environ["SIGNOFF_VDD"] = env
+        self.assertEqual(status, 1)
+        self.assertEqual(figures, {})
+        self.assertIn("--vdd", err)
+
+    def test_garbled_or_truncated_table_fails(self):
+        for case in ("wake_garbled.dat", "wake_truncated.dat", "no_such_wake.dat"):
+            status, figures, _ = run(["wake", os.path.join(CASES, case), "--vdd", str(VDD)])
+            self.assertEqual(status, 1)
+            self.assertEqual(figures, {})
 
 
 # run folders
