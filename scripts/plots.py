@@ -76,6 +76,7 @@ def plot_lists(args):
     table = measure.read_table(os.path.join(folder, "lists.dat"))
     times = measure.column(table, "time")
     u = [measure.node(table, f"u{k}") for k in range(8)]
+    udark = measure.node(table, "udark")
     levels = {name: measure.node(table, name) for name in ("dhi", "thr", "dlo")}
     strobes = measure.crossings(times, measure.node(table, "clk"), corner["vdd"] / 2, rising=False)
     spans = measure.named_spans(table)
@@ -89,26 +90,33 @@ def plot_lists(args):
     colors = plt.get_cmap("tab10").colors
     for k in range(8):
         axes.plot(microseconds, u[k], color=colors[k], linewidth=1.0, label=f"u{k}")
+    axes.plot(microseconds, udark, color=colors[8], linestyle="-.", linewidth=1.2, label="udark")
     for name, style in (("dhi", "--"), ("thr", "-"), ("dlo", ":")):
         axes.plot(microseconds, levels[name], color="#000000", linestyle=style, linewidth=1.3, label=name)
 
     # list changes and strobes
-    top = max(max(values) for values in u + list(levels.values()))
-    low = min(min(values) for values in u + list(levels.values()))
+    lines = u + [udark] + list(levels.values())
+    top = max(max(values) for values in lines)
+    low = min(min(values) for values in lines)
     for start, end, name, winner in spans:
         axes.axvline(1e6 * start, color="#888888", linewidth=0.8, linestyle=(0, (4, 3)))
-        axes.text(1e6 * (start + end) / 2, top + 0.08, f"{name}\n(u{winner})", ha="center", va="bottom",
-                  fontsize=8)
+        expected = "valid low" if winner == measure.NO_CODE else f"u{winner}"
+        if name in measure.LISTED:
+            expected += ", listed"
+        axes.text(1e6 * (start + end) / 2, top + 0.08, f"{name}\n({expected})", ha="center", va="bottom",
+                  fontsize=7)
     axes.plot([1e6 * t for t in strobes], [low - 0.06] * len(strobes), linestyle="none", marker="|",
               markersize=5, color="#999999", label="strobe")
     axes.set_ylim(low - 0.12, top + 0.30)
     axes.set_xlim(0, microseconds[-1])
     axes.set_xlabel("time (us)")
     axes.set_ylabel("V")
-    axes.set_title(f"Lists bench at {corner['text']}: u nodes, dhi, dlo and thr")
+    axes.set_title(f"Lists bench at {corner['text']}: u nodes, udark, dhi, dlo and thr")
     axes.legend(loc="center left", bbox_to_anchor=(1.01, 0.5), fontsize=8, frameon=False)
     caption(figure, args, ["Nominal, without mismatch.", EXTRACTED,
-                           "Dashed lines mark the list changes, and the ticks at the bottom the strobes (clk falling)."])
+                           "Dashed lines mark the list changes, and the ticks at the bottom the strobes (clk falling). "
+                           "udark is the dark cell, which holds valid low when it is above thr. Listed steps are "
+                           "judged by no row."])
     save(figure, args, f"Lists bench at {corner['name']}.")
     print(f"plots: {args.png}, {len(spans)} lists, {len(strobes)} strobes at {corner['text']}")
 
@@ -118,12 +126,15 @@ def plot_levels(args):
     for name in args.corners.split(","):
         folder, corner = run_folder(args.out, "levels", name)
         held = measure.list_levels(measure.read_table(os.path.join(folder, "levels.dat")))
-        summary = {"winner": min(row["winner"] for row in held.values()),
-                   "loser": max(row["loser"] for row in held.values()),
-                   "winner_margin": min(row["winner"] - row["thr"] for row in held.values()),
-                   "loser_margin": min(row["thr"] - row["loser"] for row in held.values())}
+        family = [held[name] for name, _ in measure.LISTS]
+        dark = held["dark"]
+        summary = {"winner": min(row["winner"] for row in family),
+                   "loser": max(row["loser"] for row in family),
+                   "winner_margin": min(row["winner"] - row["thr"] for row in family),
+                   "loser_margin": min(row["thr"] - row["loser"] for row in family),
+                   "dark": dark["winner"], "dark_margin": dark["winner"] - dark["thr"]}
         for level in ("dhi", "thr", "dlo"):
-            values = [row[level] for row in held.values()]
+            values = [row[level] for row in family]
             summary[level] = statistics.fmean(values)
             summary[level + "_spread"] = max(values) - min(values)
         rows.append((corner, summary))
@@ -136,31 +147,36 @@ def plot_levels(args):
                                              ("dhi", "dhi", "#000000", "^", "--"),
                                              ("thr", "thr", "#000000", "s", "-"),
                                              ("dlo", "dlo", "#000000", "v", ":"),
-                                             ("loser", "highest main loser", "#d62728", "o", "-")):
+                                             ("loser", "highest loser", "#d62728", "o", "-"),
+                                             ("dark", "dark cell, every\ninput dark", "#2ca02c", "D", "-")):
         axes.plot(places, [summary[key] for _, summary in rows], color=color, marker=marker, linestyle=style,
                   linewidth=1.0, markersize=5, label=label)
     for place, (_, summary) in zip(places, rows):
-        axes.annotate(f"{1000 * summary['winner_margin']:.0f} mV", (place, summary["winner"]), xytext=(0, -16),
+        axes.annotate(f"{1000 * summary['winner_margin']:.0f} mV", (place, summary["winner"]), xytext=(0, 8),
                       textcoords="offset points", ha="center", fontsize=7.5, color="#1f77b4")
         axes.annotate(f"{1000 * summary['loser_margin']:.0f} mV", (place, summary["loser"]), xytext=(0, 10),
                       textcoords="offset points", ha="center", fontsize=7.5, color="#d62728")
+        axes.annotate(f"{1000 * summary['dark_margin']:.0f} mV", (place, summary["dark"]), xytext=(0, -16),
+                      textcoords="offset points", ha="center", fontsize=7.5, color="#2ca02c")
     axes.set_xticks(list(places))
     axes.set_xticklabels([corner_label(corner) for corner, _ in rows], fontsize=7.5)
     axes.set_xlim(-0.5, len(rows) - 0.5)
     axes.set_ylim(0, 1.1 * max(summary["dhi"] for _, summary in rows))
     axes.set_ylabel("V")
-    axes.set_title("Levels bench at each corner: decision levels and the main array's u nodes")
+    axes.set_title("Levels bench at each corner: decision levels, the main array's u nodes and the dark cell")
     axes.legend(loc="center left", bbox_to_anchor=(1.01, 0.5), fontsize=8, frameon=False)
     spread = max(summary[f"{level}_spread"] for _, summary in rows for level in ("dhi", "thr", "dlo"))
     caption(figure, args, [
         "Nominal, without mismatch. Levels at the end of the upper, lower, permuted and dim lists. The winner is "
-        "the worst and the loser the highest over the four lists, and dhi, thr and dlo are their means over the "
-        f"lists, which differ by at most {1000 * spread:.1f} mV. The numbers give the winner's margin above thr "
-        "and the loser's below it.", EXTRACTED])
+        "the worst and the loser the highest over the four lists, the dark cell counted as a loser, and dhi, thr "
+        f"and dlo are their means over the lists, which differ by at most {1000 * spread:.1f} mV. The dark cell "
+        "is shown at the end of the dark list, where it must lie above thr to hold valid low. The numbers give "
+        "the winner's and the dark cell's margins above thr and the loser's below it.", EXTRACTED])
     save(figure, args, f"Levels bench at {args.corners}.")
     for corner, summary in rows:
         print(f"plots: {corner['name']} worst winner {summary['winner']:.4f} V, dhi {summary['dhi']:.4f} V, "
-              f"thr {summary['thr']:.4f} V, dlo {summary['dlo']:.4f} V, highest loser {summary['loser']:.4f} V")
+              f"thr {summary['thr']:.4f} V, dlo {summary['dlo']:.4f} V, highest loser {summary['loser']:.4f} V, "
+              f"dark cell {summary['dark']:.4f} V")
 
 
 def plot_offset(args):

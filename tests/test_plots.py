@@ -59,6 +59,22 @@ class Failures(unittest.TestCase):
     def test_too_few_samples(self):
         self.assertFails(["offset", OFFSET_CASE, "--samples", "1"], "expected 1 to 1")
 
+    def test_lists_table_of_the_four_list_sequence(self):
+        out = run_folder("lists", "tt", {"lists.dat": "lists_four_lists.dat"})
+        self.assertFails(["lists", out, "--corner", "tt"], "marker gives 4 lists, expected 8")
+
+    def test_lists_table_without_the_dark_cell(self):
+        out = run_folder("lists", "tt", {})
+        with open(os.path.join(CASES, "lists_four_lists.dat")) as source:
+            rows = [line.split()[:-1] for line in source]
+        with open(os.path.join(out, "spec", "lists", "tt", "lists.dat"), "w") as target:
+            target.writelines(" ".join(row) + "\n" for row in rows)
+        self.assertFails(["lists", out, "--corner", "tt"], "v(udark)")
+
+    def test_levels_table_without_the_dark_cell(self):
+        out = run_folder("levels", "tt", {"levels.dat": "levels_no_udark.dat"})
+        self.assertFails(["levels", out, "--corners", "tt"], "v(udark)")
+
     def test_truncated_lists_table(self):
         out = run_folder("lists", "ss", {"lists.dat": "lists_truncated.dat"})
         self.assertFails(["lists", out, "--corner", "ss"], "fields")
