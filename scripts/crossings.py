@@ -37,6 +37,7 @@ BENCHES = (
     ("follower and lower-maximum loops", "stability"),
     ("comparators", "comparator"),
     ("replica sources", "replica"),
+    ("power-down and reference boost", "powerdown"),
 )
 
 
