@@ -613,18 +613,20 @@ class Spans(unittest.TestCase):
 WAKE_SPANS = ((0.0, 400e-6), (460e-6, 860e-6), (860e-6, 960e-6), (960e-6, 1360e-6), (1360e-6, 1460e-6),
               (1460e-6, 1860e-6))
 EVENTS = [k for k, (_, _, event) in enumerate(measure.WAKES) if event]
-JOIN = "v(xdut.xcore.xbias.join)"
+JOIN = "v(xdut.xbias.join)"
+WINNER_LEVEL, LOSER_LEVEL, THR = 0.9, 0.05, 0.5
 
 
 def wake_rows(settle=(30e-6, 50e-6, 70e-6, 90e-6), boost=(100e-6, 250e-6, 150e-6, 200e-6), dt=0.25e-6,
               force=(), never=(), boost_never=(), join_held=False):
-    """Each wake-up is right from settle past its span's start, and join crosses half the supply at boost.
+    """Each wake-up's winner rises above thr at settle past its span's start, and join crosses half the
+    supply at boost.
 
     settle, boost, never and boost_never count the wake-ups alone (upper ramp, dim ramp, upper wake,
     dim wake). join rises over 10 us and falls in power-down, unless join_held keeps it high from then on.
     force holds (from, to, column, level).
     """
-    names = ["time", "v(clk)", "v(expect)", "v(code0)", "v(code1)", "v(code2)", "v(valid)", "v(thr)", JOIN]
+    names = ["time", "v(clk)", "v(expect)", "v(thr)"] + [f"v(u{k})" for k in range(8)] + ["v(udark)", JOIN]
     firsts = [round(start / dt) for start, _ in WAKE_SPANS]
     lasts = [round(end / dt) for _, end in WAKE_SPANS]
     rows = []
@@ -633,11 +635,11 @@ def wake_rows(settle=(30e-6, 50e-6, 70e-6, 90e-6), boost=(100e-6, 250e-6, 150e-6
         index = max(k for k, first in enumerate(firsts) if first <= n)
         _, expect, event = measure.WAKES[index]
         start = WAKE_SPANS[index][0]
-        code, valid, join = 0, False, 0.0
+        u, join = [LOSER_LEVEL] * 9, 0.0
         if event:
             wake = EVENTS.index(index)
             if wake not in never and t >= start + settle[wake]:
-                code, valid = expect, True
+                u[expect] = WINNER_LEVEL
             if join_held and not measure.WAKES[index - 1][2]:
                 join = VDD
             elif wake not in boost_never:
@@ -648,9 +650,8 @@ def wake_rows(settle=(30e-6, 50e-6, 70e-6, 90e-6), boost=(100e-6, 250e-6, 150e-6
             # the marker's ramp between two codes passes through the codes in between
             expect = 4
         elif n >= lasts[index]:
-            expect, code, valid, join = -1, 0, False, 0.0
-        bits = [(code >> b) & 1 for b in range(3)]
-        row = [t, clock(t), expect] + [VDD * bit for bit in bits] + [VDD * valid, 0.5, join]
+            expect, u, join = -1, [0.0] * 9, 0.0
+        row = [t, clock(t), expect, THR] + u + [join]
         for begin, finish, name, level in force:
             if begin <= t < finish:
                 row[names.index(name)] = level
@@ -671,17 +672,18 @@ class Wake(unittest.TestCase):
         self.assertIn(message, err)
 
     def test_known_figures(self):
-        # each span starts on a multiple of 10 us, so the first right strobe is 9 us past the settle time
+        # each span starts on a multiple of 10 us, so the first right strobe is the rising edge 3 us past
+        # the settle time
         figures = self.figures()
-        self.assertAlmostEqual(figures["wake_ramp_us"], 59.0, delta=0.01)
-        self.assertAlmostEqual(figures["wake_us"], 99.0, delta=0.01)
+        self.assertAlmostEqual(figures["wake_ramp_us"], 53.0, delta=0.01)
+        self.assertAlmostEqual(figures["wake_us"], 93.0, delta=0.01)
         self.assertAlmostEqual(figures["boost_end_us"], 250.0, delta=0.01)
-        self.assertEqual(figures["powerdown_errors"], 0)
+        self.assertNotIn("powerdown_errors", figures)
 
     def test_worst_span_in_either_order(self):
-        for settle, ramp, pd_n in (((50e-6, 30e-6, 90e-6, 70e-6), 59.0, 99.0),
-                                   ((120e-6, 20e-6, 20e-6, 160e-6), 129.0, 169.0),
-                                   ((20e-6, 120e-6, 160e-6, 20e-6), 129.0, 169.0)):
+        for settle, ramp, pd_n in (((50e-6, 30e-6, 90e-6, 70e-6), 53.0, 93.0),
+                                   ((120e-6, 20e-6, 20e-6, 160e-6), 123.0, 163.0),
+                                   ((20e-6, 120e-6, 160e-6, 20e-6), 123.0, 163.0)):
             figures = self.figures(settle=settle)
             self.assertAlmostEqual(figures["wake_ramp_us"], ramp, delta=0.01)
             self.assertAlmostEqual(figures["wake_us"], pd_n, delta=0.01)
@@ -694,48 +696,47 @@ class Wake(unittest.TestCase):
         # join rises 1.8 V in 10 us, so half of 1.2 V is reached 5/3 us before half of 1.8 V
         self.assertAlmostEqual(self.figures(vdd=1.2)["boost_end_us"], 250.0 - 5.0 / 3.0, delta=0.01)
 
-    def test_powerdown_strobe_with_valid_or_code_high(self):
-        # strobes at 878 us and 1398 us, read 1 us later
-        figures = self.figures(force=[(878.5e-6, 879.5e-6, "v(valid)", VDD)])
-        self.assertEqual(figures["powerdown_errors"], 1)
-        figures = self.figures(force=[(878.5e-6, 879.5e-6, "v(valid)", VDD),
-                                      (1398.5e-6, 1399.5e-6, "v(code1)", VDD)])
-        self.assertEqual(figures["powerdown_errors"], 2)
-        self.assertAlmostEqual(figures["wake_us"], 99.0, delta=0.01)
-        figures = self.figures(force=[(878.5e-6, 899.5e-6, "v(valid)", VDD)])
-        self.assertEqual(figures["powerdown_errors"], 3)
+    def test_power_down_spans_are_not_judged(self):
+        figures = self.figures(force=[(870e-6, 950e-6, "v(u3)", WINNER_LEVEL)])
+        self.assertAlmostEqual(figures["wake_us"], 93.0, delta=0.01)
 
-    def test_wrong_strobe_outside_powerdown_is_not_a_powerdown_error(self):
-        figures = self.figures(force=[(968.5e-6, 969.5e-6, "v(valid)", VDD)])
-        self.assertEqual(figures["powerdown_errors"], 0)
-        self.assertAlmostEqual(figures["wake_us"], 99.0, delta=0.01)
+    def test_second_input_above_thr_is_not_right(self):
+        # u5 above thr beside the upper wake's winner until 1200 us; the rising edge at 1203 us is right
+        figures = self.figures(force=[(960e-6, 1200e-6, "v(u5)", WINNER_LEVEL)])
+        self.assertAlmostEqual(figures["wake_us"], 243.0, delta=0.01)
+        self.assertAlmostEqual(figures["wake_ramp_us"], 53.0, delta=0.01)
+
+    def test_dark_cell_above_thr_holds_valid_low(self):
+        figures = self.figures(force=[(1460e-6, 1700e-6, "v(udark)", WINNER_LEVEL)])
+        self.assertAlmostEqual(figures["wake_us"], 243.0, delta=0.01)
 
     def test_wrong_code_after_settling_moves_the_wake_up(self):
-        # the upper wake reads code 3 at 1199 us; the next strobe is right
-        figures = self.figures(force=[(1198.5e-6, 1199.5e-6, "v(code0)", VDD)])
-        self.assertAlmostEqual(figures["wake_us"], 249.0, delta=0.01)
-        self.assertAlmostEqual(figures["wake_ramp_us"], 59.0, delta=0.01)
+        # the upper wake's winner drops below thr and u3 rises over the edge at 1193 us
+        figures = self.figures(force=[(1192e-6, 1194e-6, "v(u2)", LOSER_LEVEL),
+                                      (1192e-6, 1194e-6, "v(u3)", WINNER_LEVEL)])
+        self.assertAlmostEqual(figures["wake_us"], 243.0, delta=0.01)
+        self.assertAlmostEqual(figures["wake_ramp_us"], 53.0, delta=0.01)
 
     def test_unsettled_wake_up_gives_no_figure(self):
         figures = self.figures(never=(3,))
         self.assertNotIn("wake_us", figures)
-        self.assertAlmostEqual(figures["wake_ramp_us"], 59.0, delta=0.01)
+        self.assertAlmostEqual(figures["wake_ramp_us"], 53.0, delta=0.01)
         self.assertAlmostEqual(figures["boost_end_us"], 250.0, delta=0.01)
         figures = self.figures(never=(0,))
         self.assertNotIn("wake_ramp_us", figures)
-        self.assertAlmostEqual(figures["wake_us"], 99.0, delta=0.01)
+        self.assertAlmostEqual(figures["wake_us"], 93.0, delta=0.01)
 
     def test_boost_that_never_ends_gives_no_figure(self):
         for wake in range(4):
             figures = self.figures(boost_never=(wake,))
             self.assertNotIn("boost_end_us", figures)
-            self.assertAlmostEqual(figures["wake_us"], 99.0, delta=0.01)
+            self.assertAlmostEqual(figures["wake_us"], 93.0, delta=0.01)
 
     def test_boost_that_ended_before_its_span_gives_no_figure(self):
         self.assertNotIn("boost_end_us", self.figures(join_held=True))
 
     def test_missing_column_fails(self):
-        for name in (JOIN, "v(valid)", "v(expect)", "v(code2)"):
+        for name in (JOIN, "v(udark)", "v(expect)", "v(thr)", "v(u7)", "v(clk)"):
             self.fails(*drop_column(*wake_rows(), name), name)
 
     def test_span_count_off_fails(self):

@@ -230,7 +230,7 @@ class DarkReference(unittest.TestCase):
     def test_bias_deck_holds_the_reference_only_when_found(self):
         env = {"header": "corner.spice", "netlist": "cells.spice"}
         with_reference = model.bias_deck(env, VDD, (0.3, 0.5))
-        self.assertIn("Xdark iref vcas vped 0 udark vdd 0 dark_reference", with_reference)
+        self.assertIn("Xdark vref vcas vped 0 udark vdd 0 dark_reference", with_reference)
         self.assertIn("i(Vudark)", with_reference)
         without = model.bias_deck(env, VDD, (0.3, 0.5), dark=False)
         self.assertNotIn("dark_reference", without)
