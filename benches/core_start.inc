@@ -7,6 +7,3 @@
 .nodeset v(xdut.xdiv.upper7)=0.595 v(xdut.xdiv.lower1)=0.476 v(xdut.xdiv.lower2)=0.416
 .nodeset v(xdut.xdiv.lower3)=0.356 v(xdut.xdiv.lower4)=0.297 v(xdut.xdiv.lower5)=0.237
 .nodeset v(xdut.xdiv.lower6)=0.177 v(xdut.xdiv.lower7)=0.117
-* the boost latch in bias has two solutions at an operating point; start it on the settled one, with the
-* boost ended and iref joined to vref
-.nodeset v(xdut.xbias.join)={vdd} v(xdut.xbias.wake)=0 v(xdut.xbias.en)=0 v(xdut.xbias.det)={vdd}

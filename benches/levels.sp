@@ -1,10 +1,11 @@
 wta8 levels, power-up transient through the test lists
 .include $ROOT/circuits/wta8.spice
 
-* steps are held to 0.25 us over the power-up by the breakpoints of vtick, because a long step that failed
-* could leave dhi, dlo or thr on a false state of the poly resistor model at kilovolts
+* steps are held to 0.25 us over the power-up and the reference line's boost by the breakpoints of vtick,
+* because a long step that failed could leave dhi, dlo or thr on a false state of the poly resistor model
+* at kilovolts
 .option reltol=1e-4
-Vtick tick 0 pulse(0 1 0 0.25u 0.25u 0.25u 1u 100)
+Vtick tick 0 pulse(0 1 0 0.25u 0.25u 0.25u 1u 600)
 Rtick tick 0 1k
 
 * supplies ramped from zero; pixel and reference currents come from their own rail

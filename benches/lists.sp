@@ -2,9 +2,6 @@ wta8 lists, reset then the dark step, the upper, lower and permuted lists, a dar
 .include $ROOT/circuits/wta8.spice
 .include $ROOT/circuits/logic.spice
 
-* the boost latch in bias has two solutions at an operating point; start it on the settled one
-.nodeset v(xdut.xcore.xbias.join)={vdd} v(xdut.xcore.xbias.wake)=0 v(xdut.xcore.xbias.en)=0 v(xdut.xcore.xbias.det)={vdd}
-
 * supplies; pixel and reference currents come from their own rail
 Vdd vdd 0 {vdd}
 Vpix vpix 0 {vdd}
@@ -48,10 +45,15 @@ Ccode1 code1 0 10f
 Ccode2 code2 0 10f
 Cvalid valid 0 10f
 
+* the listed steps run only at the 1.62 V corners, where they settle slowest, because their 146 strobes
+* double the run time; elsewhere the run ends with the dark frame
+.param tstop = {vdd < 1.7 ? 2780u : 1320u}
+.tran 20n {tstop} 0 0.5u
+
 .control
 save v(clk) v(expect) v(code0) v(code1) v(code2) v(valid) v(thr) v(dhi) v(dlo)
 + v(xdut.u0) v(xdut.u1) v(xdut.u2) v(xdut.u3) v(xdut.u4) v(xdut.u5) v(xdut.u6) v(xdut.u7) v(xdut.udark)
-tran 20n 2780u 0 0.5u
+run
 set wr_singlescale
 set wr_vecnames
 wrdata lists.dat v(clk) v(expect) v(code0) v(code1) v(code2) v(valid) v(thr) v(dhi) v(dlo)

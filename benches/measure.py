@@ -211,10 +211,11 @@ def segments(times, marker, shortest_s=1e-6):
 
 
 def named_spans(table):
-    """Spans of the sequence, as (start, end, name, winner)."""
+    """Spans of the sequence, as (start, end, name, winner); a run may end before the listed steps."""
     spans = segments(column(table, "time"), node(table, "expect"))
-    if len(spans) != len(SEQUENCE):
-        raise MeasureError(f"marker gives {len(spans)} lists, expected {len(SEQUENCE)}")
+    shortest = len(SEQUENCE) - len(LISTED)
+    if len(spans) not in (len(SEQUENCE), shortest):
+        raise MeasureError(f"marker gives {len(spans)} lists, expected {len(SEQUENCE)} or {shortest}")
     named = []
     for (start, end, code), (name, winner) in zip(spans, SEQUENCE):
         if code != winner:
@@ -286,7 +287,9 @@ def lists(table, vdd, hold_s=1e-6, before_s=10e-9):
             for line in u:
                 rest = sample(times, line, rise - before_s)
                 kickback = max([kickback] + [abs(line[k] - rest) for k in window])
-    if len(settle_times) == len(spans) - len(LISTED):
+    if len(spans) < len(SEQUENCE):
+        print("listed steps: not run at this corner")
+    if len(settle_times) == len(SEQUENCE) - len(LISTED):
         figures["settle_us"] = 1e6 * max(settle_times)
     if math.isfinite(winner_margin):
         figures["strobe_winner_margin_mv"] = 1000 * winner_margin

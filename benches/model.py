@@ -210,12 +210,6 @@ def header(env):
     return f".include {env['header']}\n.include {env['netlist']}\n"
 
 
-# an operating point has two solutions for the boost latch in bias; these start it on the settled one, with
-# the boost ended and iref joined to vref
-def boost_done(vdd):
-    return f".nodeset v(xbias.join)={vdd} v(xbias.wake)=0 v(xbias.en)=0 v(xbias.det)={vdd}"
-
-
 def device_deck(env, vdd):
     """Cell 0 of the main array and its damping diode, the other cells dark."""
     return f"""* T, cascode, T* and diode of the main array
@@ -269,7 +263,6 @@ def bias_deck(env, vdd, common, dark=True):
 Vdd vdd 0 {vdd}
 Iref vdd iref 1n
 Vpd pd_n 0 {vdd}
-{boost_done(vdd)}
 Xbias iref vref vbp vbn vcas vcn vped vc vca vcb pd_n pd vdd 0 bias
 Xin p0 p1 p2 p3 p4 p5 p6 p7 u0 u1 u2 u3 u4 u5 u6 u7 vcas vped pd vdd 0 inputs
 Xina pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 vcas vped pd vdd 0 inputs
@@ -304,7 +297,6 @@ def path_deck(env, vdd, upper, lower):
 Vdd vdd 0 {vdd}
 Iref vdd iref 1n
 Vpd pd_n 0 {vdd}
-{boost_done(vdd)}
 Xbias iref vref vbp vbn vcas vcn vped vc vca vcb pd_n pd vdd 0 bias
 Vvc vc 0 0.4
 Vvca vca 0 0.4

@@ -1,9 +1,6 @@
 wta8 supply current with the clock running
 .include $ROOT/circuits/wta8.spice
 
-* the boost latch in bias has two solutions at an operating point; start it on the settled one
-.nodeset v(xdut.xbias.join)={vdd} v(xdut.xbias.wake)=0 v(xdut.xbias.en)=0 v(xdut.xbias.det)={vdd}
-
 * the block's own rail; pixel and reference currents come from their own
 Vdd vdd 0 {vdd}
 Vpix vpix 0 {vdd}

@@ -415,6 +415,25 @@ class Lists(unittest.TestCase):
     def test_dark_cell_is_a_loser(self):
         self.assertAlmostEqual(self.figures(dark_loser=0.3)["strobe_loser_margin_mv"], 200.0, delta=0.1)
 
+    def test_run_that_ends_with_the_dark_frame(self):
+        # the listed steps run only at some corners; the rest of the sequence is judged as before
+        names, rows = lists_rows()
+        end = STARTS[[name for name, _ in measure.SEQUENCE].index("all dark") + 1]
+        short = write_table(names, [row for row in rows if row[0] <= end - 1e-6])
+        status, figures, _, lines = run_printed(["lists", short, "--vdd", str(VDD)])
+        self.assertEqual(status, 0)
+        self.assertEqual(figures["correct_lists"], 5)
+        self.assertAlmostEqual(figures["settle_us"], 39.0, delta=0.01)
+        self.assertIn("listed steps: not run at this corner", lines)
+
+    def test_run_that_ends_inside_the_listed_steps_fails(self):
+        names, rows = lists_rows()
+        end = STARTS[[name for name, _ in measure.SEQUENCE].index("all dark") + 2]
+        status, figures, _ = run(["lists", write_table(names, [row for row in rows if row[0] <= end - 1e-6]),
+                                  "--vdd", str(VDD)])
+        self.assertEqual(status, 1)
+        self.assertEqual(figures, {})
+
     def test_vdd_is_needed(self):
         env = os.environ.pop("SIGNOFF_VDD", None)
         try:
