@@ -5,24 +5,29 @@ index as a 3-bit code with a valid flag. It is a subthreshold Lazzaro winner-tak
 pfet_01v8 devices. Its threshold is not fixed. Two replica arrays, fed on chip with one input of 10 nA and seven
 of 9 nA from unit mirrors of the 1 nA reference, produce the smallest winner level (dhi, from replica A's highest
 node) and the largest loser level (dlo, from replica B's highest loser). A resistor divider takes their midpoint
-as the threshold of eight StrongARM comparators, so the threshold follows process, supply and temperature. The
+as the threshold of the StrongARM comparators, so the threshold follows process, supply and temperature. The
 encoder and validity check are SystemVerilog, cosimulated in ngspice through Icarus.
 
-The reference manual is doc/datasheet.rst: pins, operating conditions, results against corner, the model,
-the logic's timing and the estimates that the sign-off cannot measure.
+A ninth cell of the main array, the dark cell, is fed with half of the reference, so it wins and holds valid low
+while every input is below about 0.5 nA. The pin pd_n powers the block down to a few nanoamperes, and a boost on
+the reference line brings it back within a fraction of a millisecond, as it does after a supply ramp.
+
+The reference manual is doc/datasheet.rst: pins, operating conditions, power-down and wake-up, results against
+corner, the model, the logic's timing and the estimates that the sign-off cannot measure.
 
 ```
- in0..in7 -> cascodes -> main array ---------- u0..u7 -------------------------> 8 StrongARM -> logic -> code[2:0]
- (200 fF pixel)  ^ pedestal  ^ tail                                               ^   ^ clk     (Icarus)  valid
- iref -> bias ---+-----------+                                                    |
-          +- replica sources -> cascodes -> replica A -> ua0..ua7 -> shifter -> follower -> dhi -+
+ in0..in7 -> cascodes -> main array ---------- u0..u7, udark ---------------------> 9 StrongARM -> logic -> code[2:0]
+ (200 fF pixel)  ^ pedestal  ^ tail                                                 ^   ^ clk, pd_n (Icarus)  valid
+ iref -> bias ---+-----------+-- dark reference -> dark cell                        |
+  (boost) +- replica sources -> cascodes -> replica A -> ua0..ua7 -> shifter -> follower -> dhi -+
           +- replica sources -> cascodes -> replica B -> ub1..ub7 -> lower maximum -> follower -> dlo -+- divider -> thr
 ```
 
 In every cell of the three arrays a cascode holds the drain of the cell's input transistor T, so a near loser
 stays low until it is within about 0.07% of the winner. Each array's common node carries a diode-connected
 copy of T that damps the winner loop. The three arrays (wta_array) are drawn as one common-centroid block by
-layout/wta_array.py. Every other block is a hand-written subcircuit in circuits/.
+layout/wta_array.py, and the replica sources (replica_sources) by layout/replica_sources.py. Every other block is
+a hand-written subcircuit in circuits/.
 
 ## Results
 
