@@ -395,12 +395,17 @@ Settling
 
 .. image:: lists_ss.png
 
-The plot follows the lists bench at ss (``signoff sim signoff/wta8.toml lists --corner ss --samples 0``,
-25 December 2026, extracted core). The bench applies a dark step first (in0 at 1 nA, then in1 at 1 nA as
-well from 20 µs), then the upper, lower and permuted lists, each through a 200 fF pixel node. The u nodes and
-the pixel nodes are charged by the input currents themselves. The settling row is judged at ss (1.62 V,
-0 C), where the last list settles in 179 µs against 200 µs, and every later strobe is correct (clean-clone
-CI run of 25 December 2026).
+The plot follows the lists bench at ss (PLOT_LISTS). The bench applies a dark step first (in0 at 1 nA, then
+in1 at 1 nA as well from 20 µs), then the upper, lower and permuted lists and a dark frame, each through a
+200 fF pixel node. The u nodes and the pixel nodes are charged by the input currents themselves. The settling
+row is judged at ss (1.62 V, 0 C), where the last list settles in SETTLE_SS against 200 µs, and every later
+strobe is right (CI_RUN). In the dark frame valid falls once the old winner's u node drops below thr or the
+dark cell rises above it.
+
+At the 1.62 V corners (ss and fs_hot_low) the bench goes on with three steps outside the family, which no row
+judges because settling grows without bound as the lead shrinks:
+
+LISTED_TABLE
 
 At the first correct strobe after a change, the old winner lies only 5.0 mV (tt) to 35.8 mV (ff) below thr
 (the lists bench's strobe_loser_margin_mv, clean-clone CI run of 25 December 2026), so a comparator with an
@@ -612,20 +617,28 @@ BOOST_TABLE
 Supply current
 --------------
 
-The block draws 2.459 µA from vdd at tt with the upper list applied and the clock running, the input and
-reference currents excluded (supply bench, clean-clone CI run of 25 December 2026). The three arrays take
-about 1.17 µA of it, each winner's T* carrying 390 nA at tt (the cell bench's four units of 97.6 nA), that
-is 25 nA of fixed tail and the rest through the damping diode. Each level follower draws 25 nA in its input
-stage and 150 nA in its output stage, whose six load units also feed the divider. The lower maximum and the
-replica sources draw most of the remainder.
+The block draws SUPPLY_TT from vdd at tt with the upper list applied and the clock running, the input and
+reference currents excluded (supply bench, CI_RUN). The three arrays take about 1.17 µA of it, each winner's
+T* carrying about 390 nA at tt (four units of about 98 nA), that is 25 nA of fixed tail and the rest through
+the damping diode. Each level follower draws 25 nA in its input stage and 150 nA in its output stage, whose
+six load units also feed the divider. The lower maximum and the replica sources draw most of the remainder.
+The reference line's boost draws about 0.6 µA while it runs, for 0.2 to 0.4 ms after a supply ramp or a rise
+of pd_n, and nothing afterwards.
+
+In power-down, with the upper list still applied to the pins and the clock running, the block draws:
+
+PD_TABLE
 
 Logic timing
 ------------
 
-The encoder and validity check (rtl/wta8_logic.sv) go through the PDK's stock OpenROAD flow on sky130hd
+The encoder and validity check (rtl/wta8_logic.sv) take the eight comparators, the dark cell's comparator,
+rst_n and pd_n. rst_n and pd_n share one asynchronous clear. The logic goes through the PDK's stock OpenROAD
+flow on sky130hd
 (scripts/flow.sh, flow bench) with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a
 5% derate and a 10 µs clock. The comparator outputs are constrained to arrive up to 1 µs after the rising
-edge, and code and valid to be read up to 1 µs before the next one.
+edge, and code and valid to be read up to 1 µs before the next one. pd_n is timed like rst_n, and the dark
+comparator like the others (flow bench, FLOW_RUN).
 
 .. list-table::
    :header-rows: 1
@@ -634,10 +647,10 @@ edge, and code and valid to be read up to 1 µs before the next one.
      - Worst slack
      - Path
    * - setup and recovery
-     - 2500.14 ns
-     - recovery of rst_n, fast corner (data paths 3997.08 ns, slow corner)
+     - 2500.05 ns
+     - recovery of the clear that rst_n and pd_n share, fast corner (data paths 3996.75 ns, slow corner)
    * - hold and removal
-     - 0.27 ns
+     - 0.26 ns
      - the code register's hold loop, fast corner
    * - routing
      - 0 violations
@@ -646,7 +659,9 @@ edge, and code and valid to be read up to 1 µs before the next one.
 Model
 -----
 
-A real-number SystemVerilog model (model/) solves the static equations of each array (section 3 of
+A real-number SystemVerilog model (model/) with power pins (vdd and vss as real inputs) and pd_n stands for
+the block in chip simulations. With vdd - vss outside 1.62 to 1.98 V, or pd_n low, valid is low and code is 0.
+It solves the static equations of each array (section 3 of
 "Designing a Winner-Loser Gap for WTA in Subthreshold. Resolution Performance Revisited", equations 18 to
 20) by bisection on the common node. T carries a barrier-lowering factor exp(η x/U_T) on its drain x, the
 cascode on x sets u, and the common node's load is the fixed tail and the damping diode. The model adds the follower offsets and the divider's midpoint, and runs the comparators and the
@@ -654,8 +669,11 @@ synthesisable logic at each strobe. Its parameters come from block simulations t
 the same corner: T, the cascode, T* and the damping diode of the extracted core, the tail and pin currents of the bias, cascode and
 replica-source blocks, and the two level paths with the divider.
 
-The model bench (``model`` in signoff/wta8.toml) then runs the levels bench's four lists on the model,
-and the levels bench itself on the transistors, at the same corner. The agreement row compares the worst
+The main array carries the dark cell, whose current (half of iref and a pedestal) the model bench takes from
+a simulation of the dark reference at the same corner. The model bench (``model`` in signoff/wta8.toml) then
+runs the levels bench's lists on the model, and the levels bench itself on the transistors, at the same
+corner, and checks that the model holds valid low on the dark and quarter lists and with pd_n low or the
+supply out of range. The agreement row compares the worst
 winner margin of the two (clean-clone CI run, 25 December 2026).
 
 .. list-table::
@@ -698,9 +716,10 @@ T* conducts, and it carries the tail, so T* is fitted where its current lies wit
 tail at its own source. The model codes every list correctly, and its own margins are at least 200.9 mV
 (winner, dim list) and 410.8 mV (loser), both at ff.
 
-The model bench also serves as a check of the replica sources. With one of replica B's 9 nA inputs built
-from ten unit mirrors (the planted fault tests/faults/replica_b_ten_units_at_nine.patch), replica B has two
-10 nA inputs, dlo rises to the winner level, and the model's winner margin falls below zero.
+The model bench also checks the dark reference. With the reference built from one whole iref unit (the
+planted fault tests/faults/dark_reference_full_unit.patch), the dark cell ties with the dim list's 1 nA
+winner, the model codes the dim list wrong, and its winner margin falls below zero (-379 mV at ff,
+``signoff sim`` of the model bench on a patched copy, 25 December 2026).
 
 The long record (``make model-record``, doc/model_record.rst) runs 10,000 random lists of the family at
 each corner on the model, with the offset bench's sigma drawn on every input. The record in doc/ was run on
@@ -734,8 +753,17 @@ Layout
 
 .. image:: wta_array_layout.png
 
-The three arrays are drawn as one common-centroid block of 6891 µm² by layout/wta_array.py, with the rows of
-the main array and both replicas interleaved, a cascode above each T, and the three damping diodes in one
-row of 10/1 µm fingers under the cells. It passes DRC in the KLayout deck and in Magic's full rules and
-LVS, and its core_match row (replica levels against the main array's with equal bench currents, at most
-10 mV) at tt, ss and ff (signoff/wta_array.toml, extracted).
+.. image:: replica_sources_layout.png
+
+The three arrays and the dark cell are drawn as one common-centroid block of 7364 µm² by
+layout/wta_array.py, with the rows of the main array and both replicas interleaved, a cascode above each T,
+the dark cell at the end of row 0, and the three damping diodes in one row of 10/1 µm fingers under the
+cells. The replica sources are drawn as a block of 31519 µm² by layout/replica_sources.py: the 146 unit
+mirrors (5/20 µm) in five rows, placed so that every input's units have their centroid at the array's
+centre, and the pfet turn-round stacks of each input above them. Both blocks pass DRC in the KLayout deck and
+in Magic's full rules, LVS and their LEF check (build/lef, written by layout/lef.py), and each has its own
+row on the extracted netlist at tt, ss and ff: core_match for wta_array (replica levels against the main
+array's with equal bench currents, at most 10 mV) and the excess of each replica's 10-unit input over its
+largest 9-unit input in 30 samples for replica_sources (at least 0.4 nA) (signoff/wta_array.toml and
+signoff/replica_sources.toml, CI_RUN). Every whole-circuit row of signoff/wta8.toml simulates both blocks
+extracted.

@@ -651,12 +651,12 @@ Reference line boost
 
 The mirror gates on the reference line (about 100 pF, from the boost's slew) are charged by the 1 nA iref
 diode alone, which settles them with a time constant of about 2 ms. The iref diode now has a node of its
-own, and a switch joins it to the line. After power-up or power-down a latch (wake) opens the switch and
-turns on a five-transistor follower whose pfet pair compares the iref node with the line, one of its pair
-diode-connected on the line. Once a quarter of the tail has moved to the reference side, a node det falls,
-and a timer then ends the boost, which closes the switch. The follower's offset and the iref node's own
-settling are the error left at the join, and the diode removes it with the 2 ms time constant. Attempts,
-each a power-up of the levels bench's circuit at tt unless stated (schematic core):
+own, and a switch joins it to the line. After power-up or power-down the switch opens and a
+five-transistor follower, whose pfet pair compares the iref node with the line and has one of its pair
+diode-connected on the line, drives the line. Once a quarter of the tail has moved to the reference side, a
+node det falls, and a timer then ends the boost, which closes the switch. The follower's offset and the iref
+node's own settling are the error left at the join, and the diode removes it with the 2 ms time constant.
+Attempts, each a power-up of the levels bench's circuit at tt unless stated (schematic core):
 
 ==============================================================  ==============================================
 Change                                                          Result
@@ -675,9 +675,23 @@ a timer of four 0.42/20 um pfets in series into 0.5 pF          joined at 250 µ
                                                                 0.4 mV from the final level
 ==============================================================  ==============================================
 
-With the last circuit, the boost ends 189 to 360 µs after a supply ramp or a rise of pd_n, and the first
-right decision comes 43 to 193 µs after it at tt, ss and ff (wake bench, schematic core). The operating
-point benches start the latch with the boost ended, because an operating point can rest on either state.
+The boost's state was first held by a NOR latch, set by power-down and at power-up by two small capacitors
+and cleared by the timer. The first clean-clone CI run on it showed that an operating point can rest on the
+latch's metastable point: in 11 of 30 offset samples at tt the operating point left join and wake at
+0.72 V, the boost ran at the start of the transient, and the bench refused the drift of thr. The same start
+voided the winner bench at ff_cold and two replica samples, and nodesets on the latch did not hold it. The
+latch was replaced by the timer node itself: tmr starts low from its capacitor at power-up and from a switch
+in power-down, the weak tail copy charges it once det has fallen, and a pfet gated by en then holds it high.
+At an operating point the boost cannot stay on, since the balanced follower lets det fall, so the settled
+state is the only one, and the offset samples that had failed settle (``signoff sim`` of the offset bench
+at tt, 30 samples, extracted core). The levels bench also lost 4 of 90 mismatch samples to false states of
+the poly resistor model (thr at kilovolts at ss, sample 27; dlo 2.76 V from its replica at ff, sample 6),
+met after the power-up's first 100 µs, when its steps grew to 20 µs across the end of the boost. Its
+breakpoints now hold the steps to 0.25 µs over the first 600 µs, and sample 6 at ff gives 4.6 mV.
+
+With this circuit, the boost ends about 190 to 360 µs after a supply ramp or a rise of pd_n, and the first
+right decision comes 43 to 193 µs after it at tt, ss and ff (wake bench, schematic core, before the latch
+was replaced; CI_RUN gives the figures of the final circuit).
 
 Wake-up bench
 -------------

@@ -2,7 +2,7 @@ import math
 import pathlib
 import sys
 
-import klayout.db as db
+from canvas import Canvas, nm
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
 from netlists import (CASCODE_SIZE, DIODE_FINGERS, DIODE_SIZE, MAIN_CAP, REPLICA_CAP, STAR_SIZE, STAR_UNITS,
@@ -73,50 +73,15 @@ LAYERS = {
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
 }
-PINS = {"met1": (68, 16), "met2": (69, 16)}
-TEXTS = {"met1": (68, 5), "met2": (69, 5)}
 CUTS = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17), "via2": (0.2, 0.2), "via3": (0.2, 0.2)}
 ARRAYS = {"m": ("u", "vc"), "a": ("ua", "vca"), "b": ("ub", "vcb"), "k": ("udark", "vc")}
 
 if DIODE_FINGERS % 2:
     sys.exit(f"wta_array.py: {DIODE_FINGERS} diode fingers cannot be split into mirrored units")
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("wta_array")
-index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-
-
-def nm(value):
-    # on the 5 nm grid, for sizes that do not halve onto it
-    return 5 * int(round(value * 200))
-
-
-def rect(layer, x0, y0, x1, y1):
-    top.shapes(index[layer]).insert(db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
-
-
-def cuts(layer, x0, y0, x1, y1, space=None):
-    size, minimum = CUTS[layer]
-    space = space or minimum
-
-    def places(low, high):
-        count = int((high - low - size) // (size + space) + 1e-9) + 1
-        span = count * size + (count - 1) * space
-        start = nm(low) + (nm(high - low - span) // 2) // 5 * 5
-        return [start + i * nm(size + space) for i in range(count)]
-
-    for x in places(x0, x1):
-        for y in places(y0, y1):
-            top.shapes(index[layer]).insert(db.Box(x, y, x + nm(size), y + nm(size)))
-
-
-def label(layer, text, x0, y0, x1, y1):
-    pin = layout.layer(*PINS[layer])
-    top.shapes(pin).insert(db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
-    centre = db.Trans(nm((x0 + x1) / 2), nm((y0 + y1) / 2))
-    top.shapes(pin).insert(db.Text(text, centre))
-    top.shapes(layout.layer(*TEXTS[layer])).insert(db.Text(text, centre))
+canvas = Canvas("wta_array", LAYERS, CUTS)
+layout, top, index = canvas.layout, canvas.top, canvas.index
+rect, cuts, label = canvas.rect, canvas.cuts, canvas.label
 
 
 def cell(ox, oy, kind, u_net, c_net):

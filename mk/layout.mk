@@ -6,11 +6,11 @@ LAYOUT_LEF := $(LAYOUT_CELLS:%=build/lef/%.lef)
 .PHONY: layout layout-png
 layout: $(LAYOUT_GDS) $(LAYOUT_LEF)
 
-build/gds/wta_array.gds: layout/wta_array.py scripts/netlists.py
+build/gds/wta_array.gds: layout/wta_array.py layout/canvas.py scripts/netlists.py
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) $< $@
 
-build/gds/replica_sources.gds: layout/replica_sources.py
+build/gds/replica_sources.gds: layout/replica_sources.py layout/canvas.py
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) $< $@
 
