@@ -1,12 +1,14 @@
 wta8 levels, power-up transient through the test lists
 .include $ROOT/circuits/wta8.spice
 
-* steps are held to 0.25 us over the power-up and the reference line's boost by the breakpoints of vtick,
-* because a long step that failed could leave dhi, dlo or thr on a false state of the poly resistor model
-* at kilovolts
+* steps are held to 0.25 us over the power-up and to 0.5 us up to 0.5 ms, over the end of the reference
+* line's boost, by the breakpoints of vtick and vtock, because a long step that failed could leave dhi, dlo
+* or thr on a false state of the poly resistor model at kilovolts
 .option reltol=1e-4
-Vtick tick 0 pulse(0 1 0 0.25u 0.25u 0.25u 1u 600)
+Vtick tick 0 pulse(0 1 0 0.25u 0.25u 0.25u 1u 100)
 Rtick tick 0 1k
+Vtock tock 0 pulse(0 1 100u 0.5u 0.5u 0.5u 2u 200)
+Rtock tock 0 1k
 
 * supplies ramped from zero; pixel and reference currents come from their own rail
 Vdd vdd 0 pwl(0 0 10u {vdd})
@@ -15,9 +17,9 @@ Iref vpix iref 1n
 
 * list select: 0 upper (winner 2), 1 lower (winner 5), 2 permuted (winner 3), 3 dim (winner 6),
 * 4 dark and 5 quarter (the dark cell wins), 6 and 7 over range (20 and 50 nA on in2)
-* the upper list is held for 3 ms after the power-up; the reference line's boost ends within about
-* 0.3 ms and leaves vref within about a millivolt, which the 1 nA diode removes with a 2 ms time constant
-Vsel sel 0 pwl(0 0 3.0m 0 3.001m 1 3.600m 1 3.601m 2 4.200m 2 4.201m 3 4.800m 3 4.801m 4 5.400m 4 5.401m 5 6.000m 5 6.001m 6 6.600m 6 6.601m 7)
+* the upper list is held for 1.5 ms after the power-up; the reference line's boost ends within about
+* 0.4 ms and leaves vref within about a millivolt, which the 1 nA diode removes with a 2 ms time constant
+Vsel sel 0 pwl(0 0 1.5m 0 1.501m 1 2.100m 1 2.101m 2 2.700m 2 2.701m 3 3.300m 3 3.301m 4 3.900m 4 3.901m 5 4.500m 5 4.501m 6 5.100m 6 5.101m 7)
 B0 vpix in0 I = v(sel) < 0.5 ? 9n : v(sel) < 1.5 ? 9n : v(sel) < 2.5 ? 4n : v(sel) < 3.5 ? 0 : v(sel) < 4.5 ? 0 : v(sel) < 5.5 ? 0 : v(sel) < 6.5 ? 9n : 9n
 B1 vpix in1 I = v(sel) < 0.5 ? 9n : v(sel) < 1.5 ? 9n : v(sel) < 2.5 ? 1n : v(sel) < 3.5 ? 0 : v(sel) < 4.5 ? 0 : v(sel) < 5.5 ? 0 : v(sel) < 6.5 ? 9n : 9n
 B2 vpix in2 I = v(sel) < 0.5 ? 10n : v(sel) < 1.5 ? 9n : v(sel) < 2.5 ? 6n : v(sel) < 3.5 ? 0 : v(sel) < 4.5 ? 0 : v(sel) < 5.5 ? 0 : v(sel) < 6.5 ? 20n : 50n
@@ -65,7 +67,7 @@ save v(sel) v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7)
 + v(xdut.ua0) v(xdut.ua1) v(xdut.ua2) v(xdut.ua3) v(xdut.ua4) v(xdut.ua5) v(xdut.ua6) v(xdut.ua7)
 + v(xdut.ub0) v(xdut.ub1) v(xdut.ub2) v(xdut.ub3) v(xdut.ub4) v(xdut.ub5) v(xdut.ub6) v(xdut.ub7)
 + v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(thr) v(dhi) v(dlo) v(udark) i(vdd)
-tran 1u 7.2m 0 20u
+tran 1u 5.7m 0 20u
 set wr_singlescale
 set wr_vecnames
 wrdata levels.dat v(sel) v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7)

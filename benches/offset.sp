@@ -7,10 +7,11 @@ Vdd vdd 0 {vdd}
 Vpix vpix 0 {vdd}
 Iref vpix iref 1n
 
-* in0 at 10 nA and the rest at 9 nA; in1 held at 8.5 nA for 200 us, raised to 11.5 nA over 3 ms and
-* lowered again over 3 ms, 1 pA/us, so the lag of the crossing on the way up cancels the one on the way down
+* in0 at 10 nA and the rest at 9 nA; in1 held at 9 nA for 200 us, raised to 11 nA over 2 ms and lowered
+* again over 2 ms, 1 pA/us, so the lag of the crossing on the way up cancels the one on the way down. The
+* range covers the lag of about 0.32 nA and more than five sigma of the offset
 I0 vpix in0 10n
-I1 vpix in1 PWL(0 8.5n 200u 8.5n 3.2m 11.5n 6.2m 8.5n)
+I1 vpix in1 PWL(0 9n 200u 9n 2.2m 11n 4.2m 9n)
 I2 vpix in2 9n
 I3 vpix in3 9n
 I4 vpix in4 9n
@@ -39,7 +40,7 @@ save v(u0) v(u1) v(dhi) v(dlo) v(thr)
 * every point, and a restart could end on a false state of the poly resistor model
 * trapezoidal steps of at most 0.25 us, a tenth of the winner loop's period, so that a ringing loop
 * would show as a second crossing
-tran 0.1u 6.2m 0 0.25u
+tran 0.1u 4.2m 0 0.25u
 meas tran early find v(thr) at=50u
 meas tran late find v(thr) at=200u
 if abs(late - early) > 1m
@@ -75,8 +76,8 @@ if $middle > $upper or $middle < $lower
   echo "offset: thr $middle V lies outside dlo $lower V and dhi $upper V"
   quit 1
 end
-let rising = 8.5n + (tup - 200u) * 1n/1m
-let falling = 11.5n - (tdown - 3.2m) * 1n/1m
+let rising = 9n + (tup - 200u) * 1n/1m
+let falling = 11n - (tdown - 2.2m) * 1n/1m
 let trip = (rising + falling) / 2
 let offset_pct = (trip - 10n) / 10n * 100
 let lag_pa = (rising - falling) / 2 * 1e12
