@@ -62,12 +62,17 @@ Cu6 u6 0 20f
 Cu7 u7 0 20f
 Cudark udark 0 20f
 
+* a mismatch sample ends after the dark list, because the quarter and over-range lists are printed for the
+* nominal block alone
+.param tstop = {MC_MM_SWITCH > 0.5 ? 3.9m : 5.7m}
+.tran 1u {tstop} 0 20u
+
 .control
 save v(sel) v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7)
 + v(xdut.ua0) v(xdut.ua1) v(xdut.ua2) v(xdut.ua3) v(xdut.ua4) v(xdut.ua5) v(xdut.ua6) v(xdut.ua7)
 + v(xdut.ub0) v(xdut.ub1) v(xdut.ub2) v(xdut.ub3) v(xdut.ub4) v(xdut.ub5) v(xdut.ub6) v(xdut.ub7)
 + v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(thr) v(dhi) v(dlo) v(udark) i(vdd)
-tran 1u 5.7m 0 20u
+run
 set wr_singlescale
 set wr_vecnames
 wrdata levels.dat v(sel) v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7)

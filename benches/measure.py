@@ -91,8 +91,15 @@ def held_rows(times, select, count=len(LEVEL_LISTS)):
 
 
 def list_levels(table):
-    """Levels at the end of each list, by list name; u holds u0 to u7 and the dark cell's udark."""
-    rows = held_rows(column(table, "time"), node(table, "sel"))
+    """Levels at the end of each list, by list name; u holds u0 to u7 and the dark cell's udark.
+
+    A mismatch sample ends after the dark list, so the quarter and over-range lists may be missing together.
+    """
+    select = node(table, "sel")
+    count = len(LEVEL_LISTS)
+    if max(select) < count - len(OVER_RANGE_LISTS) - 1.5:
+        count -= len(OVER_RANGE_LISTS) + 1
+    rows = held_rows(column(table, "time"), select, count)
     found = {}
     for row, (name, winner) in zip(rows, LEVEL_LISTS):
         u = [node(table, f"u{k}", row) for k in range(8)] + [node(table, "udark", row)]
@@ -139,9 +146,12 @@ def levels(table):
               f"thr {row['thr']:.4f} V, dhi {row['dhi']:.4f} V, dlo {row['dlo']:.4f} V")
 
     # dark flag: the dark cell above thr holds valid low, and below thr it leaves a dim winner valid
-    flags = {name: held[name]["u"][DARK_CELL] - held[name]["thr"] for name, _ in DARK_LISTS}
+    flags = {name: held[name]["u"][DARK_CELL] - held[name]["thr"] for name, _ in DARK_LISTS if name in held}
     flags["dim"] = held["dim"]["thr"] - held["dim"]["u"][DARK_CELL]
     for name in ("dark", "quarter", "dim"):
+        if name not in held:
+            print(f"{name}: not run in a mismatch sample")
+            continue
         row = held[name]
         code, valid = decision(row["u"], row["thr"])
         brightest = max(row["u"][:8])
@@ -149,6 +159,9 @@ def levels(table):
               f"thr {row['thr']:.4f} V, flag margin {1000 * flags[name]:.1f} mV, valid {int(valid)}")
 
     for name, winner in OVER_RANGE_LISTS:
+        if name not in held:
+            print(f"{name}: not run in a mismatch sample")
+            continue
         row = held[name]
         code, valid = decision(row["u"], row["thr"])
         print(f"{name}: code {code if valid else '-'}, valid {int(valid)}, winner margin "
@@ -163,7 +176,8 @@ def levels(table):
     figures["lower_match_mv"] = 1000 * max(lower_match)
     figures["pin_headroom_mv"] = 1000 * min(headroom)
     figures["dark_margin_mv"] = 1000 * min(flags["dark"], flags["dim"])
-    figures["quarter_margin_mv"] = 1000 * flags["quarter"]
+    if "quarter" in flags:
+        figures["quarter_margin_mv"] = 1000 * flags["quarter"]
     return figures
 
 

@@ -5,21 +5,21 @@ wta8 wake-up after a supply ramp and after power-down, upper and dim lists
 * the poly resistor model
 .option reltol=1e-4
 
-* supply ramps up at 0 and again at 1.09 ms after 50 us off; the pixel rail and the reference follow
-Vdd vdd 0 pwl(0 0 10u {vdd} 1030u {vdd} 1040u 0 1090u 0 1100u {vdd})
-Vpix vpix 0 pwl(0 0 10u {vdd} 1030u {vdd} 1040u 0 1090u 0 1100u {vdd})
+* supply ramps up at 0 and again at 0.58 ms after 50 us off; the pixel rail and the reference follow
+Vdd vdd 0 pwl(0 0 10u {vdd} 520u {vdd} 530u 0 580u 0 590u {vdd})
+Vpix vpix 0 pwl(0 0 10u {vdd} 520u {vdd} 530u 0 580u 0 590u {vdd})
 Iref vpix iref 1n
 
-* the upper list, then the dim list from 1.06 ms, the upper list from 2.18 ms and the dim list from
-* 3.3 ms, each change while the block is off or powered down
-I0 vpix in0 pwl(0 9n 1060u 9n 1060.01u 0 2180u 0 2180.01u 9n 3300u 9n 3300.01u 0)
-I1 vpix in1 pwl(0 9n 1060u 9n 1060.01u 0 2180u 0 2180.01u 9n 3300u 9n 3300.01u 0)
-I2 vpix in2 pwl(0 10n 1060u 10n 1060.01u 0 2180u 0 2180.01u 10n 3300u 10n 3300.01u 0)
-I3 vpix in3 pwl(0 9n 1060u 9n 1060.01u 0 2180u 0 2180.01u 9n 3300u 9n 3300.01u 0)
-I4 vpix in4 pwl(0 9n 1060u 9n 1060.01u 0 2180u 0 2180.01u 9n 3300u 9n 3300.01u 0)
-I5 vpix in5 pwl(0 9n 1060u 9n 1060.01u 0 2180u 0 2180.01u 9n 3300u 9n 3300.01u 0)
-I6 vpix in6 pwl(0 9n 1060u 9n 1060.01u 1n 2180u 1n 2180.01u 9n 3300u 9n 3300.01u 1n)
-I7 vpix in7 pwl(0 9n 1060u 9n 1060.01u 0 2180u 0 2180.01u 9n 3300u 9n 3300.01u 0)
+* the upper list, then the dim list from 0.55 ms, the upper list from 1.16 ms and the dim list from
+* 1.8 ms, each change while the block is off or powered down
+I0 vpix in0 pwl(0 9n 550u 9n 550.01u 0 1160u 0 1160.01u 9n 1800u 9n 1800.01u 0)
+I1 vpix in1 pwl(0 9n 550u 9n 550.01u 0 1160u 0 1160.01u 9n 1800u 9n 1800.01u 0)
+I2 vpix in2 pwl(0 10n 550u 10n 550.01u 0 1160u 0 1160.01u 10n 1800u 10n 1800.01u 0)
+I3 vpix in3 pwl(0 9n 550u 9n 550.01u 0 1160u 0 1160.01u 9n 1800u 9n 1800.01u 0)
+I4 vpix in4 pwl(0 9n 550u 9n 550.01u 0 1160u 0 1160.01u 9n 1800u 9n 1800.01u 0)
+I5 vpix in5 pwl(0 9n 550u 9n 550.01u 0 1160u 0 1160.01u 9n 1800u 9n 1800.01u 0)
+I6 vpix in6 pwl(0 9n 550u 9n 550.01u 1n 1160u 1n 1160.01u 9n 1800u 9n 1800.01u 1n)
+I7 vpix in7 pwl(0 9n 550u 9n 550.01u 0 1160u 0 1160.01u 9n 1800u 9n 1800.01u 0)
 Cp0 in0 0 200f
 Cp1 in1 0 200f
 Cp2 in2 0 200f
@@ -29,14 +29,15 @@ Cp5 in5 0 200f
 Cp6 in6 0 200f
 Cp7 in7 0 200f
 
-* pd_n follows the supply, and is low from 2.12 to 2.24 ms and from 3.24 to 3.36 ms
-Vpd pdin 0 pwl(0 0 10u {vdd} 1030u {vdd} 1040u 0 1090u 0 1100u {vdd}
-+ 2120u {vdd} 2120.01u 0 2240u 0 2240.01u {vdd} 3240u {vdd} 3240.01u 0 3360u 0 3360.01u {vdd})
+* pd_n follows the supply, and is low from 1.1 to 1.22 ms and from 1.74 to 1.86 ms
+Vpd pdin 0 pwl(0 0 10u {vdd} 520u {vdd} 530u 0 580u 0 590u {vdd}
++ 1100u {vdd} 1100.01u 0 1220u 0 1220.01u {vdd} 1740u {vdd} 1740.01u 0 1860u 0 1860.01u {vdd})
 Rpd pdin pd_n 1k
 
-* expected code after each wake-up, 9 for power-down, -1 while the supply is off
-Vexpect expect 0 pwl(0 2 1030u 2 1030.01u -1 1090u -1 1090.01u 6 2120u 6 2120.01u 9 2240u 9 2240.01u 2
-+ 3240u 2 3240.01u 9 3360u 9 3360.01u 6)
+* expected code after each wake-up, 9 for power-down, -1 while the supply is off. Each wake-up is watched
+* for 0.52 ms, so one that takes longer than that gives no figure and fails its 1 ms row
+Vexpect expect 0 pwl(0 2 520u 2 520.01u -1 580u -1 580.01u 6 1100u 6 1100.01u 9 1220u 9 1220.01u 2
++ 1740u 2 1740.01u 9 1860u 9 1860.01u 6)
 
 * strobe times of a 100 kHz clock rising at 3 us past each 10 us, on a node that drives nothing. The
 * measurement takes each decision from u and thr just before a rising edge, as the comparators and the
@@ -68,7 +69,7 @@ Cudark udark 0 20f
 
 .control
 save v(clk) v(expect) v(thr) v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7) v(udark) v(xdut.xbias.join)
-tran 20n 4380u 0 0.5u
+tran 20n 2380u 0 0.5u
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(clk) v(expect) v(thr) v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7) v(udark)

@@ -121,6 +121,22 @@ class Levels(unittest.TestCase):
         self.assertAlmostEqual(figures["dark_margin_mv"], 170.0, places=3)
         self.assertAlmostEqual(figures["quarter_margin_mv"], 120.0, places=3)
 
+    def test_mismatch_sample_ends_after_the_dark_list(self):
+        names, rows = levels_rows()
+        short = [row for row in rows if row[1] < 4.5]
+        status, figures, _ = run(["levels", write_table(names, short)])
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["winner_margin_mv"], 420.0, places=3)
+        self.assertAlmostEqual(figures["dark_margin_mv"], 170.0, places=3)
+        self.assertNotIn("quarter_margin_mv", figures)
+
+    def test_table_that_ends_before_the_dark_list_fails(self):
+        names, rows = levels_rows()
+        status, figures, err = run(["levels", write_table(names, [row for row in rows if row[1] < 3.5])])
+        self.assertEqual(status, 1)
+        self.assertEqual(figures, {})
+        self.assertIn("never held", err)
+
     def test_worst_loser_in_either_list(self):
         for index, winner in ((0, 2), (2, 3), (3, 6)):
             node = 7 if winner != 7 else 6

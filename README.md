@@ -80,14 +80,14 @@ crossing runs (`make crossings`) are tabled with their date and commands; all ar
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic and the core's layout and runs the lists bench at tt, printing code and valid at every strobe |
-| `make test` | what CI runs: builds the logic and the layout, checks the generated netlists, runs the unit tests, `signoff run signoff/wta_array.toml` and `signoff run signoff/wta8.toml` |
+| `make` | builds the logic and both layouts and runs the lists bench at tt, printing code and valid at every strobe |
+| `make test` | what CI runs: builds the logic and the layouts, checks the generated netlists, runs the unit tests, `signoff run signoff/wta_array.toml`, `signoff run signoff/replica_sources.toml` and `signoff run signoff/wta8.toml` |
 | `make crossings` | runs each block's shortest bench at the crossings outside CI and writes doc/crossings.rst |
 | `make arrays-alone` | runs the main array alone at 8 and 32 cells (benches/arrays_alone.spice, typed out by scripts/netlists.py) at tt and ss, and prints each winner loop's damping and the open-loop phase margin of 8 cells |
-| `make layout`, `make layout-png` | draws build/gds/wta_array.gds, and its picture in doc/ |
+| `make layout`, `make layout-png` | draws build/gds/wta_array.gds and build/gds/replica_sources.gds with their LEF in build/lef, and their pictures in doc/ |
 | `make flow` | runs the PDK's stock OpenROAD flow on the logic for sky130hd into build/flow and prints its slack and routing violations |
 | `make model-record` | runs 10,000 random lists at each corner on the real-number model and writes doc/model_record.rst (about 20 minutes) |
-| `make yield` | fits every mismatch source from 30-sample block runs at tt and ss, runs 16,000 lists a corner on the real-number model of drawn dies with the 30-sample near-loser run at ss as a cross-check, and writes doc/yield.rst (about 20 minutes on 3 cores) |
+| `make yield` | fits the drawn mismatch sources from 30-sample block runs at tt, ss and ff, runs the upper, dim and dark lists on 1000 drawn dies a corner on the real-number model, with the 30-sample near-loser run at ss as a cross-check, and writes doc/yield.rst |
 | `make plots` | runs the benches behind the datasheet's plots and draws them into doc/ (installs python3-matplotlib if it is missing) |
 | `make plots-yield` | draws the datasheet's histogram of the yield record's margins at ss, after `make yield` |
 
@@ -107,9 +107,9 @@ signed off, and SIGNOFF OPEN means that everything failing is on the pending lis
 | model/ | the real-number SystemVerilog model, one module a file |
 | flow/ | the OpenROAD flow's configuration, constraints and per-corner slack report for the logic |
 | benches/ | ngspice decks, the Icarus benches, the model bench and the measurement scripts |
-| signoff/ | the locked limits, the configuration of the whole block with the project's own rows, the core's configuration, and the pending list |
+| signoff/ | the locked limits of wta8 and wta32, the configuration of the whole block with the project's own rows, the configurations of the two drawn blocks, and the pending list |
 | tests/ | unit tests of the measurement scripts, their cases, and planted faults |
-| layout/ | the klayout.db script that draws wta_array, and its picture script |
+| layout/ | the klayout.db scripts that draw wta_array and replica_sources, their shared drawing helpers, the LEF writer and the picture script |
 | scripts/ | the netlist generator, the crossing runs, the flow script, the model record and the plots |
 | mk/ | the Makefile's rules for the logic, layout, flow, model record and plots |
 | doc/ | datasheet, design notes, design review, crossing runs, model record, yield record and the plots |
