@@ -76,9 +76,7 @@ XB10 vref vref btail vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.5
 XB11 nd nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 um2 for the balance that det reads
 XB12 vref nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches xb11
 XB13 det nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about a tenth of the reference side
-XB14 det bt db2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ three tail units in series, a thirtieth of the tail, so det falls once a quarter of the tail is on the reference side
-XB15 db2 bt db1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB23 db1 bt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB14 det bt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about a thirtieth of the tail, so det falls once about a quarter of the tail is on the reference side
 XB16 det en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds det high while the follower is off
 XB17 bt en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XB24 btail join vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ keeps the pair's sources off while the follower is off
@@ -90,11 +88,9 @@ XCB0 det vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ to vdd, so det starts high 
 * of the tail charges it, and once it is high the boost is off and XT4 holds it. At an operating point the
 * boost cannot stay on, since the balanced follower lets det fall, so only the settled state remains
 XT2 t1 det vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XT1 t2 bt t1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ four in series, a few nA into 0.5 pF, about 150 us
-XT10 t3 bt t2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XT11 t4 bt t3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XT12 tmr bt t4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCT0 tmr vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ about 0.5 pF
+XT1 tmr bt t1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 12 nA into 2 pF, about 150 us
+XT13 t1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds t1 while the boost is off, so it never floats
+XCT0 tmr vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ about 2 pF
 XT3 tmr pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT4 tmr en t5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT5 t5 pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -18,83 +18,83 @@ Each run is ``signoff sim signoff/wta8.toml BENCH --corner CROSSING --samples 0`
    * - levels
      - ss_hot
      - pass
-     - winner_margin met 246.706 mV; loser_margin met 453.121 mV; upper_tracking met 0.285431 mV; lower_tracking met 1.34433 mV; upper_match met 3.00881 mV; lower_match met 0.323041 mV; pin_headroom met 207.05 mV
+     - winner_margin met 247.446 mV; loser_margin met 451.838 mV; upper_tracking met 0.287784 mV; lower_tracking met 1.33424 mV; upper_match met 0.942868 mV; lower_match met 0.313182 mV; pin_headroom met 205.486 mV; dark_frame met 207.499 mV
    * - levels
      - ff_hot_low
      - pass
-     - winner_margin met 208.94 mV; loser_margin met 416.751 mV; upper_tracking met 0.21168 mV; lower_tracking met 1.36491 mV; upper_match met 3.66228 mV; lower_match met 0.348232 mV; pin_headroom met 177.737 mV
+     - winner_margin met 209.656 mV; loser_margin met 415.432 mV; upper_tracking met 0.215632 mV; lower_tracking met 1.36379 mV; upper_match met 1.49385 mV; lower_match met 0.343 mV; pin_headroom met 176.245 mV; dark_frame met 169.582 mV
    * - levels
      - sf_cold_low
      - pass
-     - winner_margin met 310.496 mV; loser_margin met 475.474 mV; upper_tracking met 0.224023 mV; lower_tracking met 0.906405 mV; upper_match met 0.633897 mV; lower_match met 0.372963 mV; pin_headroom met 164.084 mV
+     - winner_margin met 310.639 mV; loser_margin met 475.038 mV; upper_tracking met 0.223892 mV; lower_tracking met 0.90265 mV; upper_match met 0.295556 mV; lower_match met 0.384137 mV; pin_headroom met 163.617 mV; dark_frame met 278.475 mV
    * - levels
      - ss_low_passives
      - pass
-     - winner_margin met 361.448 mV; loser_margin met 524.881 mV; upper_tracking met 0.182306 mV; lower_tracking met 0.968512 mV; upper_match met 0.415245 mV; lower_match met 0.435273 mV; pin_headroom met 187.287 mV
+     - winner_margin met 361.65 mV; loser_margin met 524.411 mV; upper_tracking met 0.180816 mV; lower_tracking met 0.967089 mV; upper_match met 0.593601 mV; lower_match met 0.443381 mV; pin_headroom met 186.772 mV; dark_frame met 329.712 mV
    * - levels
      - ff_high_passives
      - pass
-     - winner_margin met 206.926 mV; loser_margin met 417.512 mV; upper_tracking met 0.295475 mV; lower_tracking met 1.32104 mV; upper_match met 7.33968 mV; lower_match met 0.310009 mV; pin_headroom met 182.211 mV
+     - winner_margin met 207.662 mV; loser_margin met 416.183 mV; upper_tracking met 0.302812 mV; lower_tracking met 1.31419 mV; upper_match met 5.19117 mV; lower_match met 0.295862 mV; pin_headroom met 180.647 mV; dark_frame met 169.393 mV
    * - winner
      - ss_hot
      - pass
-     - winner_loop_margin met 57.5502 deg; level_ripple met 0.000130936 mV
+     - winner_loop_margin met 57.2084 deg; level_ripple met 0.000116029 mV
    * - winner
      - ff_hot_low
      - pass
-     - winner_loop_margin met 53.9692 deg; level_ripple met 0.000131936 mV
+     - winner_loop_margin met 53.6426 deg; level_ripple met 0.000113876 mV
    * - winner
      - sf_cold_low
      - pass
-     - winner_loop_margin met 55.0765 deg; level_ripple met 0.000151179 mV
+     - winner_loop_margin met 54.6706 deg; level_ripple met 0.000130836 mV
    * - winner
      - ss_low_passives
      - pass
-     - winner_loop_margin met 52.2312 deg; level_ripple met 0.000151729 mV
+     - winner_loop_margin met 51.8605 deg; level_ripple met 0.000143232 mV
    * - winner
      - ff_high_passives
      - pass
-     - winner_loop_margin met 57.9493 deg; level_ripple met 0.000132183 mV
+     - winner_loop_margin met 57.5954 deg; level_ripple met 0.000120056 mV
    * - near_loser
      - ss_hot
      - pass
-     - near_loser met 9.99414 nA
+     - near_loser met 9.99348 nA
    * - near_loser
      - ff_hot_low
      - pass
-     - near_loser met 9.994 nA
+     - near_loser met 9.99328 nA
    * - near_loser
      - sf_cold_low
      - pass
-     - near_loser met 9.99312 nA
+     - near_loser met 9.99253 nA
    * - near_loser
      - ss_low_passives
      - pass
-     - near_loser met 9.99313 nA
+     - near_loser met 9.99249 nA
    * - near_loser
      - ff_high_passives
      - pass
-     - near_loser met 9.99402 nA
+     - near_loser met 9.99331 nA
    * - stability
      - ss_hot
      - pass
-     - stability met 77.8347 deg
+     - stability met 77.8378 deg
    * - stability
      - ff_hot_low
      - pass
-     - stability met 74.9323 deg
+     - stability met 74.937 deg
    * - stability
      - sf_cold_low
      - pass
-     - stability met 75.1119 deg
+     - stability met 75.1148 deg
    * - stability
      - ss_low_passives
      - pass
-     - stability met 73.1765 deg
+     - stability met 73.1811 deg
    * - stability
      - ff_high_passives
      - pass
-     - stability met 77.9131 deg
+     - stability met 77.9161 deg
    * - comparator
      - ss_hot
      - pass
@@ -118,22 +118,42 @@ Each run is ``signoff sim signoff/wta8.toml BENCH --corner CROSSING --samples 0`
    * - replica
      - ss_hot
      - pass
-     - no row judged (exit 0), figures replica_excess_a_na=1.0134, replica_excess_b_na=1.0134, replica_ten_a_na=10.243, replica_ten_b_na=10.243
+     - no row judged (exit 0), figures replica_excess_a_na=0.97245, replica_excess_b_na=0.97245, replica_ten_a_na=9.828, replica_ten_b_na=9.828
    * - replica
      - ff_hot_low
      - pass
-     - no row judged (exit 0), figures replica_excess_a_na=1.0205, replica_excess_b_na=1.0205, replica_ten_a_na=10.311, replica_ten_b_na=10.311
+     - no row judged (exit 0), figures replica_excess_a_na=0.97754, replica_excess_b_na=0.97754, replica_ten_a_na=9.8757, replica_ten_b_na=9.8757
    * - replica
      - sf_cold_low
      - pass
-     - no row judged (exit 0), figures replica_excess_a_na=0.99433, replica_excess_b_na=0.99433, replica_ten_a_na=10.052, replica_ten_b_na=10.052
+     - no row judged (exit 0), figures replica_excess_a_na=0.98534, replica_excess_b_na=0.98534, replica_ten_a_na=9.9611, replica_ten_b_na=9.9611
    * - replica
      - ss_low_passives
      - pass
-     - no row judged (exit 0), figures replica_excess_a_na=0.99094, replica_excess_b_na=0.99094, replica_ten_a_na=10.025, replica_ten_b_na=10.025
+     - no row judged (exit 0), figures replica_excess_a_na=0.9811, replica_excess_b_na=0.9811, replica_ten_a_na=9.9254, replica_ten_b_na=9.9254
    * - replica
      - ff_high_passives
      - pass
-     - no row judged (exit 0), figures replica_excess_a_na=1.0587, replica_excess_b_na=1.0587, replica_ten_a_na=10.697, replica_ten_b_na=10.697
+     - no row judged (exit 0), figures replica_excess_a_na=1.0143, replica_excess_b_na=1.0143, replica_ten_a_na=10.247, replica_ten_b_na=10.247
+   * - powerdown
+     - ss_hot
+     - pass
+     - powerdown_supply met 2.8297 nA; boost_end_dark met 375.9 µs; dark_start met 190.489 mV
+   * - powerdown
+     - ff_hot_low
+     - pass
+     - powerdown_supply met 3.14124 nA; boost_end_dark met 258.17 µs; dark_start met 158.589 mV
+   * - powerdown
+     - sf_cold_low
+     - pass
+     - powerdown_supply met 2.03198 nA; boost_end_dark met 197.191 µs; dark_start met 187.112 mV
+   * - powerdown
+     - ss_low_passives
+     - pass
+     - powerdown_supply met 2.10224 nA; boost_end_dark met 157.656 µs; dark_start met 235.462 mV
+   * - powerdown
+     - ff_high_passives
+     - pass
+     - powerdown_supply met 3.51117 nA; boost_end_dark met 366.865 µs; dark_start met 163.503 mV
 
-30 runs, 0 with a row missed or no result.
+35 runs, 0 with a row missed or no result.

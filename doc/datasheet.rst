@@ -91,8 +91,101 @@ conducting. An input list whose winner carries at least 1 nA and leads every oth
 a unique winner with valid high. While every input is below about Δ/2, valid is low. The block has no trim.
 
 Inputs above full scale still decode. The levels bench holds a 20 nA and a 50 nA winner beside 9 nA losers
-and prints their operating point (table below, OVER_RANGE). The damping diode's current follows the winner's,
-so the supply rises with an over-range winner, and the winner's pin comes closer to its u node.
+and prints their operating point (levels bench, CI_RUN). The damping diode's current follows the winner's,
+so the supply rises with an over-range winner, and the winner's pin comes closer to its u node. A 50 nA winner
+leaves less pin headroom than the 150 mV that the family keeps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - List
+     - Code
+     - Valid
+     - Winner margin (mV)
+     - Loser margin (mV)
+     - Pin headroom (mV)
+     - Supply (µA)
+   * - tt
+     - over20
+     - 2
+     - 1
+     - 537.5
+     - 520.3
+     - 158.6
+     - 2.782
+   * - tt
+     - over50
+     - 2
+     - 1
+     - 625.8
+     - 529.6
+     - 123.5
+     - 3.995
+   * - ss
+     - over20
+     - 2
+     - 1
+     - 581.6
+     - 567.0
+     - 165.7
+     - 2.707
+   * - ss
+     - over50
+     - 2
+     - 1
+     - 664.0
+     - 575.8
+     - 132.4
+     - 3.876
+   * - ff
+     - over20
+     - 2
+     - 1
+     - 481.1
+     - 456.5
+     - 150.1
+     - 2.826
+   * - ff
+     - over50
+     - 2
+     - 1
+     - 579.8
+     - 466.5
+     - 109.1
+     - 4.106
+   * - fs_hot_low
+     - over20
+     - 2
+     - 1
+     - 533.3
+     - 506.9
+     - 170.4
+     - 2.752
+   * - fs_hot_low
+     - over50
+     - 2
+     - 1
+     - 631.7
+     - 517.0
+     - 129.3
+     - 3.997
+   * - ff_cold
+     - over20
+     - 2
+     - 1
+     - 541.9
+     - 530.5
+     - 142.8
+     - 2.780
+   * - ff_cold
+     - over50
+     - 2
+     - 1
+     - 624.2
+     - 539.3
+     - 109.9
+     - 3.965
 
 Operation
 ---------
@@ -106,8 +199,8 @@ pd_n is low, code is 0 and valid is low.
 When the inputs change within the family (a winner of at least 1 nA that leads every other input by at least
 Δ), code and valid are right again within 200 µs, the settling that the 200 fF pixel nodes allow at nanoamp
 currents. Settling grows as the lead shrinks, because the old winner's pixel node must discharge through its
-own u node. Steps outside the family are not covered by that figure, and the lists bench prints two of them
-(SETTLING_LISTED).
+own u node. Steps outside the family are not covered by that figure, and the lists bench prints three of them
+(Settling, below).
 
 Power-up and power-down
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -117,7 +210,7 @@ rises, a boost drives the reference line to the iref diode's level and then hand
 diode (Reference line boost, below). The first right code comes within WAKE_SUMMARY. Apply rst_n low for at
 least one clock period after the supply has ramped, so that the logic starts from a known state.
 
-In power-down (pd_n low) the block draws PD_SUMMARY from vdd with the pixels lit and the clock running
+In power-down (pd_n low) the block draws 2.1 to 3.5 nA from vdd with the pixels lit and the clock running
 (powerdown bench). The input pins sink their pixel currents to vss through their cascodes and sit at about
 0.7 to 0.8 V, and iref keeps flowing through its diode to vss, so neither source needs to be stopped. The
 clock may keep running; it is gated inside each comparator.
@@ -130,6 +223,49 @@ input cascode and a pedestal of its own. A pixel input therefore ties with it at
 darker, the dark cell wins, its u node rises above thr and its comparator holds valid low. Beside a winner of
 at least 1 nA the dark cell is a loser like any other, about 400 mV below thr. At exactly Δ/2 either outcome
 can occur, and a 0.5 nA winner with the other inputs dark is one of the listed steps of the lists bench.
+
+The levels bench holds every input dark, then a 0.25 nA winner with the rest dark, and the dim list, and
+prints the dark cell against thr (levels bench, nominal, CI_RUN):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Dark cell, every input dark (V)
+     - thr (V)
+     - Flag margin, every input dark (mV)
+     - Flag margin, 0.25 nA winner (mV)
+     - Dark cell below thr, dim list (mV)
+   * - tt
+     - 0.7999
+     - 0.5353
+     - 264.7
+     - 264.7
+     - 513.9
+   * - ss
+     - 0.9108
+     - 0.5811
+     - 329.7
+     - 329.7
+     - 561.7
+   * - ff
+     - 0.6425
+     - 0.4732
+     - 169.4
+     - 169.3
+     - 449.7
+   * - fs_hot_low
+     - 0.7448
+     - 0.5236
+     - 221.2
+     - 221.1
+     - 500.8
+   * - ff_cold
+     - 0.8367
+     - 0.5446
+     - 292.1
+     - 292.1
+     - 524.3
 
 Array cell
 ----------
@@ -321,11 +457,9 @@ Decision levels against corner
 
 .. image:: levels_corners.png
 
-The table gives the levels at the end of the levels bench's four lists (upper, lower, permuted and dim) at
-each corner, nominal, with the core extracted (clean-clone CI run of 25 December 2026). The plot above comes
-from ``signoff sim signoff/wta8.toml levels --corner tt,ss,ff,fs_hot_low,ff_cold --samples 0`` (25 December
-2026, extracted core), whose worst winners and highest losers equal the table's. dhi differs by at most 0.3 mV
-between the four lists (ff), and thr and dlo by less.
+The table gives the levels at the end of the levels bench's four lists of the family (upper, lower, permuted
+and dim) at each corner, nominal, with both drawn blocks extracted (CI_RUN). dhi, thr and dlo are those of
+the upper list. The plot above comes from an earlier run, PLOT_LEVELS.
 
 .. list-table::
    :header-rows: 1
@@ -339,45 +473,45 @@ between the four lists (ff), and thr and dlo by less.
      - Winner margin (mV)
      - Loser margin (mV)
    * - tt
-     - 0.8337
-     - 1.0138
-     - 0.5359
+     - 0.8334
+     - 1.0128
+     - 0.5354
      - 0.0578
      - 0.0565
-     - 298.0
-     - 479.4
+     - 298.1
+     - 478.9
    * - ss
-     - 0.9431
-     - 1.1050
-     - 0.5816
-     - 0.0581
+     - 0.9428
+     - 1.1042
+     - 0.5811
+     - 0.0580
      - 0.0567
-     - 361.5
-     - 524.9
+     - 361.6
+     - 524.4
    * - ff
-     - 0.6820
-     - 0.8910
-     - 0.4752
+     - 0.6810
+     - 0.8886
+     - 0.4740
      - 0.0592
      - 0.0575
-     - 207.0
-     - 417.6
+     - 207.7
+     - 416.2
    * - fs_hot_low
-     - 0.7854
-     - 0.9899
-     - 0.5255
-     - 0.0609
-     - 0.0586
-     - 260.1
-     - 466.9
+     - 0.7846
+     - 0.9877
+     - 0.5243
+     - 0.0608
+     - 0.0585
+     - 260.9
+     - 465.6
    * - ff_cold
-     - 0.8672
-     - 1.0333
-     - 0.5451
+     - 0.8669
+     - 1.0324
+     - 0.5446
      - 0.0568
      - 0.0555
-     - 322.1
-     - 489.6
+     - 322.3
+     - 489.1
 
 The worst winner is the dim list's 1 nA input, which sits 0.16 to 0.21 V below the 10 nA winners and sets
 the winner margin at every corner. thr follows the 10 nA winner of replica A, so the dim winner's margin is
@@ -398,14 +532,31 @@ Settling
 The plot follows the lists bench at ss (PLOT_LISTS). The bench applies a dark step first (in0 at 1 nA, then
 in1 at 1 nA as well from 20 µs), then the upper, lower and permuted lists and a dark frame, each through a
 200 fF pixel node. The u nodes and the pixel nodes are charged by the input currents themselves. The settling
-row is judged at ss (1.62 V, 0 C), where the last list settles in SETTLE_SS against 200 µs, and every later
+row is judged at ss (1.62 V, 0 C), where the last list settles in 189.0 µs against 200 µs, and every later
 strobe is right (CI_RUN). In the dark frame valid falls once the old winner's u node drops below thr or the
 dark cell rises above it.
 
 At the 1.62 V corners (ss and fs_hot_low) the bench goes on with three steps outside the family, which no row
 judges because settling grows without bound as the lead shrinks:
 
-LISTED_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - ss
+     - fs_hot_low
+   * - in3 from 9 to 10.5 nA beside in2 at 10 nA, the other inputs at 9 nA
+     - right after 19 µs
+     - right after 29 µs
+   * - in3 from 10.5 to 9.8 nA, so in2 wins by 0.2 nA
+     - right after 729 µs
+     - right after 679 µs
+   * - every input dark but in6 at 0.5 nA, level with the dark reference
+     - valid low at every strobe
+     - valid low at every strobe
+
+The last step ties with the dark cell, which holds valid low, so a 0.5 nA winner with the other inputs dark is
+reported as a dark frame (lists bench, CI_RUN).
 
 At the first correct strobe after a change, the old winner lies only 5.0 mV (tt) to 35.8 mV (ff) below thr
 (the lists bench's strobe_loser_margin_mv, clean-clone CI run of 25 December 2026), so a comparator with an
@@ -627,7 +778,45 @@ of pd_n, and nothing afterwards.
 
 In power-down, with the upper list still applied to the pins and the clock running, the block draws:
 
-PD_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply current in power-down (nA)
+     - Pin voltage, 10 nA input (V)
+     - Boost ended after a dark power-up (µs)
+     - Dark cell above thr 0.59 ms after that power-up (mV)
+   * - tt
+     - 2.38
+     - 0.80
+     - 246
+     - 231.8
+   * - ss
+     - 2.10
+     - 0.87
+     - 196
+     - 235.5
+   * - ff
+     - 3.51
+     - 0.69
+     - 285
+     - 163.1
+   * - fs_hot_low
+     - 2.77
+     - 0.66
+     - 349
+     - 212.7
+   * - ff_cold
+     - 2.38
+     - 0.85
+     - 210
+     - 250.1
+
+The limit is 10 nA at every corner (powerdown bench, CI_RUN). The bench first ramps the supply with every
+input dark, which shows that the boost ends and the dark cell holds valid low after a cold start, then
+asserts pd_n, applies the upper list and reads the supply current from 0.5 to 0.6 ms into power-down with
+the clock running. Every gate is driven to a rail in power-down except the replica sources' pfet turn-round
+gates and the damping diodes' common nodes, which their own diodes hold at a rail with no current.
 
 Logic timing
 ------------

@@ -704,6 +704,24 @@ comparators in reset as its load, and takes each decision from u and thr just be
 comparators and the logic would. It takes about 3 minutes a corner. The logic's power-down behaviour (code
 and valid low) is checked by the logic bench with every combination of pd_n, rst_n and the dark flag.
 
+CI time after the modes were added
+----------------------------------
+
+The first clean-clone CI runs with the dark cell, power-down and the new benches ran past 35 minutes on 8
+cores, against a CI budget of 30. The run folders of one run gave about 17,000 s of simulation at 8 runs at
+a time: the levels bench 95 runs of about 55 s (its first 600 µs held to 0.25 µs steps), the offset bench 30
+runs of about 97 s, and the lists bench 2,100 s, two thirds of it the listed steps. The benches were cut
+without dropping a row: the listed steps run only at the 1.62 V corners, where they settle slowest; the
+levels bench holds the upper list for 1.5 ms instead of 3 ms, with 0.5 µs steps from 0.1 to 0.5 ms, and a
+mismatch sample ends after the dark list, because the quarter and over-range lists are printed for the
+nominal block alone; the offset bench ramps over 9 to 11 nA instead of 8.5 to 11.5 nA at the same rate,
+which keeps the lag of about 0.32 nA and more than five sigma of the offset inside the ramp; each wake-up is
+watched for 0.52 ms, so a wake-up slower than that fails its 1 ms row rather than passing it; and the dark
+reference fault is judged by the dark_frame row on the transistors only. The same fault moves the model:
+on a patched copy at ff the model's winner margin falls to -379 mV and it codes the dim list wrong
+(``signoff sim`` of the model bench, 25 December 2026), which the model_codes row would catch, but it is no
+longer rerun at every corner in CI.
+
 Faults after the replica sources were drawn
 -------------------------------------------
 
@@ -718,6 +736,13 @@ layout fault, caught by LVS.
 
 Open items
 ----------
+
+After a supply dropout of 50 µs the timer node keeps its charge, so the boost does not run again: the wake
+bench's second ramp reports the boost ended 5 µs after the ramp at ss. The reference line has kept its
+charge too, and the first right decision still comes 113 µs after the ramp (wake bench at ss, 25 December
+2026). A dropout long enough to discharge the line but not the timer node has not been simulated, and a
+supply monitor that clears the timer node would close this case.
+
 
 The offset sigma is 1.67% of I_M in 30 samples at tt (offset bench, clean-clone CI run of 25 December 2026,
 extracted core), within the 2% row and above the 1.4% stretch row. T was cut from 60 to 51 um2 for the
