@@ -756,12 +756,13 @@ diode now keeps a small node of its own (the iref pin) and a switch joins it to 
 After a supply ramp, and whenever pd_n rises, a latch (wake) opens the switch and enables a five-transistor
 follower whose pfet pair compares the iref pin with vref, its second input diode-connected on vref, with a
 tail of about 0.5 µA from a 40/1 µm nfet on the iref pin. The follower brings vref to the pin in about
-20 µs. Once a quarter of its tail has moved to the pin's side, a detector falls, and a timer (four
-0.42/20 µm pfets in series into 0.5 pF) ends the boost about 150 µs later, which gives the follower and the
-pin itself time to settle. Ending the boost closes the switch and turns the follower off, so the settled
-circuit is the one without a boost, and every level returns to it with the diode's time constant. Two
-capacitors start the latch with the boost on when the supply ramps. An operating point can rest on either
-state of the latch, so the operating-point benches start it with the boost ended.
+20 µs. Once about a quarter of its tail has moved to the pin's side, a detector falls, and a timer (a
+0.42/20 µm pfet from the tail's bias into 2 pF) ends the boost about 150 µs later, which gives the follower
+and the pin itself time to settle. Ending the boost closes the switch and turns the follower off, so the settled
+circuit is the one without a boost, and every level returns to it with the diode's time constant. The timer
+node starts low from its capacitor when the supply ramps and is cleared in power-down, and once high it is
+held by a pfet while the boost is off. At an operating point the balanced follower would end the boost, so
+the settled state is the only one, and the operating-point benches need no start state.
 
 BOOST_TABLE
 

@@ -21,7 +21,7 @@ list at 20 us (arrays alone, tt unless stated):
 =====================================================  ==========================================================
 Change                                                 Result
 =====================================================  ==========================================================
-20/20 single device, 20 fF on u                       runaway to 8.5 V
+20/20 single device, 20 fF on u                        runaway to 8.5 V
 three 16/8.5 in series (C_dg 0.12 pF), 40 fF on u      stable at rest, limit cycle of 0 to 1.2 V after the step
 three 16/8.5 in series, 90 fF on u                     stable at rest at tt, ss and ff, limit cycle after the step
 five 10/8.5 in series, 90 fF on u                      limit cycle after the step
@@ -663,7 +663,7 @@ Change                                                          Result
 ==============================================================  ==============================================
 tail from a 10/1 um nfet on the iref node, five pfet units      tail 67 nA, the line 95 µs a time constant,
                                                                 joined at 350 µs 14.6 mV below iref
-tail bias 40/1 um, ten units, det from a 1/4 um nfet against   tail 540 nA, the line in 20 µs, but det never
+tail bias 40/1 um, ten units, det from a 1/4 um nfet against    tail 540 nA, the line in 20 µs, but det never
 a 1/3 um pfet                                                   fell: the narrow devices' ratio was 0.62, not
                                                                 0.33, so the detector balanced with the pair
 det from a 1/8 um nfet against three tail units in series,      joined at 60 to 80 µs, 3.2 mV high at tt and
@@ -673,6 +673,7 @@ a timer after det, one 0.42/20 um pfet into 0.25 pF             the timer took 1
                                                                 at tt, 7 mV high
 a timer of four 0.42/20 um pfets in series into 0.5 pF          joined at 250 µs (tt) and 290 µs (ff), 0.7 and
                                                                 0.4 mV from the final level
+one 0.42/20 um pfet into 2 pF, no floating node                 joined at 172 µs at ss in sample 13
 ==============================================================  ==============================================
 
 The boost's state was first held by a NOR latch, set by power-down and at power-up by two small capacitors
@@ -688,6 +689,13 @@ at tt, 30 samples, extracted core). The levels bench also lost 4 of 90 mismatch 
 the poly resistor model (thr at kilovolts at ss, sample 27; dlo 2.76 V from its replica at ff, sample 6),
 met after the power-up's first 100 µs, when its steps grew to 20 µs across the end of the boost. Its
 breakpoints now hold the steps to 0.25 µs over the first 600 µs, and sample 6 at ff gives 4.6 mV.
+
+The second clean-clone CI run still lost one levels sample at ss (sample 13) to a false state, 578 µs into
+the power-up, after the boost had ended at 196 µs and the steps had grown to 20 µs again. The timer's four
+stacked pfets and the detector's three were off once the boost had ended, so their inner nodes floated on
+leakage alone. The detector became one 2/6 µm pfet, the timer one 0.42/20 µm pfet into 2 pF, with a pfet
+that holds its inner node while the boost is off, and sample 13 then powers up with no false state (a
+0.8 ms run of its deck with the new bias).
 
 With this circuit, the boost ends about 190 to 360 µs after a supply ramp or a rise of pd_n, and the first
 right decision comes 43 to 193 µs after it at tt, ss and ff (wake bench, schematic core, before the latch
