@@ -328,12 +328,11 @@ signoff/wta8.toml cell --corner tt``, 25 December 2026, extracted core).
 Results
 -------
 
-Unless a row says otherwise, each figure comes from the clean-clone CI run of ``signoff run
-signoff/wta8.toml`` on 25 December 2026. In that run the core (wta_array, the three arrays) is extracted
-from its layout and every other block is simulated from its schematic with estimated wire loads. The
-corners are tt (1.80 V, 27 C), ss (1.62 V, 0 C, high passives), ff (1.98 V, 70 C, low passives), fs_hot_low
-(fs, 1.62 V, 70 C, high passives) and ff_cold (ff, 1.98 V, 0 C, low passives). Mismatch rows use 30
-fixed-seed samples.
+Unless a row says otherwise, each figure comes from the CI_RUN of ``signoff run signoff/wta8.toml``. In that
+run the core (wta_array, the three arrays and the dark cell) and the replica sources are extracted from their
+layouts and every other block is simulated from its schematic with estimated wire loads. The corners are tt
+(1.80 V, 27 C), ss (1.62 V, 0 C, high passives), ff (1.98 V, 70 C, low passives), fs_hot_low (fs, 1.62 V,
+70 C, high passives) and ff_cold (ff, 1.98 V, 0 C, low passives). Mismatch rows use 30 fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -343,110 +342,142 @@ fixed-seed samples.
      - Limit
      - Result
      - Where
-   * - correct lists (dark step, upper, lower, permuted)
+   * - correct lists (dark step, upper, lower, permuted, dark frame)
      - at least 3
-     - 4
+     - «unique_winner»
      - every corner, lists bench
    * - worst winner above thr (upper, lower, permuted and dim lists)
      - at least 100 mV
-     - 207.0 mV
-     - ff, levels bench
-   * - worst loser below thr
+     - «winner_margin»
+     - levels bench
+   * - worst loser below thr, the dark cell included
      - at least 100 mV
-     - 417.6 mV
-     - ff, levels bench
+     - «loser_margin»
+     - levels bench
    * - worst winner above thr, each of 30 samples
      - at least 100 mV
-     - 192.0 mV
+     - «winner_margin_mismatch»
      - tt, ss, ff, levels bench
    * - worst loser below thr, each of 30 samples
      - at least 100 mV
-     - 404.1 mV
+     - «loser_margin_mismatch»
+     - tt, ss, ff, levels bench
+   * - dark cell above thr with every input dark, and below thr beside the dim list's winner
+     - at least 100 mV
+     - «dark_frame»
+     - every corner, levels bench
+   * - the same, each of 30 samples
+     - at least 100 mV
+     - «dark_frame_mismatch»
      - tt, ss, ff, levels bench
    * - loser current beside a 10 nA winner at which its margin falls to 100 mV
      - at least 9.8 nA
-     - 9.9931 nA
+     - «near_loser»
      - every corner, near-loser bench
-   * - settling after a winner change, dark step included
+   * - settling after a winner change, dark step and dark frame included
      - at most 200 µs
-     - 179 µs
+     - «settle»
      - ss, lists bench
    * - input-referred offset sigma
      - at most 2% of I_M
-     - 1.67%
+     - «offset»
      - tt, 30 samples, offset bench
    * - input-referred offset sigma, stretch
      - at most 1.4% of I_M
-     - 1.67%, missed
+     - «offset», missed
      - tt, 30 samples, offset bench
    * - supply current, input and reference currents excluded
      - at most 2.6 µA
-     - 2.459 µA
+     - «supply»
      - tt, supply bench
+   * - supply current in power-down
+     - at most 10 nA
+     - «powerdown_supply»
+     - every corner, powerdown bench
+   * - first right decision after pd_n rises, upper and dim lists
+     - at most 1000 µs
+     - «wake_up»
+     - every corner, wake bench
+   * - first right decision after a supply ramp, upper and dim lists
+     - at most 1000 µs
+     - «wake_up_ramp»
+     - every corner, wake bench
+   * - end of the boost after a supply ramp or pd_n
+     - at most 1000 µs
+     - «boost_end»
+     - every corner, wake bench
+   * - end of the boost after a supply ramp with every input dark
+     - at most 1000 µs
+     - «boost_end_dark»
+     - every corner, powerdown bench
+   * - dark cell above thr 0.59 ms after that power-up
+     - at least 100 mV
+     - «dark_start»
+     - every corner, powerdown bench
    * - model's worst winner margin against the transistors'
      - at most 15 mV
-     - 6.1 mV
+     - «model_agreement»
      - every corner, model bench
    * - follower and lower-maximum phase margin
      - at least 60 deg
-     - 73.3 deg
+     - «stability»
      - every corner, stability bench
    * - winner-loop phase margin, worse of the ac damping and a common-node step
      - at least 45 deg
-     - 52.7 deg
+     - «winner_loop_margin»
      - every corner, winner bench
    * - ripple 300 to 400 µs after a 5% bump of iref and every tail
      - at most 1 mV
-     - 0.00015 mV
+     - «level_ripple»
      - every corner, winner bench
    * - dhi against replica A's highest node
      - at most 10 mV
-     - 0.29 mV
+     - «upper_tracking»
      - every corner, levels bench
    * - dlo against replica B's highest loser
      - at most 10 mV
-     - 2.12 mV (4.81 mV in 30 samples)
+     - «lower_tracking» («lower_tracking_mismatch» in 30 samples)
      - every corner (tt, ss, ff), levels bench
    * - replica A's highest node against the main winner
      - at most 10 mV
-     - 7.3 mV
+     - «upper_match»
      - every corner, levels bench
    * - replica B's highest loser against the main array's highest loser
      - at most 10 mV
-     - 0.43 mV
+     - «lower_match»
      - every corner, levels bench
    * - winner's pin above its u node
      - at least 150 mV
-     - 164.4 mV
+     - «pin_headroom»
      - every corner, levels bench
    * - replica excess (10 nA input over the highest 9 nA input), each of 30 samples
      - at least 0.4 nA
-     - A 0.68 nA, B 0.56 nA
+     - A «replica_excess_a», B «replica_excess_b»
      - tt, replica bench
    * - wrong StrongARM decisions
      - 0
-     - 0
+     - «comparator_decisions»
      - every corner, comparator bench
    * - logic bench failures, vectors, unknown bits after reset
      - 0, 256, 0
-     - 0, 256, 0
+     - «logic_bench», «logic_vectors», «logic_reset»
      - Icarus, logic bench
    * - setup slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - 2500.14 ns
+     - «flow_setup»
      - flow bench
    * - hold slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - 0.27 ns
+     - «flow_hold»
      - flow bench
    * - violations after detailed routing
      - 0
-     - 0
+     - «flow_route»
      - flow bench
-   * - core area
+   * - core area and replica sources' area
      - none
-     - 6891 µm²
-     - signoff/wta_array.toml
+     - 7364 µm², 31519 µm²
+     - signoff/wta_array.toml, signoff/replica_sources.toml
 
 The stretch row on offset is missed and listed in signoff/pending. T was cut to 51 µm² so that the winner
 loops reach their phase margin, and a larger T takes damping from them. With the cascode on T's drain, the
@@ -864,7 +895,7 @@ a simulation of the dark reference at the same corner. The model bench (``model`
 runs the levels bench's lists on the model, and the levels bench itself on the transistors, at the same
 corner, and checks that the model holds valid low on the dark and quarter lists and with pd_n low or the
 supply out of range. The agreement row compares the worst
-winner margin of the two (clean-clone CI run, 25 December 2026).
+winner margin of the two (CI_RUN).
 
 .. list-table::
    :header-rows: 1
@@ -875,36 +906,36 @@ winner margin of the two (clean-clone CI run, 25 December 2026).
      - Difference (mV)
      - Fit error of T, cascode, T*, diode (ln I)
    * - tt
-     - 294.2
-     - 298.0
+     - 294.4
+     - 298.1
      - 3.7
-     - 0.080, 0.039, 0.132, 0.023
+     - 0.080, 0.038, 0.132, 0.022
    * - ss
-     - 358.7
-     - 361.5
+     - 358.9
+     - 361.6
      - 2.8
      - 0.066, 0.047, 0.150, 0.021
    * - ff
-     - 200.9
-     - 207.0
-     - 6.1
+     - 201.8
+     - 207.7
+     - 5.9
      - 0.096, 0.044, 0.101, 0.021
    * - fs_hot_low
-     - 254.0
-     - 260.1
-     - 6.1
+     - 255.0
+     - 260.9
+     - 5.9
      - 0.095, 0.045, 0.098, 0.018
    * - ff_cold
-     - 318.8
-     - 322.1
-     - 3.4
+     - 318.9
+     - 322.3
+     - 3.3
      - 0.066, 0.043, 0.192, 0.022
 
 The fit error is the largest difference in ln I over the fit window. T and the cascode are fitted where
 they carry 0.5 to 20 nA, T at drains of 0.04 to 0.6 V, from the losers' x to the winners'. Only the winner's
 T* conducts, and it carries the tail, so T* is fitted where its current lies within a factor of two of the
-tail at its own source. The model codes every list correctly, and its own margins are at least 200.9 mV
-(winner, dim list) and 410.8 mV (loser), both at ff.
+tail at its own source. The model codes every list correctly, holds valid low on the dark and quarter
+lists, and its own margins are at least 201.8 mV (winner, dim list) and 408.7 mV (loser), both at ff.
 
 The model bench also checks the dark reference. With the reference built from one whole iref unit (the
 planted fault tests/faults/dark_reference_full_unit.patch), the dark cell ties with the dim list's 1 nA
