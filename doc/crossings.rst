@@ -18,43 +18,43 @@ Each run is ``signoff sim signoff/wta8.toml BENCH --corner CROSSING --samples 0`
    * - levels
      - ss_hot
      - pass
-     - winner_margin met 247.446 mV; loser_margin met 451.838 mV; upper_tracking met 0.287784 mV; lower_tracking met 1.33424 mV; upper_match met 0.942868 mV; lower_match met 0.313182 mV; pin_headroom met 205.486 mV; dark_frame met 207.499 mV
+     - winner_margin met 247.446 mV; loser_margin met 451.836 mV; upper_tracking met 0.287775 mV; lower_tracking met 1.33424 mV; upper_match met 0.939313 mV; lower_match met 0.313188 mV; pin_headroom met 205.484 mV; dark_frame met 207.498 mV
    * - levels
      - ff_hot_low
      - pass
-     - winner_margin met 209.656 mV; loser_margin met 415.432 mV; upper_tracking met 0.215632 mV; lower_tracking met 1.36379 mV; upper_match met 1.49385 mV; lower_match met 0.343 mV; pin_headroom met 176.245 mV; dark_frame met 169.582 mV
+     - winner_margin met 209.655 mV; loser_margin met 415.436 mV; upper_tracking met 0.215661 mV; lower_tracking met 1.36379 mV; upper_match met 1.50165 mV; lower_match met 0.343008 mV; pin_headroom met 176.249 mV; dark_frame met 169.583 mV
    * - levels
      - sf_cold_low
      - pass
-     - winner_margin met 310.639 mV; loser_margin met 475.038 mV; upper_tracking met 0.223892 mV; lower_tracking met 0.90265 mV; upper_match met 0.295556 mV; lower_match met 0.384137 mV; pin_headroom met 163.617 mV; dark_frame met 278.475 mV
+     - winner_margin met 310.639 mV; loser_margin met 475.035 mV; upper_tracking met 0.223876 mV; lower_tracking met 0.902652 mV; upper_match met 0.299948 mV; lower_match met 0.376723 mV; pin_headroom met 163.615 mV; dark_frame met 278.474 mV
    * - levels
      - ss_low_passives
      - pass
-     - winner_margin met 361.65 mV; loser_margin met 524.411 mV; upper_tracking met 0.180816 mV; lower_tracking met 0.967089 mV; upper_match met 0.593601 mV; lower_match met 0.443381 mV; pin_headroom met 186.772 mV; dark_frame met 329.712 mV
+     - winner_margin met 361.649 mV; loser_margin met 524.412 mV; upper_tracking met 0.180829 mV; lower_tracking met 0.967087 mV; upper_match met 0.590491 mV; lower_match met 0.440126 mV; pin_headroom met 186.774 mV; dark_frame met 329.713 mV
    * - levels
      - ff_high_passives
      - pass
-     - winner_margin met 207.662 mV; loser_margin met 416.183 mV; upper_tracking met 0.302812 mV; lower_tracking met 1.31419 mV; upper_match met 5.19117 mV; lower_match met 0.295862 mV; pin_headroom met 180.647 mV; dark_frame met 169.393 mV
+     - winner_margin met 207.659 mV; loser_margin met 416.19 mV; upper_tracking met 0.302858 mV; lower_tracking met 1.31419 mV; upper_match met 5.20812 mV; lower_match met 0.295854 mV; pin_headroom met 180.655 mV; dark_frame met 169.396 mV
    * - winner
      - ss_hot
      - pass
-     - winner_loop_margin met 57.2084 deg; level_ripple met 0.000116029 mV
+     - winner_loop_margin met 57.2084 deg; level_ripple met 0.000115671 mV
    * - winner
      - ff_hot_low
      - pass
-     - winner_loop_margin met 53.6426 deg; level_ripple met 0.000113876 mV
+     - winner_loop_margin met 53.6426 deg; level_ripple met 0.000114019 mV
    * - winner
      - sf_cold_low
      - pass
-     - winner_loop_margin met 54.6706 deg; level_ripple met 0.000130836 mV
+     - winner_loop_margin met 54.6706 deg; level_ripple met 0.000129706 mV
    * - winner
      - ss_low_passives
      - pass
-     - winner_loop_margin met 51.8605 deg; level_ripple met 0.000143232 mV
+     - winner_loop_margin met 51.8605 deg; level_ripple met 0.000141138 mV
    * - winner
      - ff_high_passives
      - pass
-     - winner_loop_margin met 57.5954 deg; level_ripple met 0.000120056 mV
+     - winner_loop_margin met 57.5954 deg; level_ripple met 0.000119149 mV
    * - near_loser
      - ss_hot
      - pass
@@ -134,26 +134,26 @@ Each run is ``signoff sim signoff/wta8.toml BENCH --corner CROSSING --samples 0`
    * - replica
      - ff_high_passives
      - pass
-     - no row judged (exit 0), figures replica_excess_a_na=1.0143, replica_excess_b_na=1.0143, replica_ten_a_na=10.247, replica_ten_b_na=10.247
+     - no row judged (exit 0), figures replica_excess_a_na=1.0143, replica_excess_b_na=1.0143, replica_ten_a_na=10.246, replica_ten_b_na=10.246
    * - powerdown
      - ss_hot
      - pass
-     - powerdown_supply met 2.8297 nA; boost_end_dark met 375.9 µs; dark_start met 190.489 mV
+     - powerdown_supply met 2.82973 nA; boost_end_dark met 379.583 µs; dark_start met 190.532 mV
    * - powerdown
      - ff_hot_low
      - pass
-     - powerdown_supply met 3.14124 nA; boost_end_dark met 258.17 µs; dark_start met 158.589 mV
+     - powerdown_supply met 3.14123 nA; boost_end_dark met 271.948 µs; dark_start met 158.705 mV
    * - powerdown
      - sf_cold_low
      - pass
-     - powerdown_supply met 2.03198 nA; boost_end_dark met 197.191 µs; dark_start met 187.112 mV
+     - powerdown_supply met 2.03189 nA; boost_end_dark met 187.271 µs; dark_start met 187.117 mV
    * - powerdown
      - ss_low_passives
      - pass
-     - powerdown_supply met 2.10224 nA; boost_end_dark met 157.656 µs; dark_start met 235.462 mV
+     - powerdown_supply met 2.10214 nA; boost_end_dark met 141.382 µs; dark_start met 235.697 mV
    * - powerdown
      - ff_high_passives
      - pass
-     - powerdown_supply met 3.51117 nA; boost_end_dark met 366.865 µs; dark_start met 163.503 mV
+     - powerdown_supply met 3.5112 nA; boost_end_dark met 386.836 µs; dark_start met 163.694 mV
 
 35 runs, 0 with a row missed or no result.

@@ -490,7 +490,9 @@ Decision levels against corner
 
 The table gives the levels at the end of the levels bench's four lists of the family (upper, lower, permuted
 and dim) at each corner, nominal, with both drawn blocks extracted (CI_RUN). dhi, thr and dlo are those of
-the upper list. The plot above comes from an earlier run, PLOT_LEVELS.
+the upper list. The plot above comes from ``signoff sim signoff/wta8.toml levels --corner
+tt,ss,ff,fs_hot_low,ff_cold --samples 0`` of 25 December 2026 on the circuit before the dark cell and
+power-down were added, whose levels differ from the table's by about 1 mV; it was not drawn again.
 
 .. list-table::
    :header-rows: 1
@@ -560,7 +562,9 @@ Settling
 
 .. image:: lists_ss.png
 
-The plot follows the lists bench at ss (PLOT_LISTS). The bench applies a dark step first (in0 at 1 nA, then
+The plot follows the lists bench at ss as it was before the dark frame and the listed steps were added
+(``signoff sim signoff/wta8.toml lists --corner ss --samples 0``, 25 December 2026, extracted core); it was
+not drawn again. The bench applies a dark step first (in0 at 1 nA, then
 in1 at 1 nA as well from 20 µs), then the upper, lower and permuted lists and a dark frame, each through a
 200 fF pixel node. The u nodes and the pixel nodes are charged by the input currents themselves. The settling
 row is judged at ss (1.62 V, 0 C), where the last list settles in 189.0 µs against 200 µs, and every later
@@ -859,7 +863,7 @@ flow on sky130hd
 (scripts/flow.sh, flow bench) with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a
 5% derate and a 10 µs clock. The comparator outputs are constrained to arrive up to 1 µs after the rising
 edge, and code and valid to be read up to 1 µs before the next one. pd_n is timed like rst_n, and the dark
-comparator like the others (flow bench, FLOW_RUN).
+comparator like the others (flow bench, CI_RUN).
 
 .. list-table::
    :header-rows: 1

@@ -287,7 +287,11 @@ their fixes and the benches that now cover them follow.
      - serious
      - A ninth main-array cell fed with half of iref through a cascode and pedestal of its own, with its own
        comparator; the logic holds valid low while it is high.
-     - H1_RESULT
+     - levels bench: the dark cell sits 169.2 (ff) to 329.7 mV (ss) above thr with every input dark and 449.6
+       to 561.7 mV below it beside the dim list's 1 nA winner (dark_frame row, «dark_frame» at worst;
+       «dark_frame_mismatch» at worst over 30 samples at tt, ss and ff). Lists bench: the dark frame after the
+       permuted list is one of the spans of the settle row, «settle» at ss. Yield record: the dark list on every
+       die, H5.
    * - H2
      - Settling grows as the lead of the winner shrinks, and the datasheet gave 200 µs without its condition.
        in3 from 10.5 to 9.8 nA beside in2 at 10 nA took about 715 µs at ss, and a step to a 0.5 nA winner did
@@ -295,23 +299,27 @@ their fixes and the benches that now cover them follow.
      - minor
      - The datasheet states the settling for steps within the family, and the lists bench runs both steps
        as listed cases with no row.
-     - H2_RESULT
+     - lists bench at ss and fs_hot_low: in3 from 10.5 to 9.8 nA is right after 729 and 679 µs; the 0.5 nA
+       winner ties with the dark cell and valid stays low. The datasheet gives 200 µs for the family only.
    * - H3
      - An over-range winner lowers the pin headroom and raises the supply: a 50 nA winner left 110 to 133 mV
        of headroom, and the supply rose to about 4 µA at tt.
      - minor
      - The levels bench prints a 20 nA and a 50 nA winner beside 9 nA losers, and the datasheet's operating
        conditions give the behaviour.
-     - H3_RESULT
+     - levels bench, printed: a 20 nA winner decodes with 142.8 to 170.4 mV of pin headroom and 2.71 to
+       2.83 µA of supply, a 50 nA winner with 109.1 to 132.4 mV and 3.88 to 4.11 µA, at the five corners.
    * - H4
      - The datasheet's worst winner-loop figure was not the worst over the corners and the crossings.
      - minor
      - The datasheet names the worst over both, with its run.
-     - H4_RESULT
+     - winner bench and ``make crossings``: the worst winner-loop margin over the five corners and the five
+       crossings is 51.9 deg at ss, 1.62 V, 0 C with low passives (crossing runs of 25 December 2026), against
+       52.3 deg at ff_cold, the worst corner. The datasheet's winner-loop section gives both.
    * - H5
      - The yield record skipped ff, where the dim winner's margin is lowest, and claimed every mismatch
        source as drawn.
      - minor
      - ``make yield`` runs tt, ss and ff with the dark list added, and doc/yield.rst names the sources that
        are drawn and those that are not.
-     - H5_RESULT
+     - ``make yield``: H5_FIGURES
