@@ -616,7 +616,7 @@ The ac figure comes from the damping of the winner's u against an ac current int
 step figure from the decay after a 5 nA step into it (1 nA for the dim list's winner, u6 at 1 nA with the
 other inputs dark). Each damping ratio is given as the phase margin of the equivalent second-order loop.
 The row takes the worse of the two, which is the ac figure at every corner. The table gives the margins in
-degrees (winner bench, clean-clone CI run of 25 December 2026, extracted core).
+degrees (winner bench, CI_RUN, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -628,40 +628,44 @@ degrees (winner bench, clean-clone CI run of 25 December 2026, extracted core).
      - Dim winner, ac / step
      - Main array's step, wrong way and overshoot
    * - tt
-     - 55.0 / 75.4
-     - 78.6 / 84.0
-     - 73.3 / 85.3
-     - 57.6 / 77.4
-     - 23.5%, 0.5%
+     - 54.7 / 74.8
+     - 78.7 / 85.6
+     - 73.4 / 85.3
+     - 57.3 / 76.7
+     - 22.5%, 0.8%
    * - ss
-     - 56.3 / 76.0
-     - 79.2 / 84.9
+     - 55.9 / 75.3
+     - 79.2 / 86.1
      - 74.6 / 85.6
-     - 58.2 / 77.0
-     - 21.6%, 0.4%
+     - 57.9 / 76.2
+     - 20.7%, 0.6%
    * - ff
-     - 53.9 / 74.9
-     - 78.1 / 82.3
-     - 72.0 / 85.1
-     - 57.6 / 77.6
-     - 25.4%, 0.7%
+     - 53.6 / 74.2
+     - 78.2 / 84.0
+     - 72.1 / 85.1
+     - 57.4 / 76.9
+     - 24.2%, 1.0%
    * - fs_hot_low
-     - 57.4 / 77.3
-     - 79.6 / 82.2
-     - 75.3 / 86.0
-     - 60.9 / 79.2
-     - 21.3%, 0.5%
+     - 57.1 / 76.6
+     - 79.7 / 84.7
+     - 75.4 / 86.1
+     - 60.7 / 78.5
+     - 20.2%, 0.6%
    * - ff_cold
-     - 52.7 / 73.2
-     - 77.5 / 83.3
-     - 71.2 / 83.2
-     - 54.5 / 75.3
-     - 25.3%, 0.8%
+     - 52.3 / 72.5
+     - 77.6 / 84.9
+     - 71.2 / 83.7
+     - 54.2 / 74.4
+     - 24.2%, 1.4%
+
+The worst margin over the corners is 52.3 deg (main array, ff_cold). Over the five crossings that
+``make crossings`` runs it is 51.9 deg, at ss, 1.62 V, 0 C with low passives (crossing runs of 25 December
+2026, doc/crossings.rst), which is the worst over both.
 
 The plot above shows the winner's u after each step at tt as a share of its final move, which is about
 0.5 mV (``signoff sim signoff/wta8.toml winner --corner tt --samples 0``, 25 December 2026, extracted core,
-with the same margins as the CI run at tt). The main array's winner first moves the wrong way by 23.5% of
-its final move and settles within about 2 µs. The replicas' larger u capacitors slow their loops and damp
+before the dark cell was added; not drawn again). The main array's winner first moves the wrong way by
+about 22% of its final move and settles within about 2 µs. The replicas' larger u capacitors slow their loops and damp
 them more. The dim winner's loop is the slowest, with a natural frequency of 78 kHz against 495 kHz for the
 main array's by the step fit, and settles within about 15 µs.
 
