@@ -333,7 +333,7 @@ def plot_yield(args):
     figure.suptitle(f"Yield record at {args.corner}: {len(rows)} lists on {dice} dice, {invalid} of them invalid",
                     fontsize=10)
     caption(figure, args, [
-        f"Simulated on the {args.source}, every mismatch source drawn on each die. The dashed lines mark the "
+        f"Simulated on the {args.source}, the mismatch sources that the yield record names drawn on each die. The dashed lines mark the "
         "100 mV of the margin rows."])
     save(figure, args, f"Yield record at {args.corner}.")
     print(f"plots: {args.png}, {len(rows)} lists on {dice} dice, {invalid} invalid")
