@@ -746,11 +746,13 @@ Yield
 .. image:: yield_margins_ss.png
 
 The 30-sample rows cannot show the tail of the margin distribution, so the yield record runs the
-real-number model of 1000 dies a corner at tt and ss, each with every mismatch source drawn (T, T* and the
-cascode of each of the 24 cells, the 16 replica sources and the two level paths' offsets, each sigma fitted
-from 30-sample block runs at the same corner). Every die runs the upper list and the dim list with the lit
-input on each cell in turn, 16,000 lists a corner. The histogram above shows the margins at ss (``make
-yield``, 25 December 2026).
+real-number model of 1000 dies a corner at tt, ss and ff. Each die draws a threshold shift of T, T* and the
+cascode of each of the 25 cells (the dark cell among them), the error of each of the 16 replica sources and
+the offsets of the two level paths, each sigma fitted from 30-sample block runs at the same corner. The
+comparator offset, the fixed tails, the damping diodes, the cascode-gate bias, the input cascodes and
+pedestals, the dark reference's mirror and the divider are not drawn. Every die runs the upper list and the
+dim list with the lit input on each cell in turn, and the dark list, 17,000 lists a corner. The histogram
+above shows the upper and dim lists' margins at ss (``make yield``, 25 December 2026).
 
 .. list-table::
    :header-rows: 1
@@ -759,51 +761,36 @@ yield``, 25 December 2026).
      - Lists
      - Below 100 mV
      - Invalid or wrong
-     - Worst winner margin
+     - Worst winner margin, upper and dim lists
+     - Worst dark-cell margin, dark list
      - Worst loser margin
-     - 0.1% point, winner, dim list
    * - tt
-     - 16,000
+     - 17,000
      - 0
      - 0
-     - 258.9 mV
-     - 410.4 mV
-     - 267.7 mV
+     - 257.0 mV
+     - 227.3 mV
+     - 437.3 mV
    * - ss
-     - 16,000
+     - 17,000
      - 0
      - 0
-     - 274.6 mV
-     - 351.5 mV
-     - 301.3 mV
+     - 280.2 mV
+     - 251.7 mV
+     - 461.8 mV
+   * - ff
+     - 17,000
+     - 0
+     - 0
+     - 175.7 mV
+     - 140.6 mV
+     - 380.2 mV
 
-The target of at most 10⁻³ of lists below 100 mV with none invalid or wrong is met at both corners. The
-dim list's winner sets the low end of the winner margins, and the upper list's losers the low end of the
-loser margins. The comparator offset (11.8 mV sigma) is not drawn, because the margins are taken at the
-comparator inputs. The model's spread was checked against 30 transistor samples of the near-loser bench at
-ss. Its sigma of the loser margin at 9.9 and 9.8 nA is 0.84 and 0.86 times the transistors', within the span
-that 30 samples allow.
-
-Reference line boost
---------------------
-
-About 100 pF of mirror gates hang on the reference line vref: the bias tails' mirror, the pedestal line, the
-dark reference and the 146 unit mirrors of the replica sources. The 1 nA iref diode alone charges them with a
-time constant of about 2 ms, so the block took about 10 ms to come up before the boost was added. The iref
-diode now keeps a small node of its own (the iref pin) and a switch joins it to vref.
-
-After a supply ramp, and whenever pd_n rises, a latch (wake) opens the switch and enables a five-transistor
-follower whose pfet pair compares the iref pin with vref, its second input diode-connected on vref, with a
-tail of about 0.5 µA from a 40/1 µm nfet on the iref pin. The follower brings vref to the pin in about
-20 µs. Once about a quarter of its tail has moved to the pin's side, a detector falls, and a timer (a
-0.42/20 µm pfet from the tail's bias into 2 pF) ends the boost about 150 µs later, which gives the follower
-and the pin itself time to settle. Ending the boost closes the switch and turns the follower off, so the settled
-circuit is the one without a boost, and every level returns to it with the diode's time constant. The timer
-node starts low from its capacitor when the supply ramps and is cleared in power-down, and once high it is
-held by a pfet while the boost is off. At an operating point the balanced follower would end the boost, so
-the settled state is the only one, and the operating-point benches need no start state.
-
-BOOST_TABLE
+The target of at most 10⁻³ of lists below 100 mV with none invalid or wrong is met at every corner, and no
+dark list gave valid high. The dim list's winner and the dark cell set the low end of the winner margins, at
+ff, where the winner levels fall most. The comparator offset (11.8 mV sigma) is not drawn, because the
+margins are taken at the comparator inputs. The model's spread was checked against 30 transistor samples of
+the near-loser bench at ss, as doc/yield.rst records.
 
 Supply current
 --------------

@@ -48,7 +48,7 @@ at the same corner.
 | worst loser below thr, each of 30 samples | at least 100 mV | «loser_margin_mismatch» | tt, ss, ff |
 | dark flag: dark cell above thr with every input dark, below thr beside the dim list's winner | at least 100 mV | «dark_frame» | all five corners |
 | the same, each of 30 samples | at least 100 mV | «dark_frame_mismatch» | tt, ss, ff |
-| lists with a margin below 100 mV, and invalid or wrong codes, in the yield record's lists of drawn dies | at most 10⁻³, none | YIELD_RESULT | tt, ss, ff, `make yield` on the real-number model |
+| lists with a margin below 100 mV, and invalid or wrong codes, in the yield record's lists of drawn dies | at most 10⁻³, none | 0 of 17,000 a corner, none | tt, ss, ff, `make yield` on the real-number model |
 | loser current beside a 10 nA winner at which its margin falls to 100 mV | at least 9.8 nA | «near_loser» | all five corners |
 | settling after a winner change, dark step and dark frame included | at most 200 us | «settle» | ss |
 | supply current, inputs and reference excluded | at most 2.6 uA | «supply» | tt |
