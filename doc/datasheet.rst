@@ -4,7 +4,7 @@ wta8 datasheet
 wta8 is an eight-input winner-take-all for SKY130. It compares eight pixel currents of 0 to 10 nA and
 reports the index of the largest as a 3-bit code with a valid flag, once every clock period. The inputs
 drive a subthreshold Lazzaro array, whose node u of the winning input rises near 1 V while every loser's u
-stays near 60 mV. Eight StrongARM comparators compare each u with a threshold thr, and the encoder and
+stays near 60 mV. A StrongARM comparator for each u node compares it with a threshold thr, and the encoder and
 validity check register the result on the falling edge of the clock.
 
 The threshold is not fixed. Two replica arrays, identical to the main array and drawn beside it, are fed on

@@ -52,9 +52,9 @@ Findings on the plan
      - serious
      - A fixed tail of 25 nA and a damping diode in each array, 40 fF on every main u node and 150 fF on
        every replica u node, and a T of 51 um2 (findings F2, F7 and G1).
-     - winner bench: phase margin 52.7 to 57.4 deg for the main array against 45 (winner_loop_margin, met),
-       ripple below 1 uV after a bump (level_ripple, met). Lists bench: 4 of 4 lists, settle 179 us at ss.
-       Supply 2.459 uA at tt.
+     - winner bench: phase margin «winner_loop_margin» at worst for the main array against 45
+       (winner_loop_margin, met), ripple «level_ripple» at most after a bump (level_ripple, met). Lists bench:
+       «unique_winner» of 5 lists, settle «settle» at ss. Supply «supply» at tt.
    * - R6
      - Kickback of a 0.5 um2 input pfet on a 60 fF node is 40 to 100 mV against a 20 mV budget.
      - minor
@@ -221,9 +221,9 @@ second. P1 and P5 concern the 32-input version and stand with it. Results come f
        cascode at a quarter of a winner's density.
      - near-loser bench, the loser current at which the loser margin falls to 100 mV: 9.9931 nA (ss) to 9.9942
        nA at the five corners against 9.8 nA, and a 9.5 nA loser keeps 394 to 485 mV. The yield record
-       (``make yield``, real-number model, 25 December 2026) covers G2 with every mismatch source drawn:
-       16,000 lists at tt and at ss, none below 100 mV and none invalid or wrong, lowest margins 258.9 mV
-       (winner) and 410.4 mV (loser) at tt and 274.6 and 351.5 mV at ss.
+       (``make yield``, real-number model, 25 December 2026) covers G2 with the mismatch sources that it
+       names drawn: 17,000 lists a corner at tt, ss and ff, none below 100 mV and none invalid or wrong,
+       lowest loser margins 437.3 mV (tt), 461.8 mV (ss) and 380.2 mV (ff).
    * - G3
      - The lower maximum lost headroom at ss when dlo was high, and lower_tracking_mismatch ran at tt alone.
      - moderate
