@@ -91,12 +91,101 @@ conducting. An input list whose winner carries at least 1 nA and leads every oth
 a unique winner with valid high. While every input is below about Δ/2, valid is low. The block has no trim.
 
 Inputs above full scale still decode. The levels bench holds a 20 nA and a 50 nA winner beside 9 nA losers
-and prints their operating point (levels bench, CI_RUN). The damping diode's current follows the winner's,
+and prints their operating point (levels bench, clean-clone CI run of 25 December 2026). The damping diode's current follows the winner's,
 so the supply rises with an over-range winner, and the winner's pin comes closer to its u node. A 50 nA winner
 leaves less pin headroom than the 150 mV that the family keeps.
 
 .. list-table::
    :header-rows: 1
+
+   * - Corner
+     - List
+     - Code
+     - Valid
+     - Winner margin (mV)
+     - Loser margin (mV)
+     - Pin headroom (mV)
+     - Supply (µA)
+   * - tt
+     - over20
+     - 2
+     - 1
+     - 537.5
+     - 520.3
+     - 158.6
+     - 2.782
+   * - tt
+     - over50
+     - 2
+     - 1
+     - 625.8
+     - 529.6
+     - 123.5
+     - 3.995
+   * - ss
+     - over20
+     - 2
+     - 1
+     - 581.6
+     - 567.0
+     - 165.7
+     - 2.707
+   * - ss
+     - over50
+     - 2
+     - 1
+     - 664.0
+     - 575.8
+     - 132.4
+     - 3.876
+   * - ff
+     - over20
+     - 2
+     - 1
+     - 481.1
+     - 456.5
+     - 150.1
+     - 2.826
+   * - ff
+     - over50
+     - 2
+     - 1
+     - 579.8
+     - 466.5
+     - 109.1
+     - 4.106
+   * - fs_hot_low
+     - over20
+     - 2
+     - 1
+     - 533.3
+     - 506.9
+     - 170.4
+     - 2.752
+   * - fs_hot_low
+     - over50
+     - 2
+     - 1
+     - 631.7
+     - 517.0
+     - 129.3
+     - 3.997
+   * - ff_cold
+     - over20
+     - 2
+     - 1
+     - 541.9
+     - 530.5
+     - 142.8
+     - 2.780
+   * - ff_cold
+     - over50
+     - 2
+     - 1
+     - 624.2
+     - 539.3
+     - 109.9
+     - 3.965
 
    * - Corner
      - List
@@ -207,7 +296,7 @@ Power-up and power-down
 
 The block needs no sequence beyond its supply, iref and pd_n. After the supply ramps up, or when pd_n
 rises, a boost drives the reference line to the iref diode's level and then hands the line back to the
-diode (Reference line boost, below). The first right code comes within WAKE_SUMMARY. Apply rst_n low for at
+diode (Reference line boost, below). The first right code comes within 53 to 193 µs of a supply ramp or of pd_n rising at the five corners (wake bench). Apply rst_n low for at
 least one clock period after the supply has ramped, so that the logic starts from a known state.
 
 In power-down (pd_n low) the block draws 2.1 to 3.5 nA from vdd with the pixels lit and the clock running
@@ -225,10 +314,47 @@ at least 1 nA the dark cell is a loser like any other, about 400 mV below thr. A
 can occur, and a 0.5 nA winner with the other inputs dark is one of the listed steps of the lists bench.
 
 The levels bench holds every input dark, then a 0.25 nA winner with the rest dark, and the dim list, and
-prints the dark cell against thr (levels bench, nominal, CI_RUN):
+prints the dark cell against thr (levels bench, nominal, clean-clone CI run of 25 December 2026):
 
 .. list-table::
    :header-rows: 1
+
+   * - Corner
+     - Dark cell, every input dark (V)
+     - thr (V)
+     - Flag margin, every input dark (mV)
+     - Flag margin, 0.25 nA winner (mV)
+     - Dark cell below thr, dim list (mV)
+   * - tt
+     - 0.7999
+     - 0.5353
+     - 264.7
+     - 264.7
+     - 513.9
+   * - ss
+     - 0.9108
+     - 0.5811
+     - 329.7
+     - 329.7
+     - 561.7
+   * - ff
+     - 0.6425
+     - 0.4732
+     - 169.4
+     - 169.3
+     - 449.7
+   * - fs_hot_low
+     - 0.7448
+     - 0.5236
+     - 221.2
+     - 221.1
+     - 500.8
+   * - ff_cold
+     - 0.8367
+     - 0.5446
+     - 292.1
+     - 292.1
+     - 524.3
 
    * - Corner
      - Dark cell, every input dark (V)
@@ -328,7 +454,7 @@ signoff/wta8.toml cell --corner tt``, 25 December 2026, extracted core).
 Results
 -------
 
-Unless a row says otherwise, each figure comes from the CI_RUN of ``signoff run signoff/wta8.toml``. In that
+Unless a row says otherwise, each figure comes from the clean-clone CI run of 25 December 2026 of ``signoff run signoff/wta8.toml``. In that
 run the core (wta_array, the three arrays and the dark cell) and the replica sources are extracted from their
 layouts and every other block is simulated from its schematic with estimated wire loads. The corners are tt
 (1.80 V, 27 C), ss (1.62 V, 0 C, high passives), ff (1.98 V, 70 C, low passives), fs_hot_low (fs, 1.62 V,
@@ -344,135 +470,135 @@ layouts and every other block is simulated from its schematic with estimated wir
      - Where
    * - correct lists (dark step, upper, lower, permuted, dark frame)
      - at least 3
-     - «unique_winner»
+     - 5
      - every corner, lists bench
    * - worst winner above thr (upper, lower, permuted and dim lists)
      - at least 100 mV
-     - «winner_margin»
+     - 207.7 mV
      - levels bench
    * - worst loser below thr, the dark cell included
      - at least 100 mV
-     - «loser_margin»
+     - 416.2 mV
      - levels bench
    * - worst winner above thr, each of 30 samples
      - at least 100 mV
-     - «winner_margin_mismatch»
+     - 194.8 mV in 87 of 90 samples (pending)
      - tt, ss, ff, levels bench
    * - worst loser below thr, each of 30 samples
      - at least 100 mV
-     - «loser_margin_mismatch»
+     - 400.8 mV in 87 of 90 samples (pending)
      - tt, ss, ff, levels bench
    * - dark cell above thr with every input dark, and below thr beside the dim list's winner
      - at least 100 mV
-     - «dark_frame»
+     - 169.4 mV
      - every corner, levels bench
    * - the same, each of 30 samples
      - at least 100 mV
-     - «dark_frame_mismatch»
+     - 154.9 mV in 87 of 90 samples (pending)
      - tt, ss, ff, levels bench
    * - loser current beside a 10 nA winner at which its margin falls to 100 mV
      - at least 9.8 nA
-     - «near_loser»
+     - 9.9925 nA
      - every corner, near-loser bench
    * - settling after a winner change, dark step and dark frame included
      - at most 200 µs
-     - «settle»
+     - 189 us
      - ss, lists bench
    * - input-referred offset sigma
      - at most 2% of I_M
-     - «offset»
+     - 1.71%
      - tt, 30 samples, offset bench
    * - input-referred offset sigma, stretch
      - at most 1.4% of I_M
-     - «offset», missed
+     - 1.71%, missed
      - tt, 30 samples, offset bench
    * - supply current, input and reference currents excluded
      - at most 2.6 µA
-     - «supply»
+     - 2.449 uA
      - tt, supply bench
    * - supply current in power-down
      - at most 10 nA
-     - «powerdown_supply»
+     - 3.51 nA
      - every corner, powerdown bench
    * - first right decision after pd_n rises, upper and dim lists
      - at most 1000 µs
-     - «wake_up»
+     - 193 us
      - every corner, wake bench
    * - first right decision after a supply ramp, upper and dim lists
      - at most 1000 µs
-     - «wake_up_ramp»
+     - 113 us
      - every corner, wake bench
    * - end of the boost after a supply ramp or pd_n
      - at most 1000 µs
-     - «boost_end»
+     - 382 us
      - every corner, wake bench
    * - end of the boost after a supply ramp with every input dark
      - at most 1000 µs
-     - «boost_end_dark»
+     - 356 us
      - every corner, powerdown bench
    * - dark cell above thr 0.59 ms after that power-up
      - at least 100 mV
-     - «dark_start»
+     - 163.2 mV
      - every corner, powerdown bench
    * - model's worst winner margin against the transistors'
      - at most 15 mV
-     - «model_agreement»
+     - 5.93 mV
      - every corner, model bench
    * - follower and lower-maximum phase margin
      - at least 60 deg
-     - «stability»
+     - 73.3 deg
      - every corner, stability bench
    * - winner-loop phase margin, worse of the ac damping and a common-node step
      - at least 45 deg
-     - «winner_loop_margin»
+     - 52.3 deg
      - every corner, winner bench
    * - ripple 300 to 400 µs after a 5% bump of iref and every tail
      - at most 1 mV
-     - «level_ripple»
+     - 0.00 mV
      - every corner, winner bench
    * - dhi against replica A's highest node
      - at most 10 mV
-     - «upper_tracking»
+     - 0.29 mV
      - every corner, levels bench
    * - dlo against replica B's highest loser
      - at most 10 mV
-     - «lower_tracking» («lower_tracking_mismatch» in 30 samples)
+     - 2.11 mV (5.5 mV in 87 of 90 samples (pending) in 30 samples)
      - every corner (tt, ss, ff), levels bench
    * - replica A's highest node against the main winner
      - at most 10 mV
-     - «upper_match»
+     - 5.11 mV
      - every corner, levels bench
    * - replica B's highest loser against the main array's highest loser
      - at most 10 mV
-     - «lower_match»
+     - 0.46 mV
      - every corner, levels bench
    * - winner's pin above its u node
      - at least 150 mV
-     - «pin_headroom»
+     - 163.9 mV
      - every corner, levels bench
    * - replica excess (10 nA input over the highest 9 nA input), each of 30 samples
      - at least 0.4 nA
-     - A «replica_excess_a», B «replica_excess_b»
+     - A 0.59 nA, B 0.63 nA
      - tt, replica bench
    * - wrong StrongARM decisions
      - 0
-     - «comparator_decisions»
+     - 0
      - every corner, comparator bench
    * - logic bench failures, vectors, unknown bits after reset
      - 0, 256, 0
-     - «logic_bench», «logic_vectors», «logic_reset»
+     - 0, 512, 0
      - Icarus, logic bench
    * - setup slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - «flow_setup»
+     - 2500.05 ns
      - flow bench
    * - hold slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - «flow_hold»
+     - 0.26 ns
      - flow bench
    * - violations after detailed routing
      - 0
-     - «flow_route»
+     - 0
      - flow bench
    * - core area and replica sources' area
      - none
@@ -489,13 +615,62 @@ Decision levels against corner
 .. image:: levels_corners.png
 
 The table gives the levels at the end of the levels bench's four lists of the family (upper, lower, permuted
-and dim) at each corner, nominal, with both drawn blocks extracted (CI_RUN). dhi, thr and dlo are those of
+and dim) at each corner, nominal, with both drawn blocks extracted (clean-clone CI run of 25 December 2026). dhi, thr and dlo are those of
 the upper list. The plot above comes from ``signoff sim signoff/wta8.toml levels --corner
 tt,ss,ff,fs_hot_low,ff_cold --samples 0`` of 25 December 2026 on the circuit before the dark cell and
 power-down were added, whose levels differ from the table's by about 1 mV; it was not drawn again.
 
 .. list-table::
    :header-rows: 1
+
+   * - Corner
+     - Worst winner (V)
+     - dhi (V)
+     - thr (V)
+     - dlo (V)
+     - Highest loser (V)
+     - Winner margin (mV)
+     - Loser margin (mV)
+   * - tt
+     - 0.8334
+     - 1.0128
+     - 0.5353
+     - 0.0578
+     - 0.0565
+     - 298.1
+     - 478.9
+   * - ss
+     - 0.9428
+     - 1.1042
+     - 0.5811
+     - 0.0580
+     - 0.0567
+     - 361.6
+     - 524.4
+   * - ff
+     - 0.6810
+     - 0.8887
+     - 0.4740
+     - 0.0592
+     - 0.0575
+     - 207.7
+     - 416.2
+   * - fs_hot_low
+     - 0.7846
+     - 0.9877
+     - 0.5243
+     - 0.0608
+     - 0.0585
+     - 260.9
+     - 465.6
+   * - ff_cold
+     - 0.8669
+     - 1.0324
+     - 0.5446
+     - 0.0568
+     - 0.0555
+     - 322.3
+     - 489.1
 
    * - Corner
      - Worst winner (V)
@@ -568,7 +743,7 @@ not drawn again. The bench applies a dark step first (in0 at 1 nA, then
 in1 at 1 nA as well from 20 µs), then the upper, lower and permuted lists and a dark frame, each through a
 200 fF pixel node. The u nodes and the pixel nodes are charged by the input currents themselves. The settling
 row is judged at ss (1.62 V, 0 C), where the last list settles in 189.0 µs against 200 µs, and every later
-strobe is right (CI_RUN). In the dark frame valid falls once the old winner's u node drops below thr or the
+strobe is right (clean-clone CI run of 25 December 2026). In the dark frame valid falls once the old winner's u node drops below thr or the
 dark cell rises above it.
 
 At the 1.62 V corners (ss and fs_hot_low) the bench goes on with three steps outside the family, which no row
@@ -591,7 +766,7 @@ judges because settling grows without bound as the lead shrinks:
      - valid low at every strobe
 
 The last step ties with the dark cell, which holds valid low, so a 0.5 nA winner with the other inputs dark is
-reported as a dark frame (lists bench, CI_RUN).
+reported as a dark frame (lists bench, clean-clone CI run of 25 December 2026).
 
 At the first correct strobe after a change, the old winner lies only 5.0 mV (tt) to 35.8 mV (ff) below thr
 (the lists bench's strobe_loser_margin_mv, clean-clone CI run of 25 December 2026), so a comparator with an
@@ -616,10 +791,47 @@ The ac figure comes from the damping of the winner's u against an ac current int
 step figure from the decay after a 5 nA step into it (1 nA for the dim list's winner, u6 at 1 nA with the
 other inputs dark). Each damping ratio is given as the phase margin of the equivalent second-order loop.
 The row takes the worse of the two, which is the ac figure at every corner. The table gives the margins in
-degrees (winner bench, CI_RUN, extracted core).
+degrees (winner bench, clean-clone CI run of 25 December 2026, extracted core).
 
 .. list-table::
    :header-rows: 1
+
+   * - Corner
+     - Main array, ac / step
+     - Replica A, ac / step
+     - Replica B, ac / step
+     - Dim winner, ac / step
+     - Main array's step, wrong way and overshoot
+   * - tt
+     - 54.7 / 74.8
+     - 78.7 / 85.6
+     - 73.4 / 85.3
+     - 57.3 / 76.7
+     - 22.5%, 0.8%
+   * - ss
+     - 55.9 / 75.4
+     - 79.2 / 86.1
+     - 74.6 / 85.6
+     - 57.9 / 76.2
+     - 20.7%, 0.6%
+   * - ff
+     - 53.6 / 74.2
+     - 78.2 / 84.0
+     - 72.1 / 85.1
+     - 57.4 / 76.9
+     - 24.2%, 1.0%
+   * - fs_hot_low
+     - 57.1 / 76.6
+     - 79.7 / 84.7
+     - 75.4 / 86.1
+     - 60.7 / 78.5
+     - 20.2%, 0.6%
+   * - ff_cold
+     - 52.3 / 72.5
+     - 77.6 / 84.9
+     - 71.2 / 83.5
+     - 54.2 / 74.4
+     - 24.2%, 1.4%
 
    * - Corner
      - Main array, ac / step
@@ -691,6 +903,43 @@ clean-clone CI run of 25 December 2026, extracted core).
    * - tt
      - 479
      - 448
+     - 360
+     - 291
+     - 9.9931 nA
+   * - ss
+     - 524
+     - 484
+     - 360
+     - 287
+     - 9.9925 nA
+   * - ff
+     - 415
+     - 392
+     - 341
+     - 292
+     - 9.9933 nA
+   * - fs_hot_low
+     - 465
+     - 439
+     - 376
+     - 315
+     - 9.9936 nA
+   * - ff_cold
+     - 489
+     - 454
+     - 347
+     - 277
+     - 9.9926 nA
+
+   * - Corner
+     - 9.0 nA
+     - 9.5 nA
+     - 9.8 nA
+     - 9.9 nA
+     - 100 mV point
+   * - tt
+     - 479
+     - 448
      - 361
      - 291
      - 9.9937 nA
@@ -734,7 +983,7 @@ Offset
 .. image:: offset_samples.png
 
 The input-referred offset is the spread of the trip point of in1 against in0 at 10 nA, with the other six
-inputs at 9 nA. In 30 fixed-seed samples at tt it is 1.67% of I_M (offset bench, clean-clone CI run of 25
+inputs at 9 nA. In 30 fixed-seed samples at tt it is 1.71% of I_M (offset bench, clean-clone CI run of 25
 December 2026, extracted core). The plot above comes from ``signoff sim signoff/wta8.toml offset --corner tt
 --samples 30`` (25 December 2026, extracted core), with the same seeds and sigma. T carries almost all of the
 offset. A threshold spread of 3.356 mV·µm over the 51 µm² of T gives 0.47 mV a device, and √2 · 0.47 mV ·
@@ -795,8 +1044,8 @@ the near-loser bench at ss, as doc/yield.rst records.
 Supply current
 --------------
 
-The block draws SUPPLY_TT from vdd at tt with the upper list applied and the clock running, the input and
-reference currents excluded (supply bench, CI_RUN). The three arrays take about 1.17 µA of it, each winner's
+The block draws 2.44885 µA from vdd at tt with the upper list applied and the clock running, the input and
+reference currents excluded (supply bench, clean-clone CI run of 25 December 2026). The three arrays take about 1.17 µA of it, each winner's
 T* carrying about 390 nA at tt (four units of about 98 nA), that is 25 nA of fixed tail and the rest through
 the damping diode. Each level follower draws 25 nA in its input stage and 150 nA in its output stage, whose
 six load units also feed the divider. The lower maximum and the replica sources draw most of the remainder.
@@ -839,7 +1088,7 @@ In power-down, with the upper list still applied to the pins and the clock runni
      - 210
      - 250.1
 
-The limit is 10 nA at every corner (powerdown bench, CI_RUN). The bench first ramps the supply with every
+The limit is 10 nA at every corner (powerdown bench, clean-clone CI run of 25 December 2026). The bench first ramps the supply with every
 input dark, which shows that the boost ends and the dark cell holds valid low after a cold start, then
 asserts pd_n, applies the upper list and reads the supply current from 0.5 to 0.6 ms into power-down with
 the clock running. Every gate is driven to a rail in power-down except the replica sources' pfet turn-round
@@ -854,7 +1103,7 @@ flow on sky130hd
 (scripts/flow.sh, flow bench) with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a
 5% derate and a 10 µs clock. The comparator outputs are constrained to arrive up to 1 µs after the rising
 edge, and code and valid to be read up to 1 µs before the next one. pd_n is timed like rst_n, and the dark
-comparator like the others (flow bench, CI_RUN).
+comparator like the others (flow bench, clean-clone CI run of 25 December 2026).
 
 .. list-table::
    :header-rows: 1
@@ -890,7 +1139,7 @@ a simulation of the dark reference at the same corner. The model bench (``model`
 runs the levels bench's lists on the model, and the levels bench itself on the transistors, at the same
 corner, and checks that the model holds valid low on the dark and quarter lists and with pd_n low or the
 supply out of range. The agreement row compares the worst
-winner margin of the two (CI_RUN).
+winner margin of the two (clean-clone CI run of 25 December 2026).
 
 .. list-table::
    :header-rows: 1
@@ -962,7 +1211,7 @@ Offset under the discrete library. The sign-off simulates the PDK's combined lib
 the threshold alone (3.356 mV·µm). The older discrete library adds a voff term of 7.0 mV·µm, which acts as a
 threshold shift in weak inversion. Under it the spread of T would be 7.76 mV·µm, or 1.09 mV a device, and by
 the relation above the offset would be about 3.9% of I_M at tt. This is an estimate, scaled from the
-measured 1.67%, and it misses the 2% row.
+measured 1.71%, and it misses the 2% row.
 
 Layout
 ------
@@ -981,5 +1230,5 @@ in Magic's full rules, LVS and their LEF check (build/lef, written by layout/lef
 row on the extracted netlist at tt, ss and ff: core_match for wta_array (replica levels against the main
 array's with equal bench currents, at most 10 mV) and the excess of each replica's 10-unit input over its
 largest 9-unit input in 30 samples for replica_sources (at least 0.4 nA) (signoff/wta_array.toml and
-signoff/replica_sources.toml, CI_RUN). Every whole-circuit row of signoff/wta8.toml simulates both blocks
+signoff/replica_sources.toml, clean-clone CI run of 25 December 2026). Every whole-circuit row of signoff/wta8.toml simulates both blocks
 extracted.

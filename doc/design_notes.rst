@@ -598,7 +598,7 @@ Failures met:
 In the samples of the first record that finished the bisection, the near-loser bench's 100 mV point fell to
 9.62 to 9.99 nA at ss under mismatch, and a loser 1 to 2% below the winner takes over in about a sixth to a
 third of the dies (6 and 9 of 30 transistor samples, 157 and 315 of 1000 model dies, at 9.8 and 9.9 nA).
-That is the pair offset of 1.67% of I_M, and it touches no list whose two largest inputs are 1 nA apart.
+That is the pair offset of 1.71% of I_M, and it touches no list whose two largest inputs are 1 nA apart.
 The record does not draw the comparator offset (its margins are those at the comparator inputs), the fixed
 tails, the damping diodes, the bias copies of the cascode gate, the input cascodes and pedestals, or the
 divider.
@@ -704,7 +704,7 @@ that holds its inner node while the boost is off, and sample 13 then powers up w
 
 With this circuit, the boost ends about 190 to 360 µs after a supply ramp or a rise of pd_n, and the first
 right decision comes 43 to 193 µs after it at tt, ss and ff (wake bench, schematic core, before the latch
-was replaced; CI_RUN gives the figures of the final circuit).
+was replaced; the datasheet gives the figures of the final circuit from the clean-clone CI run).
 
 Wake-up bench
 -------------
@@ -750,6 +750,16 @@ layout fault, caught by LVS.
 Open items
 ----------
 
+The last clean-clone CI run (25 December 2026, 30 min 33 s) lost 3 of 30 levels samples at ss to the kit's
+poly resistor model: sample 4 stopped on an overflow of its voltage term ("out of range for ^"), and samples 7
+and 30 ended on false states of dhi, dlo or thr, after the levels bench's steps had grown to 20 µs past its
+first 0.5 ms. The other 87 samples at tt, ss and ff meet the four mismatch rows (worst 194.8 mV winner,
+400.8 mV loser, 154.9 mV dark flag, 5.5 mV dlo tracking), and the four rows stand on the pending list. Short
+steps over the whole run would avoid the false states but cost the CI time that the other benches were cut
+to save, so the remedy is still to be chosen. The same run found that the cascode fault's patch no longer
+applied to the top level after the dark cell's port was added; the patch was made again on the current
+netlist.
+
 After a supply dropout of 50 µs the timer node keeps its charge, so the boost does not run again: the wake
 bench's second ramp reports the boost ended 5 µs after the ramp at ss. The reference line has kept its
 charge too, and the first right decision still comes 113 µs after the ramp (wake bench at ss, 25 December
@@ -757,7 +767,7 @@ charge too, and the first right decision still comes 113 µs after the ramp (wak
 supply monitor that clears the timer node would close this case.
 
 
-The offset sigma is 1.67% of I_M in 30 samples at tt (offset bench, clean-clone CI run of 25 December 2026,
+The offset sigma is 1.71% of I_M in 30 samples at tt (offset bench, clean-clone CI run of 25 December 2026,
 extracted core), within the 2% row and above the 1.4% stretch row. T was cut from 60 to 51 um2 for the
 winner loops, and a larger T takes damping from them, as the attempts above show. With the cascode the
 offset no longer sets the loser margin of a list whose two largest inputs are 1 nA apart.

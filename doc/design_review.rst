@@ -26,7 +26,7 @@ Findings on the plan
      - The premise does not hold for the library that the sign-off simulates (finding F7), so the area rule
        was dropped. T is 6/8.5 um (51 um2), outside the 4 to 8 um bin, a size set by the winner loop's
        damping (findings F2 and G1).
-     - offset bench, 30 samples at tt (offset row): sigma 1.67% of I_M, met against 2%. The stretch row
+     - offset bench, 30 samples at tt (offset row): sigma 1.71% of I_M, met against 2%. The stretch row
        (1.4%) is missed and listed.
    * - R2
      - The winner level at 1.62 V lies above the pfet pair's input range, so dhi's follower has no gain.
@@ -52,9 +52,9 @@ Findings on the plan
      - serious
      - A fixed tail of 25 nA and a damping diode in each array, 40 fF on every main u node and 150 fF on
        every replica u node, and a T of 51 um2 (findings F2, F7 and G1).
-     - winner bench: phase margin «winner_loop_margin» at worst for the main array against 45
-       (winner_loop_margin, met), ripple «level_ripple» at most after a bump (level_ripple, met). Lists bench:
-       «unique_winner» of 5 lists, settle «settle» at ss. Supply «supply» at tt.
+     - winner bench: phase margin 52.3 deg at worst for the main array against 45
+       (winner_loop_margin, met), ripple 0.00 mV at most after a bump (level_ripple, met). Lists bench:
+       5 of 5 lists, settle 189 us at ss. Supply 2.449 uA at tt.
    * - R6
      - Kickback of a 0.5 um2 input pfet on a 60 fF node is 40 to 100 mV against a 20 mV budget.
      - minor
@@ -174,7 +174,7 @@ simulation and the crossings run outside CI. Every finding has its repair and th
      - The T area rule was dropped. The offset row holds with the combined library, which varies vth0
        alone; the discrete library's voff term would raise the offset, and the datasheet gives that as an
        estimate.
-     - offset row, 1.67% of I_M in 30 samples at tt, met.
+     - offset row, 1.71% of I_M in 30 samples at tt, met.
    * - F8
      - upper_match_mv prints below 1 mV at some corners and read as a unit slip.
      - minor
@@ -249,7 +249,7 @@ second. P1 and P5 concern the 32-input version and stand with it. Results come f
      - serious
      - The cascode (G2) takes the loser margin off the offset. T was cut to 51 um2 for the loops, within the
        2% offset row.
-     - offset row, 1.67% of I_M in 30 samples at tt against 2%, and the near-loser row as G2.
+     - offset row, 1.71% of I_M in 30 samples at tt against 2%, and the near-loser row as G2.
    * - P3
      - A tail that grows with the winner's current makes a dim winner invalid on a bad die.
      - serious
@@ -288,9 +288,9 @@ their fixes and the benches that now cover them follow.
      - A ninth main-array cell fed with half of iref through a cascode and pedestal of its own, with its own
        comparator; the logic holds valid low while it is high.
      - levels bench: the dark cell sits 169.2 (ff) to 329.7 mV (ss) above thr with every input dark and 449.6
-       to 561.7 mV below it beside the dim list's 1 nA winner (dark_frame row, «dark_frame» at worst;
-       «dark_frame_mismatch» at worst over 30 samples at tt, ss and ff). Lists bench: the dark frame after the
-       permuted list is one of the spans of the settle row, «settle» at ss. Yield record: the dark list on every
+       to 561.7 mV below it beside the dim list's 1 nA winner (dark_frame row, 169.4 mV at worst;
+       154.9 mV in 87 of 90 samples (pending) at worst over 30 samples at tt, ss and ff). Lists bench: the dark frame after the
+       permuted list is one of the spans of the settle row, 189 us at ss. Yield record: the dark list on every
        die, H5.
    * - H2
      - Settling grows as the lead of the winner shrinks, and the datasheet gave 200 µs without its condition.
