@@ -287,7 +287,7 @@ pd_n is low, code is 0 and valid is low.
 
 When the inputs change within the family (a winner of at least 1 nA that leads every other input by at least
 Δ), code and valid are right again within 200 µs, the settling that the 200 fF pixel nodes allow at nanoamp
-currents. Settling grows as the lead shrinks, because the old winner's pixel node must discharge through its
+currents. Settling grows as the gap between the two largest inputs shrinks, because the old winner's pixel node must discharge through its
 own u node. Steps outside the family are not covered by that figure, and the lists bench prints three of them
 (Settling, below).
 
@@ -747,7 +747,7 @@ strobe is right (clean-clone CI run of 25 December 2026). In the dark frame vali
 dark cell rises above it.
 
 At the 1.62 V corners (ss and fs_hot_low) the bench goes on with three steps outside the family, which no row
-judges because settling grows without bound as the lead shrinks:
+judges because settling grows without bound as the gap between the two largest inputs shrinks:
 
 .. list-table::
    :header-rows: 1

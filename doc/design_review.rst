@@ -293,7 +293,7 @@ their fixes and the benches that now cover them follow.
        permuted list is one of the spans of the settle row, 189 us at ss. Yield record: the dark list on every
        die, H5.
    * - H2
-     - Settling grows as the lead of the winner shrinks, and the datasheet gave 200 µs without its condition.
+     - Settling grows as the winner's gap over the next input shrinks, and the datasheet gave 200 µs without its condition.
        in3 from 10.5 to 9.8 nA beside in2 at 10 nA took about 715 µs at ss, and a step to a 0.5 nA winner did
        not settle in 260 µs.
      - minor

@@ -107,10 +107,13 @@ def levels_rows(winner_level=0.95, loser_level=0.12, thr=0.53, worst_loser=None,
 
 
 class Levels(unittest.TestCase):
-    def test_known_margins(self):
-        path = write_table(*levels_rows())
-        status, figures, _ = run(["levels", path])
+    def figures(self, **options):
+        status, figures, _ = run(["levels", write_table(*levels_rows(**options))])
         self.assertEqual(status, 0)
+        return figures
+
+    def test_known_margins(self):
+        figures = self.figures()
         self.assertAlmostEqual(figures["winner_margin_mv"], 420.0, places=3)
         self.assertAlmostEqual(figures["loser_margin_mv"], 410.0, places=3)
         self.assertAlmostEqual(figures["dhi_error_mv"], 3.0, places=3)
@@ -140,30 +143,22 @@ class Levels(unittest.TestCase):
     def test_worst_loser_in_either_list(self):
         for index, winner in ((0, 2), (2, 3), (3, 6)):
             node = 7 if winner != 7 else 6
-            path = write_table(*levels_rows(worst_loser=(index, node, 0.40)))
-            status, figures, _ = run(["levels", path])
-            self.assertEqual(status, 0)
+            figures = self.figures(worst_loser=(index, node, 0.40))
             self.assertAlmostEqual(figures["loser_margin_mv"], 130.0, places=3)
 
     def test_dim_winner_sets_the_winner_margin(self):
-        path = write_table(*levels_rows(dim_level=0.70))
-        status, figures, _ = run(["levels", path])
-        self.assertEqual(status, 0)
+        figures = self.figures(dim_level=0.70)
         self.assertAlmostEqual(figures["winner_margin_mv"], 170.0, places=3)
         self.assertAlmostEqual(figures["pin_headroom_mv"], 200.0, places=3)
 
     def test_winner_below_threshold_is_negative(self):
-        path = write_table(*levels_rows(winner_level=0.50))
-        status, figures, _ = run(["levels", path])
-        self.assertEqual(status, 0)
+        figures = self.figures(winner_level=0.50)
         self.assertLess(figures["winner_margin_mv"], 0)
 
     def test_other_lists_leave_the_family_figures(self):
         # the dark cell wins the dark lists at 170 and 120 mV, and the 50 nA list has a loser above thr and
         # 120 mV of pin headroom
-        path = write_table(*levels_rows(over_loser=0.60))
-        status, figures, _ = run(["levels", path])
-        self.assertEqual(status, 0)
+        figures = self.figures(over_loser=0.60)
         self.assertAlmostEqual(figures["winner_margin_mv"], 420.0, places=3)
         self.assertAlmostEqual(figures["loser_margin_mv"], 410.0, places=3)
         self.assertAlmostEqual(figures["pin_headroom_mv"], 200.0, places=3)
@@ -315,6 +310,14 @@ HELD = {"in3 above in2": {2: 0.48}, "in3 below in2": {3: 0.48}, "half-unit winne
         "all dark": {3: 0.45, 8: 0.62}}
 
 
+def forced(row, names, t, force):
+    """row with the levels that force holds at time t, as (from, to, column, level)."""
+    for begin, finish, name, level in force:
+        if begin <= t < finish:
+            row[names.index(name)] = level
+    return row
+
+
 def clock(t):
     # half the supply on the sample at each edge puts the crossing exactly on it
     phase = round(t * 1e9) % round(PERIOD * 1e9)
@@ -376,10 +379,7 @@ def lists_rows(settle_after=None, force=(), dt=0.25e-6, swap_bits=False, never=(
         if swap_bits:
             bits[0], bits[1] = bits[1], bits[0]
         row = [t, clock(t), expect] + [VDD * bit for bit in bits] + [VDD * valid, 0.5, 0.95, 0.1] + u
-        for begin, finish, name, level in force:
-            if begin <= t < finish:
-                row[names.index(name)] = level
-        rows.append(row)
+        rows.append(forced(row, names, t, force))
     return names, rows
 
 
@@ -687,10 +687,7 @@ def wake_rows(settle=(30e-6, 50e-6, 70e-6, 90e-6), boost=(100e-6, 250e-6, 150e-6
         elif n >= lasts[index]:
             expect, u, join = -1, [0.0] * 9, 0.0
         row = [t, clock(t), expect, THR] + u + [join]
-        for begin, finish, name, level in force:
-            if begin <= t < finish:
-                row[names.index(name)] = level
-        rows.append(row)
+        rows.append(forced(row, names, t, force))
     return names, rows
 
 
