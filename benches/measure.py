@@ -9,14 +9,15 @@ import re
 import sys
 
 LISTS = (("upper", 2), ("lower", 5), ("permuted", 3), ("dim", 6))
-DARK_CELL = 8
-DARK_LISTS = (("dark", DARK_CELL), ("quarter", DARK_CELL))
+UDARK = 8
+DARK_LISTS = (("dark", UDARK), ("quarter", UDARK))
 OVER_RANGE_LISTS = (("over20", 2), ("over50", 2))
 LEVEL_LISTS = LISTS + DARK_LISTS + OVER_RANGE_LISTS
 NO_CODE = 8
-SEQUENCE = (("dark step", 1),) + LISTS[:3] + (("all dark", NO_CODE), ("in3 above in2", 3), ("in3 below in2", 2),
-                                              ("half-unit winner", 6))
+SEQUENCE = (("dark frame lit", 0), ("dark step", 1)) + LISTS[:3] + (("all dark", NO_CODE), ("in3 above in2", 3),
+                                                                    ("in3 below in2", 2), ("half-unit winner", 6))
 LISTED = ("in3 above in2", "in3 below in2", "half-unit winner")
+DARK_LIT = SEQUENCE[0][0]
 POWER_DOWN = 9
 WAKES = (("upper ramp", 2, "ramp"), ("dim ramp", 6, "ramp"), ("power-down", POWER_DOWN, None),
          ("upper wake", 2, "pd_n"), ("power-down", POWER_DOWN, None), ("dim wake", 6, "pd_n"))
@@ -91,7 +92,7 @@ def held_rows(times, select, count=len(LEVEL_LISTS)):
 
 
 def list_levels(table):
-    """Levels at the end of each list, by list name; u holds u0 to u7 and the dark cell's udark.
+    """Levels at the end of each list, by list name; u holds u0 to u7 and udark.
 
     A mismatch sample ends after the dark list, so the quarter and over-range lists may be missing together.
     """
@@ -105,7 +106,7 @@ def list_levels(table):
         u = [node(table, f"u{k}", row) for k in range(8)] + [node(table, "udark", row)]
         levels = {"u": u, "winner": u[winner],
                   "loser": max(value for k, value in enumerate(u) if k != winner)}
-        if winner != DARK_CELL:
+        if winner != UDARK:
             levels["pin"] = node(table, f"in{winner}", row)
         for level in ("thr", "dhi", "dlo"):
             levels[level] = node(table, level, row)
@@ -121,7 +122,7 @@ def list_levels(table):
 def decision(u, thr):
     """Code and valid that the comparators and the logic give for levels u (u0 to u7, udark)."""
     high = [k for k in range(8) if u[k] > thr]
-    valid = len(high) == 1 and u[DARK_CELL] <= thr
+    valid = len(high) == 1 and u[UDARK] <= thr
     return (high[0] if valid else None), valid
 
 
@@ -139,15 +140,15 @@ def levels(table):
             dhi_errors.append(abs(row["dhi"] - row["upper"]))
             dlo_errors.append(abs(row["dlo"] - row["lower"]))
             upper_match.append(abs(row["upper"] - row["winner"]))
-            # replica B copies the main array's losers, so the dark cell is left out of this one
+            # replica B copies the main array's losers, so udark is left out of this one
             pixel_loser = max(value for k, value in enumerate(row["u"][:8]) if k != winner)
             lower_match.append(abs(row["lower"] - pixel_loser))
         print(f"{name}: winner u{winner} {row['winner']:.4f} V, highest loser {row['loser']:.4f} V, "
               f"thr {row['thr']:.4f} V, dhi {row['dhi']:.4f} V, dlo {row['dlo']:.4f} V")
 
-    # dark flag: the dark cell above thr holds valid low, and below thr it leaves a dim winner valid
-    flags = {name: held[name]["u"][DARK_CELL] - held[name]["thr"] for name, _ in DARK_LISTS if name in held}
-    flags["dim"] = held["dim"]["thr"] - held["dim"]["u"][DARK_CELL]
+    # dark flag: udark above thr holds valid low, and below thr it leaves a dim winner valid
+    flags = {name: held[name]["u"][UDARK] - held[name]["thr"] for name, _ in DARK_LISTS if name in held}
+    flags["dim"] = held["dim"]["thr"] - held["dim"]["u"][UDARK]
     for name in ("dark", "quarter", "dim"):
         if name not in held:
             print(f"{name}: not run in a mismatch sample")
@@ -155,7 +156,7 @@ def levels(table):
         row = held[name]
         code, valid = decision(row["u"], row["thr"])
         brightest = max(row["u"][:8])
-        print(f"{name}: dark cell {row['u'][DARK_CELL]:.4f} V, brightest input {brightest:.4f} V, "
+        print(f"{name}: udark {row['u'][UDARK]:.4f} V, brightest input {brightest:.4f} V, "
               f"thr {row['thr']:.4f} V, flag margin {1000 * flags[name]:.1f} mV, valid {int(valid)}")
 
     for name, winner in OVER_RANGE_LISTS:
@@ -285,13 +286,16 @@ def lists(table, vdd, hold_s=1e-6, before_s=10e-9):
                                               f"settled after {1e6 * settle:.1f} us") + f", {state}, judged by no row")
             continue
         if settle is None:
-            print(f"list {number}: not settled by its end")
+            print(f"list {number}, {name}: not settled by its end")
             continue
+        print(f"list {number}, {name}: settled after {1e6 * settle:.1f} us")
         settle_times.append(settle)
+        if name == DARK_LIT:
+            figures["dark_lit_us"] = 1e6 * settle
         if settle * 1e6 <= SETTLE_LIMIT_US:
             figures["correct_lists"] += 1
         if expected == NO_CODE:
-            # a dark frame is right while the dark cell or no input is above thr, so it has no margins
+            # a dark frame is right while udark or no input is above thr, so it has no margins
             continue
         for t in strobes[first:]:
             rise, levels = levels_at(t)

@@ -80,7 +80,7 @@ def levels_rows(winner_level=0.95, loser_level=0.12, thr=0.53, worst_loser=None,
     rows = []
     for index, (name, winner) in enumerate(measure.LEVEL_LISTS):
         rise, headroom, supply = OVER_RANGE.get(name, (0.0, 0.2, SUPPLY))
-        if winner == measure.DARK_CELL:
+        if winner == measure.UDARK:
             u = [DARK_INPUT] * 8
             if name == "quarter":
                 u[6] = quarter_input
@@ -156,7 +156,7 @@ class Levels(unittest.TestCase):
         self.assertLess(figures["winner_margin_mv"], 0)
 
     def test_other_lists_leave_the_family_figures(self):
-        # the dark cell wins the dark lists at 170 and 120 mV, and the 50 nA list has a loser above thr and
+        # udark holds the dark lists at 170 and 120 mV, and the 50 nA list has a loser above thr and
         # 120 mV of pin headroom
         figures = self.figures(over_loser=0.60)
         self.assertAlmostEqual(figures["winner_margin_mv"], 420.0, places=3)
@@ -201,15 +201,15 @@ class DarkFlag(unittest.TestCase):
     def test_dark_list_sets_the_margin(self):
         self.assertAlmostEqual(self.figures(dark_level=0.62)["dark_margin_mv"], 90.0, places=3)
 
-    def test_dark_cell_beside_the_dim_winner_sets_the_margin(self):
+    def test_udark_beside_the_dim_winner_sets_the_margin(self):
         figures = self.figures(dark_beside_dim=0.45)
         self.assertAlmostEqual(figures["dark_margin_mv"], 80.0, places=3)
         self.assertAlmostEqual(figures["loser_margin_mv"], 80.0, places=3)
 
-    def test_dark_cell_below_thr_in_the_dark_list_is_negative(self):
+    def test_udark_below_thr_in_the_dark_list_is_negative(self):
         self.assertAlmostEqual(self.figures(dark_level=0.40)["dark_margin_mv"], -130.0, places=3)
 
-    def test_dark_cell_above_thr_beside_the_dim_winner_is_negative(self):
+    def test_udark_above_thr_beside_the_dim_winner_is_negative(self):
         figures = self.figures(dark_beside_dim=0.60)
         self.assertAlmostEqual(figures["dark_margin_mv"], -70.0, places=3)
         self.assertAlmostEqual(figures["loser_margin_mv"], -70.0, places=3)
@@ -233,16 +233,16 @@ class LevelLines(unittest.TestCase):
 
     def test_flag_lines(self):
         lines = self.lines()
-        self.assertIn("dark: dark cell 0.7000 V, brightest input 0.0050 V, thr 0.5300 V, flag margin 170.0 mV, "
+        self.assertIn("dark: udark 0.7000 V, brightest input 0.0050 V, thr 0.5300 V, flag margin 170.0 mV, "
                       "valid 0", lines)
-        self.assertIn("quarter: dark cell 0.6500 V, brightest input 0.0200 V, thr 0.5300 V, flag margin 120.0 mV, "
+        self.assertIn("quarter: udark 0.6500 V, brightest input 0.0200 V, thr 0.5300 V, flag margin 120.0 mV, "
                       "valid 0", lines)
-        self.assertIn("dim: dark cell 0.1000 V, brightest input 0.9500 V, thr 0.5300 V, flag margin 430.0 mV, "
+        self.assertIn("dim: udark 0.1000 V, brightest input 0.9500 V, thr 0.5300 V, flag margin 430.0 mV, "
                       "valid 1", lines)
 
-    def test_quarter_input_above_the_dark_cell(self):
+    def test_quarter_input_above_the_dark_reference(self):
         lines = self.lines(quarter_level=0.02, quarter_input=0.70)
-        self.assertIn("quarter: dark cell 0.0200 V, brightest input 0.7000 V, thr 0.5300 V, flag margin -510.0 mV, "
+        self.assertIn("quarter: udark 0.0200 V, brightest input 0.7000 V, thr 0.5300 V, flag margin -510.0 mV, "
                       "valid 1", lines)
 
     def test_over_range_lines(self):
@@ -279,7 +279,7 @@ class Decision(unittest.TestCase):
     def test_no_input_above_thr_is_invalid(self):
         self.assertEqual(measure.decision(decision_levels(), 0.5), (None, False))
 
-    def test_dark_cell_above_thr_holds_valid_low(self):
+    def test_udark_above_thr_holds_valid_low(self):
         self.assertEqual(measure.decision(decision_levels((2,), dark=0.9), 0.5), (None, False))
         self.assertEqual(measure.decision(decision_levels((), dark=0.9), 0.5), (None, False))
 
@@ -289,7 +289,7 @@ class Decision(unittest.TestCase):
         self.assertEqual(measure.decision(u, 0.5), (3, True))
         u[3] = 0.5 - 1e-4
         self.assertEqual(measure.decision(u, 0.5), (None, False))
-        u[3], u[measure.DARK_CELL] = 0.5 + 1e-4, 0.5 + 1e-4
+        u[3], u[measure.UDARK] = 0.5 + 1e-4, 0.5 + 1e-4
         self.assertEqual(measure.decision(u, 0.5), (None, False))
 
     def test_follows_thr(self):
@@ -396,26 +396,40 @@ class Lists(unittest.TestCase):
     def test_clean_run(self):
         status, figures, _ = run(["lists", self.clean, "--vdd", str(VDD)])
         self.assertEqual(status, 0)
-        self.assertEqual(figures["correct_lists"], 5)
+        self.assertEqual(figures["correct_lists"], 6)
         # steps at 20 us, first registering edge at 58 us, sampled 1 us later
         self.assertAlmostEqual(figures["settle_us"], 39.0, delta=0.01)
         self.assertAlmostEqual(figures["strobe_winner_margin_mv"], 450.0, delta=0.1)
         self.assertAlmostEqual(figures["strobe_loser_margin_mv"], 400.0, delta=0.1)
 
     def test_slowest_list_sets_settle(self):
-        for slow in range(5):
-            delays = [30e-6] * 8
+        for slow in range(6):
+            delays = [30e-6] * len(measure.SEQUENCE)
             delays[slow] = 150e-6
             figures = self.figures(settle_after=delays)
             self.assertAlmostEqual(figures["settle_us"], 159.0, delta=0.01)
-            self.assertEqual(figures["correct_lists"], 5)
+            self.assertEqual(figures["correct_lists"], 6)
+
+    def test_lit_dark_frame_has_its_own_figure(self):
+        delays = [30e-6] * len(measure.SEQUENCE)
+        delays[0] = 150e-6
+        figures = self.figures(settle_after=delays)
+        self.assertAlmostEqual(figures["dark_lit_us"], 159.0, delta=0.01)
+        delays[0], delays[1] = 30e-6, 190e-6
+        figures = self.figures(settle_after=delays)
+        self.assertAlmostEqual(figures["dark_lit_us"], 39.0, delta=0.01)
+        self.assertAlmostEqual(figures["settle_us"], 199.0, delta=0.01)
+        figures = self.figures(never=(0,))
+        self.assertNotIn("dark_lit_us", figures)
+        self.assertNotIn("settle_us", figures)
+        self.assertEqual(figures["correct_lists"], 5)
 
     def test_late_list_is_not_correct(self):
         for late in (1, 4):
-            delays = [30e-6] * 8
+            delays = [30e-6] * len(measure.SEQUENCE)
             delays[late] = 230e-6
             figures = self.figures(settle_after=delays)
-            self.assertEqual(figures["correct_lists"], 4)
+            self.assertEqual(figures["correct_lists"], 5)
             self.assertAlmostEqual(figures["settle_us"], 239.0, delta=0.01)
 
     def test_glitch_after_settling_moves_settle(self):
@@ -423,12 +437,12 @@ class Lists(unittest.TestCase):
         self.assertAlmostEqual(figures["settle_us"], 129.0, delta=0.01)
 
     def test_swapped_code_bits_fail_lists(self):
-        # only the permuted list (code 3) and the dark frame survive
+        # only the lit dark frame (code 0), the permuted list (code 3) and the dark frame survive
         figures = self.figures(swap_bits=True)
-        self.assertEqual(figures["correct_lists"], 2)
+        self.assertEqual(figures["correct_lists"], 3)
         self.assertNotIn("settle_us", figures)
 
-    def test_dark_cell_is_a_loser(self):
+    def test_udark_is_a_loser(self):
         self.assertAlmostEqual(self.figures(dark_loser=0.3)["strobe_loser_margin_mv"], 200.0, delta=0.1)
 
     def test_run_that_ends_with_the_dark_frame(self):
@@ -438,7 +452,7 @@ class Lists(unittest.TestCase):
         short = write_table(names, [row for row in rows if row[0] <= end - 1e-6])
         status, figures, _, lines = run_printed(["lists", short, "--vdd", str(VDD)])
         self.assertEqual(status, 0)
-        self.assertEqual(figures["correct_lists"], 5)
+        self.assertEqual(figures["correct_lists"], 6)
         self.assertAlmostEqual(figures["settle_us"], 39.0, delta=0.01)
         self.assertIn("listed steps: not run at this corner", lines)
 
@@ -486,25 +500,25 @@ class DarkFrame(unittest.TestCase):
         return figures
 
     def test_valid_strobe_is_wrong(self):
-        # strobe at 1218 us, 158 us into the frame; the next, right one is at 1228 us
+        # strobe at 1478 us, 158 us into the frame; the next, right one is at 1488 us
         start = STARTS[DARK_FRAME]
         figures = self.figures(force=[(start + 152e-6, start + 160e-6, "v(valid)", VDD)])
-        self.assertEqual(figures["correct_lists"], 5)
+        self.assertEqual(figures["correct_lists"], 6)
         self.assertAlmostEqual(figures["settle_us"], 169.0, delta=0.01)
 
     def test_frame_that_stays_valid_is_not_correct(self):
         figures = self.figures(never=(DARK_FRAME,))
-        self.assertEqual(figures["correct_lists"], 4)
+        self.assertEqual(figures["correct_lists"], 5)
         self.assertNotIn("settle_us", figures)
 
     def test_code_is_not_read(self):
         start = STARTS[DARK_FRAME]
         figures = self.figures(force=[(start + 100e-6, start + SPAN, "v(code2)", VDD)])
-        self.assertEqual(figures["correct_lists"], 5)
+        self.assertEqual(figures["correct_lists"], 6)
         self.assertAlmostEqual(figures["settle_us"], 39.0, delta=0.01)
 
     def test_frame_adds_no_margins(self):
-        # read, the frame's levels would give 120 mV (dark cell) and 50 mV (u3)
+        # read, the frame's levels would give 120 mV (udark) and 50 mV (u3)
         figures = self.figures()
         self.assertAlmostEqual(figures["strobe_winner_margin_mv"], 450.0, delta=0.1)
         self.assertAlmostEqual(figures["strobe_loser_margin_mv"], 400.0, delta=0.1)
@@ -519,11 +533,11 @@ class ListedSteps(unittest.TestCase):
         return figures, lines
 
     def test_sequence_holds_them(self):
-        self.assertEqual(self.LISTED, [5, 6, 7])
+        self.assertEqual(self.LISTED, [6, 7, 8])
 
     def test_unsettled_steps_are_not_counted(self):
         figures, lines = self.run_lists(never=self.LISTED)
-        self.assertEqual(figures["correct_lists"], 5)
+        self.assertEqual(figures["correct_lists"], 6)
         self.assertAlmostEqual(figures["settle_us"], 39.0, delta=0.01)
         self.assertIn("listed step, in3 above in2: not settled by its end, code 3 with valid 0 at its last strobe, "
                       "judged by no row", lines)
@@ -531,11 +545,11 @@ class ListedSteps(unittest.TestCase):
                       "strobe, judged by no row", lines)
 
     def test_slow_steps_leave_settle(self):
-        delays = [30e-6] * 8
+        delays = [30e-6] * len(measure.SEQUENCE)
         for index in self.LISTED:
             delays[index] = 230e-6
         figures, lines = self.run_lists(settle_after=delays)
-        self.assertEqual(figures["correct_lists"], 5)
+        self.assertEqual(figures["correct_lists"], 6)
         self.assertAlmostEqual(figures["settle_us"], 39.0, delta=0.01)
         self.assertIn("listed step, in3 below in2: settled after 239.0 us, code 2 with valid 1 at its last strobe, "
                       "judged by no row", lines)
@@ -565,7 +579,7 @@ class ListLevels(unittest.TestCase):
     def test_dark_and_over_range_lists(self):
         held = measure.list_levels(measure.read_table(write_table(*levels_rows())))
         self.assertEqual(len(held["upper"]["u"]), 9)
-        self.assertAlmostEqual(held["upper"]["u"][measure.DARK_CELL], 0.05)
+        self.assertAlmostEqual(held["upper"]["u"][measure.UDARK], 0.05)
         self.assertAlmostEqual(held["dark"]["winner"], 0.70)
         self.assertAlmostEqual(held["dark"]["loser"], DARK_INPUT)
         self.assertAlmostEqual(held["quarter"]["winner"], 0.65)
@@ -579,14 +593,14 @@ class ListLevels(unittest.TestCase):
         for name in ("upper", "dim", "dark"):
             self.assertNotIn("supply", held[name])
 
-    def test_dark_cell_is_a_loser_of_a_pixel_winner(self):
+    def test_udark_is_a_loser_of_a_pixel_winner(self):
         names, rows = levels_rows(dark_loser=0.30)
         held = measure.list_levels(measure.read_table(write_table(names, rows)))
         self.assertAlmostEqual(held["upper"]["loser"], 0.30)
         status, figures, _ = run(["levels", write_table(names, rows)])
         self.assertEqual(status, 0)
         self.assertAlmostEqual(figures["loser_margin_mv"], 230.0, places=3)
-        # replica B copies the main array's losers, not the dark cell
+        # replica B copies the main array's losers, not udark
         self.assertAlmostEqual(figures["lower_match_mv"], 2.0, places=3)
 
     def test_levels_figures_unchanged(self):
@@ -600,7 +614,7 @@ class ListLevels(unittest.TestCase):
 
 # spans of the lists bench
 
-def marker_table(codes=(-1, 1, 2, 5, 3, 8, 3, 2, 6)):
+def marker_table(codes=(-1, 0, 1, 2, 5, 3, 8, 3, 2, 6)):
     times, marker = [], []
     for index, code in enumerate(codes):
         for step in range(5):
@@ -613,7 +627,7 @@ class Spans(unittest.TestCase):
     def test_named_spans(self):
         spans = measure.named_spans(marker_table())
         self.assertEqual([(name, winner) for _, _, name, winner in spans], list(measure.SEQUENCE))
-        self.assertEqual([winner for _, _, _, winner in spans], [1, 2, 5, 3, measure.NO_CODE, 3, 2, 6])
+        self.assertEqual([winner for _, _, _, winner in spans], [0, 1, 2, 5, 3, measure.NO_CODE, 3, 2, 6])
         self.assertAlmostEqual(spans[0][0], 20e-6)
         self.assertAlmostEqual(spans[3][0], 80e-6)
         self.assertAlmostEqual(spans[4][0], 100e-6)
@@ -621,19 +635,19 @@ class Spans(unittest.TestCase):
 
     def test_swapped_lists_fail(self):
         with self.assertRaisesRegex(measure.MeasureError, "upper span expects code 5"):
-            measure.named_spans(marker_table((-1, 1, 5, 2, 3, 8, 3, 2, 6)))
+            measure.named_spans(marker_table((-1, 0, 1, 5, 2, 3, 8, 3, 2, 6)))
         with self.assertRaisesRegex(measure.MeasureError, "all dark span expects code 6"):
-            measure.named_spans(marker_table((-1, 1, 2, 5, 3, 6, 3, 2, 8)))
+            measure.named_spans(marker_table((-1, 0, 1, 2, 5, 3, 6, 3, 2, 8)))
 
     def test_power_down_code_fails(self):
         with self.assertRaisesRegex(measure.MeasureError, "all dark span expects code 9"):
-            measure.named_spans(marker_table((-1, 1, 2, 5, 3, 9, 3, 2, 6)))
+            measure.named_spans(marker_table((-1, 0, 1, 2, 5, 3, 9, 3, 2, 6)))
 
     def test_missing_or_extra_list_fails(self):
-        with self.assertRaisesRegex(measure.MeasureError, "7 lists"):
-            measure.named_spans(marker_table((-1, 1, 2, 5, 3, 8, 3, 2)))
-        with self.assertRaisesRegex(measure.MeasureError, "9 lists"):
-            measure.named_spans(marker_table((-1, 1, 2, 5, 3, 8, 3, 2, 6, 4)))
+        with self.assertRaisesRegex(measure.MeasureError, "8 lists"):
+            measure.named_spans(marker_table((-1, 0, 1, 2, 5, 3, 8, 3, 2)))
+        with self.assertRaisesRegex(measure.MeasureError, "10 lists"):
+            measure.named_spans(marker_table((-1, 0, 1, 2, 5, 3, 8, 3, 2, 6, 4)))
 
     def test_missing_marker_fails(self):
         table = marker_table()
@@ -738,7 +752,7 @@ class Wake(unittest.TestCase):
         self.assertAlmostEqual(figures["wake_us"], 243.0, delta=0.01)
         self.assertAlmostEqual(figures["wake_ramp_us"], 53.0, delta=0.01)
 
-    def test_dark_cell_above_thr_holds_valid_low(self):
+    def test_udark_above_thr_holds_valid_low(self):
         figures = self.figures(force=[(1460e-6, 1700e-6, "v(udark)", WINNER_LEVEL)])
         self.assertAlmostEqual(figures["wake_us"], 243.0, delta=0.01)
 

@@ -61,7 +61,7 @@ class Failures(unittest.TestCase):
 
     def test_lists_table_of_the_four_list_sequence(self):
         out = run_folder("lists", "tt", {"lists.dat": "lists_four_lists.dat"})
-        self.assertFails(["lists", out, "--corner", "tt"], "marker gives 4 lists, expected 8")
+        self.assertFails(["lists", out, "--corner", "tt"], "marker gives 4 lists, expected 9")
 
     def test_lists_table_without_the_dark_cell(self):
         out = run_folder("lists", "tt", {})
