@@ -5,7 +5,7 @@ wta_array core alone, the three arrays on one list
 * the levels are read at the end of a power-up transient, which needs no operating point and
 * fails if a winner loop still rings
 .param iwin = 10n ilose = 9n iunit = 25n itail = {iunit}
-* the dark cell's half of the 1 nA reference and its 0.1 nA pedestal
+* the dark reference's half of the 1 nA reference and its 0.1 nA pedestal, into the dark sense
 .param idark = 0.6n
 
 * every ideal current ramps with the supply: at t = 0 the cascodes leave a u node no path, and a

@@ -16,7 +16,7 @@ Vpix vpix 0 pwl(0 0 10u {vdd})
 Iref vpix iref 1n
 
 * list select: 0 upper (winner 2), 1 lower (winner 5), 2 permuted (winner 3), 3 dim (winner 6),
-* 4 dark and 5 quarter (the dark cell wins), 6 and 7 over range (20 and 50 nA on in2)
+* 4 dark and 5 quarter (udark holds valid low), 6 and 7 over range (20 and 50 nA on in2)
 * the upper list is held for 1.5 ms after the power-up; the reference line's boost ends within about
 * 0.4 ms and leaves vref within about a millivolt, which the 1 nA diode removes with a 2 ms time constant
 Vsel sel 0 pwl(0 0 1.5m 0 1.501m 1 2.100m 1 2.101m 2 2.700m 2 2.701m 3 3.300m 3 3.301m 4 3.900m 4 3.901m 5 4.500m 5 4.501m 6 5.100m 6 5.101m 7)

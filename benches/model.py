@@ -28,14 +28,19 @@ T_DRAIN_V = (0.04, 0.6)         # losers' x to winners' x
 K_DRAIN_V = (0.02, 1.0)         # cascode from a loser's few millivolts to a winner's u - x
 STAR_SPAN = 2.0                 # T* within this factor of the tail current at its source
 
-# the levels bench's lists beyond the family, in its select order; the dark cell wins as cell 8
+# the levels bench's lists beyond the family, in its select order; in the dark lists udark, as place 8, is the
+# winner
 DARK = 8
 DARK_LISTS = (("dark", DARK), ("quarter", DARK))
 OVER_RANGE_LISTS = (("over20", 2), ("over50", 2))
 MODEL_LISTS = tuple(LISTS) + DARK_LISTS + OVER_RANGE_LISTS
 
-# half of iref, the dark cell's current while the dark reference is not in the netlist; no figure is made with it
+# half of iref, the dark reference's current while it is not in the netlist, and its catch; no figure is made
+# with them
 STAND_IN_DARK_CURRENT = 0.5e-9
+STAND_IN_CATCH_V = 0.6
+# gate of the second dark reference, whose udark rises onto its catch
+CATCH_GATE_V = 0.5
 
 
 class ModelError(Exception):
@@ -253,11 +258,13 @@ def bias_deck(env, vdd, common, dark=True):
         held += [f"Vu{k} u{k} 0 0.5", f"Vua{k} ua{k} 0 {level}", f"Vub{k} ub{k} 0 {level}"]
     names = [f"i(Vua{k})" for k in range(8)] + [f"i(Vub{k})" for k in range(8)] + ["i(Vu0)", "v(vcn)"]
 
-    # the dark reference runs with pd low, its udark held where a main u node is
+    # the dark reference runs with pd low, its udark held where a main u node is and its catch off; a second
+    # one, its udark open, shows how far its catch holds udark above the catch's gate
     reference = ""
     if dark:
-        reference = "Xdark vref vcas vped 0 udark vdd 0 dark_reference\nVudark udark 0 0.5\n"
-        names.append("i(Vudark)")
+        reference = ("Xdark vref vcas vped 0 vdd udark vdd 0 dark_reference\nVudark udark 0 0.5\n"
+                     f"Xcatch vref vcas vped 0 gate udarkopen vdd 0 dark_reference\nVgate gate 0 {CATCH_GATE_V}\n")
+        names += ["i(Vudark)", "v(udarkopen)"]
     return f"""* pin currents, cascode gate and fixed tails with the array nodes held
 {header(env)}
 Vdd vdd 0 {vdd}
@@ -291,7 +298,7 @@ def path_deck(env, vdd, upper, lower):
     lower_inputs = "\n".join(f"Vlb{k} ub{k} lo 0" for k in range(1, 8))
     steps = []
     for hi, lo in ((upper[0], lower[0]), (upper[1], lower[0]), (upper[0], lower[1])):
-        steps.append(f"alter Vhi {hi}\nalter Vlo {lo}\nop\nprint v(dhi) v(dlo) v(thr)")
+        steps.append(f"alter Vhi {hi}\nalter Vlo {lo}\nop\nprint v(dhi) v(dlo) v(thr) v(tap)")
     return f"""* upper and lower level paths and the divider
 {header(env)}
 Vdd vdd 0 {vdd}
@@ -309,7 +316,7 @@ Xshhi ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 dhi shhi shfbhi vbn pd vdd 0 shifter
 Xfhi shhi shfbhi dhi vbp vbn pd vdd 0 follower
 Xmaxlo ub1 ub2 ub3 ub4 ub5 ub6 ub7 maxlo maxlo vbp vbn pd vdd 0 lower_max
 Xflo maxlo dlo dlo vbp vbn pd vdd 0 follower
-Xdiv dhi dlo thr 0 divider
+Xdiv dhi dlo thr tap 0 divider
 .control
 {chr(10).join(steps)}
 .endc
@@ -318,23 +325,24 @@ Xdiv dhi dlo thr 0 divider
 
 
 def op_points(output, count):
-    """The dhi, dlo and thr of each op, in order."""
-    values = {"v(dhi)": [], "v(dlo)": [], "v(thr)": []}
+    """The dhi, dlo, thr and divider tap of each op, in order."""
+    values = {"v(dhi)": [], "v(dlo)": [], "v(thr)": [], "v(tap)": []}
     for line in output.splitlines():
-        match = re.match(r"^\s*(v\((?:dhi|dlo|thr)\))\s*=\s*(\S+)\s*$", line)
+        match = re.match(r"^\s*(v\((?:dhi|dlo|thr|tap)\))\s*=\s*(\S+)\s*$", line)
         if match:
             values[match.group(1)].append(float(match.group(2)))
     if any(len(series) != count for series in values.values()):
         raise ModelError(f"level path printed {[len(s) for s in values.values()]} points, expected {count} each")
-    return [(values["v(dhi)"][k], values["v(dlo)"][k], values["v(thr)"][k]) for k in range(count)]
+    return [tuple(values[name][k] for name in ("v(dhi)", "v(dlo)", "v(thr)", "v(tap)")) for k in range(count)]
 
 
 def path_params(points, upper, lower):
-    """Follower offsets, linear in their own level, and the divider's share of dhi - dlo."""
-    (hi0, lo0, thr0), (hi1, _, _), (_, lo1, _) = points
-    for dhi, dlo, thr in points:
-        if not (dlo < thr < dhi) or dhi > 2.5:
-            raise ModelError(f"level path gave dhi {dhi} V, dlo {dlo} V, thr {thr} V, not an operating point")
+    """Follower offsets, linear in their own level, and the shares of dhi - dlo at thr and at the divider's tap."""
+    (hi0, lo0, thr0, tap0), (hi1, *_), (_, lo1, *_) = points
+    for dhi, dlo, thr, tap in points:
+        if not (dlo < tap < thr < dhi) or dhi > 2.5:
+            raise ModelError(f"level path gave dhi {dhi} V, dlo {dlo} V, thr {thr} V, tap {tap} V, not an "
+                             "operating point")
     return {
         "HI_OFFSET": hi0 - upper[0],
         "HI_SLOPE": ((hi1 - upper[1]) - (hi0 - upper[0])) / (upper[1] - upper[0]),
@@ -343,6 +351,7 @@ def path_params(points, upper, lower):
         "LO_SLOPE": ((lo1 - lower[1]) - (lo0 - lower[0])) / (lower[1] - lower[0]),
         "LO_LEVEL": lower[0],
         "DIVIDER": (thr0 - lo0) / (hi0 - lo0),
+        "TAP": (tap0 - lo0) / (hi0 - lo0),
     }
 
 
@@ -406,7 +415,7 @@ LIST_FIELDS = ("name", "winner", "code", "valid", "thr", "dhi", "dlo") + LEVELS
 
 
 def model_lists(text):
-    """The model bench's list lines: list NAME WINNER CODE VALID THR DHI DLO U0..U7 UDARK, the dark cell's winner 8."""
+    """The model bench's list lines: list NAME WINNER CODE VALID THR DHI DLO U0..U7 UDARK, udark's winner 8."""
     found = []
     for line in text.splitlines():
         fields = line.split()
@@ -435,7 +444,7 @@ def check_lists(entries):
 
 
 def margins(entry):
-    """The winner above thr and thr above the highest loser, in V, the dark cell being one of the nine cells."""
+    """The winner above thr and thr above the highest loser, in V, udark being one of the nine nodes."""
     u = [entry[name] for name in LEVELS]
     winner = entry["winner"]
     return u[winner] - entry["thr"], entry["thr"] - max(v for k, v in enumerate(u) if k != winner)
@@ -531,12 +540,13 @@ def bias_params(output, common, vdd, dark=True):
     """Replica pin currents, pedestal, dark current, cascode gate and fixed tail from the bias deck's two
     operating points.
 
-    The dark cell's input is the dark reference's current less the pedestal, which the model adds back. Without
-    the dark reference the stand-in is used.
+    The dark sense's input is the dark reference's current less the pedestal, which the model adds back. The
+    catch is how far the open dark reference's udark sits above its catch's gate. Without the dark reference
+    the stand-ins are used.
     """
     names = [f"i(vua{k})" for k in range(8)] + [f"i(vub{k})" for k in range(8)] + ["i(vu0)", "v(vcn)"]
     if dark:
-        names.append("i(vudark)")
+        names += ["i(vudark)", "v(udarkopen)"]
     pins = printed(output, names)
     tails = [match for match in (re.match(r"^\s*i\(vvc\)\s*=\s*(\S+)\s*$", line) for line in output.splitlines())
              if match]
@@ -552,6 +562,9 @@ def bias_params(output, common, vdd, dark=True):
         params[f"REPLICA_B{k}"] = pins[f"i(vub{k})"]
     params["PEDESTAL"] = pins["i(vu0)"]
     params["DARK_CURRENT"] = pins["i(vudark)"] - pins["i(vu0)"] if dark else STAND_IN_DARK_CURRENT
+    params["CATCH_V"] = pins["v(udarkopen)"] - CATCH_GATE_V if dark else STAND_IN_CATCH_V
+    if not 0 < params["CATCH_V"] < vdd - CATCH_GATE_V:
+        raise ModelError(f"the catch holds udark {params['CATCH_V']} V above its gate, outside the supply")
     params["FIXED_TAIL_I"] = tail[0]
     params["FIXED_TAIL_G"] = (tail[1] - tail[0]) / (common[1] - common[0])
     params["FIXED_TAIL_V"] = common[0]
@@ -603,7 +616,7 @@ def main(argv=None):
     parser.add_argument("--no-transistors", action="store_true", help="characterise and run the model only")
     parser.add_argument("--dark-stand-in", action="store_true",
                         help=f"without the dark reference, run on a dark current of {STAND_IN_DARK_CURRENT * 1e9} nA "
-                             "and print no figure")
+                             f"and a catch of {STAND_IN_CATCH_V} V, and print no figure")
     args = parser.parse_args(argv)
     try:
         env = {key: os.environ.get(f"SIGNOFF_{key.upper()}") for key in ("dir", "header", "netlist", "corner")}
@@ -615,7 +628,7 @@ def main(argv=None):
 
         dark = has_dark_reference(env["netlist"])
         if not dark and not args.dark_stand_in:
-            raise ModelError("the netlist holds no dark_reference, so the dark cell's current is unknown")
+            raise ModelError("the netlist holds no dark_reference, so the dark sense's current is unknown")
         params, quality = characterise(env, env["corner"], vdd, temp, dark)
         for name, value in params.items():
             print(f"parameter {name} = {value:.6g}")
@@ -624,7 +637,8 @@ def main(argv=None):
               f"common node {quality['gate_low']:.3f} to {quality['gate_high']:.3f} V, "
               f"cascode gate {quality['cascode_low']:.3f} to {quality['cascode_high']:.3f} V")
         if not dark:
-            print(f"the dark current is the stand-in of {STAND_IN_DARK_CURRENT * 1e9} nA, not a block simulation")
+            print(f"the dark current and the catch are the stand-ins of {STAND_IN_DARK_CURRENT * 1e9} nA and "
+                  f"{STAND_IN_CATCH_V} V, not block simulations")
 
         text = run_model(env["dir"], params, env["corner"])
         print(text.rstrip())
@@ -649,8 +663,7 @@ def main(argv=None):
     for line in figure_lines(figures, dark):
         print(line)
     if not dark:
-        print(f"model: the dark current is the stand-in of {STAND_IN_DARK_CURRENT * 1e9} nA, so no figure is given",
-              file=sys.stderr)
+        print(f"model: the dark current and the catch are stand-ins, so no figure is given", file=sys.stderr)
         return 1
     return 0
 

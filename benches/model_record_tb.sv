@@ -82,7 +82,7 @@ module model_record_tb;
 
             @(negedge clk);
             @(negedge clk);
-            // the dark cell is one of the losers
+            // udark is one of the losers
             highest_loser = 0.0;
             for (int k = 0; k < 9; k++)
                 if (k != winner && u[k] > highest_loser)

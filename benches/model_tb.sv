@@ -25,7 +25,7 @@ module model_tb;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // one list in nA, read after three strobes; the dark cell's winner is 8
+    // one list in nA, read after three strobes; a dark list's winner is 8, udark
     task automatic apply(input string name, input int winner, input real c0, c1, c2, c3, c4, c5, c6, c7);
         in[0] = c0 * NA; in[1] = c1 * NA; in[2] = c2 * NA; in[3] = c3 * NA;
         in[4] = c4 * NA; in[5] = c5 * NA; in[6] = c6 * NA; in[7] = c7 * NA;

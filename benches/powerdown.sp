@@ -59,7 +59,7 @@ Cudark udark 0 20f
 save i(Vdd) v(u2) v(udark) v(thr) v(in2) v(xdut.xbias.join)
 tran 20n 1200u 0 0.5u
 
-* the dark power-up: the boost must end, and the dark cell must hold valid low
+* the dark power-up: the boost must end, and udark must hold valid low
 meas tran boost_end when v(xdut.xbias.join)=0.8 rise=1
 meas tran dark_level find v(udark) at=590u
 meas tran thr_level find v(thr) at=590u

@@ -36,7 +36,8 @@ I4 vdd in4 9n
 I5 vdd in5 9n
 I6 vdd in6 9n
 I7 vdd in7 9n
-Xdark vref vcas vped pd udark vdd 0 dark_reference
+* the catch held off, since no divider gives its tap here
+Xdark vref vcas vped pd vdd udark vdd 0 dark_reference
 Xarr u0 u1 u2 u3 u4 u5 u6 u7 udark vc ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 vca ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 vcb vcn vdd 0 wta_array
 
 .control

@@ -12,7 +12,7 @@ level follower loop stability
 .nodeset v(xdivider.upper1)={ua_win - (ua_win - dlo_guess)*1/16} v(xdivider.lower1)={(ua_win + dlo_guess)/2 - (ua_win - dlo_guess)*1/16}
 .nodeset v(xdivider.upper2)={ua_win - (ua_win - dlo_guess)*2/16} v(xdivider.lower2)={(ua_win + dlo_guess)/2 - (ua_win - dlo_guess)*2/16}
 .nodeset v(xdivider.upper3)={ua_win - (ua_win - dlo_guess)*3/16} v(xdivider.lower3)={(ua_win + dlo_guess)/2 - (ua_win - dlo_guess)*3/16}
-.nodeset v(xdivider.upper4)={ua_win - (ua_win - dlo_guess)*4/16} v(xdivider.lower4)={(ua_win + dlo_guess)/2 - (ua_win - dlo_guess)*4/16}
+.nodeset v(xdivider.upper4)={ua_win - (ua_win - dlo_guess)*4/16} v(tap)={(ua_win + dlo_guess)/2 - (ua_win - dlo_guess)*4/16}
 .nodeset v(xdivider.upper5)={ua_win - (ua_win - dlo_guess)*5/16} v(xdivider.lower5)={(ua_win + dlo_guess)/2 - (ua_win - dlo_guess)*5/16}
 .nodeset v(xdivider.upper6)={ua_win - (ua_win - dlo_guess)*6/16} v(xdivider.lower6)={(ua_win + dlo_guess)/2 - (ua_win - dlo_guess)*6/16}
 .nodeset v(xdivider.upper7)={ua_win - (ua_win - dlo_guess)*7/16} v(xdivider.lower7)={(ua_win + dlo_guess)/2 - (ua_win - dlo_guess)*7/16}
@@ -63,7 +63,7 @@ Vprobe_lo inn_lo dlo dc 0 ac 0
 Iprobe_lo 0 dlo dc 0 ac 0
 
 * threshold and comparator load
-Xdivider dhi dlo thr 0 divider
+Xdivider dhi dlo thr tap 0 divider
 Vclk clk 0 0
 Vu u 0 {ua_lose}
 Xcomp0 u thr clk vdd out0 vdd 0 strongarm
@@ -127,7 +127,7 @@ foreach node dhi dlo thr sh_hi shfb_hi max_lo
 end
 let span_low = v(dlo) - 0.01
 let span_high = v(dhi) + 0.01
-foreach node thr xdivider.upper1 xdivider.upper2 xdivider.upper3 xdivider.upper4 xdivider.upper5 xdivider.upper6 xdivider.upper7 xdivider.lower1 xdivider.lower2 xdivider.lower3 xdivider.lower4 xdivider.lower5 xdivider.lower6 xdivider.lower7
+foreach node thr xdivider.upper1 xdivider.upper2 xdivider.upper3 xdivider.upper4 xdivider.upper5 xdivider.upper6 xdivider.upper7 xdivider.lower1 xdivider.lower2 xdivider.lower3 tap xdivider.lower5 xdivider.lower6 xdivider.lower7
   if v($node) < span_low
     echo "Error: divider node $node below dlo"
     quit 1

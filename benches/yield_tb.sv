@@ -38,7 +38,7 @@ module yield_tb;
                 highest_loser = u[k];
     endfunction
 
-    // one list: the lit current on one place, the rest at the background current; the dark cell is a loser
+    // one list: the lit current on one place, the rest at the background current; udark counts as a loser
     task automatic run_list(input int die, input string family, input int place, input real lit, input real rest);
         for (int k = 0; k < 8; k++)
             in[k] = (k == place ? lit : rest) * NA;
@@ -47,13 +47,13 @@ module yield_tb;
                  1000.0 * (thr - highest_loser(place)), code, valid);
     endtask
 
-    // every input dark: the dark cell wins, and valid must stay low
+    // every input dark: udark alone holds valid low, whatever the pixels' u nodes, so both margins are udark
+    // above thr
     task automatic run_dark(input int die);
         for (int k = 0; k < 8; k++)
             in[k] = 0.0;
         settle();
-        $display("dark %0d %.3f %.3f %0d %0b", die, 1000.0 * (u[DARK] - thr), 1000.0 * (thr - highest_loser(DARK)),
-                 code, valid);
+        $display("dark %0d %.3f %.3f %0d %0b", die, 1000.0 * (u[DARK] - thr), 1000.0 * (u[DARK] - thr), code, valid);
     endtask
 
     // the near-loser bench's list: the winner on input 2, input 3 raised to the given current

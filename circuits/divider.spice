@@ -1,5 +1,5 @@
 * threshold divider
-.subckt divider hi lo thr vss
+.subckt divider hi lo thr tap vss
 
 * upper half
 XR1 hi upper1 vss sky130_fd_pr__res_xhigh_po_0p35 l=110 $ 0.81 MOhm a piece, 11 MOhm in all at the low corner
@@ -11,12 +11,12 @@ XR6 upper5 upper6 vss sky130_fd_pr__res_xhigh_po_0p35 l=110 $ equal piece, small
 XR7 upper6 upper7 vss sky130_fd_pr__res_xhigh_po_0p35 l=110 $ equal piece, small voltage coefficient
 XR8 upper7 thr vss sky130_fd_pr__res_xhigh_po_0p35 l=110 $ equal piece, small voltage coefficient
 
-* lower half
+* lower half, tapped at a quarter of the way up from lo for the dark reference's catch
 XR9 thr lower1 vss sky130_fd_pr__res_xhigh_po_0p35 l=110 $ matches the upper half
 XR10 lower1 lower2 vss sky130_fd_pr__res_xhigh_po_0p35 l=110 $ matches the upper half
 XR11 lower2 lower3 vss sky130_fd_pr__res_xhigh_po_0p35 l=110 $ matches the upper half
-XR12 lower3 lower4 vss sky130_fd_pr__res_xhigh_po_0p35 l=110 $ matches the upper half
-XR13 lower4 lower5 vss sky130_fd_pr__res_xhigh_po_0p35 l=110 $ matches the upper half
+XR12 lower3 tap vss sky130_fd_pr__res_xhigh_po_0p35 l=110 $ matches the upper half
+XR13 tap lower5 vss sky130_fd_pr__res_xhigh_po_0p35 l=110 $ matches the upper half
 XR14 lower5 lower6 vss sky130_fd_pr__res_xhigh_po_0p35 l=110 $ matches the upper half
 XR15 lower6 lower7 vss sky130_fd_pr__res_xhigh_po_0p35 l=110 $ matches the upper half
 XR16 lower7 lo vss sky130_fd_pr__res_xhigh_po_0p35 l=110 $ matches the upper half

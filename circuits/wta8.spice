@@ -8,7 +8,7 @@ Xin in0 in1 in2 in3 in4 in5 in6 in7 u0 u1 u2 u3 u4 u5 u6 u7 vcas vped pd vdd vss
 Xina pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 vcas vped pd vdd vss inputs
 Xinb pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 vcas vped pd vdd vss inputs
 Xrs vref pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 vdd vss replica_sources
-Xdark vref vcas vped pd udark vdd vss dark_reference
+Xdark vref vcas vped pd catch udark vdd vss dark_reference
 
 * main array and replicas
 Xarr u0 u1 u2 u3 u4 u5 u6 u7 udark vc ua0 ua1 ua2 ua3 ua4 ua5 ua6 ua7 vca ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 vcb vcn vdd vss wta_array
@@ -22,7 +22,7 @@ Xmaxlo ub1 ub2 ub3 ub4 ub5 ub6 ub7 maxlo maxlo vbp vbn pd vdd vss lower_max
 Xflo maxlo dlo dlo vbp vbn pd vdd vss follower
 
 * threshold
-Xdiv dhi dlo thr vss divider
+Xdiv dhi dlo thr catch vss divider
 
 * estimated wire loads
 * replica nodes: about 150 um to the shifter or the lower maximum

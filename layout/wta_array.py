@@ -13,15 +13,15 @@ T_W, T_L = T_SIZE
 K_W, K_L = CASCODE_SIZE
 S_W, S_L = STAR_SIZE
 D_W, D_L = DIODE_SIZE
-CAPS = {"m": MAIN_CAP, "k": MAIN_CAP, "a": REPLICA_CAP, "b": REPLICA_CAP}
+CAPS = {"m": MAIN_CAP, "a": REPLICA_CAP, "b": REPLICA_CAP}
 SD = 0.6
 
-# placement, one letter a cell: main (m), replica a (a), replica b (b), dark (k), dummy (d)
+# placement, one letter a cell: main (m), replica a (a), replica b (b), dark sense (k), dummy (d)
 # row 1 holds the letters of row 0 in reverse order. Every array then has four cells in each
 # row and its centroid at the array centre, and a linear gradient moves the three arrays alike.
 # The cells are translated copies and are never mirrored.
-# The dark cell is a main cell outside the pattern, at the end of row 0 with a dummy beyond it. It
-# carries half of iref, and any lit winner leads it by a factor of two, so it needs no matching.
+# The dark sense is a main cell's T and cascode, without T* or capacitor, outside the pattern at the end of
+# row 0 with a dummy beyond it. Its trip lies a factor of two from any lit winner, so it needs no matching.
 ROWS = ["dmabmabmabmabkd", "dbambambambamdd"]
 GROUPS = [0, 4]
 
@@ -92,6 +92,7 @@ def cell(ox, oy, kind, u_net, c_net):
         cuts(layer, ox + x0, oy + y0, ox + x1, oy + y1, space)
 
     dummy = kind == "d"
+    sense = kind == "k"
 
     # t and k in one diffusion, t's gate contacted above it
     r("diff", 0, 0, T_X1, T_W)
@@ -118,23 +119,8 @@ def cell(ox, oy, kind, u_net, c_net):
         c("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
     # t*, fingers joined by a poly bar above
-    r("diff", S_X0, S_Y0, T_X1 - S_X0, S_Y1)
-    gates = [S_X0 + SD + i * (SD + S_L) for i in range(STAR_UNITS)]
-    for x in gates:
-        r("poly", x, S_Y0 - 0.2, x + S_L, BAR_Y[1])
-    r("poly", gates[0], BAR_Y[0], gates[-1] + S_L, BAR_Y[1])
-    c("licon", gates[0] + 0.1, BAR_Y[0] + 0.12, gates[-1] + S_L - 0.1, BAR_Y[1] - 0.12)
-    r("npc", gates[0], BAR_Y[0] + 0.02, gates[-1] + S_L, BAR_Y[1] - 0.02)
-    r("li", gates[0], BAR_Y[0] + 0.04, U_X + 0.17, BAR_Y[1] - 0.04)
-    for j in range(STAR_UNITS + 1):
-        x = S_X0 + SD / 2 + j * (SD + S_L)
-        c("licon", x - 0.085, S_Y0 + 0.15, x + 0.085, S_Y1 - 0.15)
-        if j % 2:
-            r("li", x - 0.17, T_W + 0.17, x + 0.17, S_Y1 - 0.07)
-        else:
-            r("li", x - 0.17, S_Y0 + 0.07, x + 0.17, S_Y1 - 0.07)
-            c("mcon", x - 0.085, S_Y0 + 0.15, x + 0.085, S_Y1 - 0.15)
-            r("met1", x - 0.17, S_Y0 + 0.07, x + 0.17, DUMMY_TIE[1] if dummy else RAIL_VDD[1])
+    if not sense:
+        star(r, c, dummy)
 
     # u node contact on its column
     c("mcon", U_X - 0.085, U_PAD_Y - 0.085, U_X + 0.085, U_PAD_Y + 0.085)
@@ -158,6 +144,8 @@ def cell(ox, oy, kind, u_net, c_net):
     c("mcon", x - 0.085, T_W + 0.25, x + 0.085, T_W + 0.42)
     r("met1", x - 0.17, bus[0], x + 0.17, T_W + 0.51)
     c("via1", x - 0.1, bus[0] + 0.1, x + 0.1, bus[1] - 0.1)
+    if sense:
+        return
 
     # mim above t, bottom plate down to the vss rail
     side = CAPS[kind]
@@ -170,6 +158,26 @@ def cell(ox, oy, kind, u_net, c_net):
     r("met4", cap_x0 + 0.2, cap_y0 + 0.2, cap_x1 - 0.2, cap_y1 - 0.2)
     r("met4", cap_x1 - 0.8, cap_y1 - 0.8, U_X + 0.3, cap_y1 - 0.2)
     r("met4", U_X - 0.3, min(cap_y1 - 0.8, U_PAD_Y - 0.3), U_X + 0.3, max(cap_y1 - 0.2, U_PAD_Y + 0.3))
+
+
+def star(r, c, dummy):
+    r("diff", S_X0, S_Y0, T_X1 - S_X0, S_Y1)
+    gates = [S_X0 + SD + i * (SD + S_L) for i in range(STAR_UNITS)]
+    for x in gates:
+        r("poly", x, S_Y0 - 0.2, x + S_L, BAR_Y[1])
+    r("poly", gates[0], BAR_Y[0], gates[-1] + S_L, BAR_Y[1])
+    c("licon", gates[0] + 0.1, BAR_Y[0] + 0.12, gates[-1] + S_L - 0.1, BAR_Y[1] - 0.12)
+    r("npc", gates[0], BAR_Y[0] + 0.02, gates[-1] + S_L, BAR_Y[1] - 0.02)
+    r("li", gates[0], BAR_Y[0] + 0.04, U_X + 0.17, BAR_Y[1] - 0.04)
+    for j in range(STAR_UNITS + 1):
+        x = S_X0 + SD / 2 + j * (SD + S_L)
+        c("licon", x - 0.085, S_Y0 + 0.15, x + 0.085, S_Y1 - 0.15)
+        if j % 2:
+            r("li", x - 0.17, T_W + 0.17, x + 0.17, S_Y1 - 0.07)
+        else:
+            r("li", x - 0.17, S_Y0 + 0.07, x + 0.17, S_Y1 - 0.07)
+            c("mcon", x - 0.085, S_Y0 + 0.15, x + 0.085, S_Y1 - 0.15)
+            r("met1", x - 0.17, S_Y0 + 0.07, x + 0.17, DUMMY_TIE[1] if dummy else RAIL_VDD[1])
 
 
 def diode(ox, kind, c_net):

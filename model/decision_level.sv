@@ -6,7 +6,7 @@ module decision_level
     input  real a0, a1, a2, a3, a4, a5, a6, a7,
     input  real b1, b2, b3, b4, b5, b6, b7,
     input  real upper_offset, lower_offset,
-    output real dhi, dlo, thr
+    output real dhi, dlo, thr, tap
 );
     function automatic real highest(input real x0, x1, x2, x3, x4, x5, x6, x7);
         real top;
@@ -32,5 +32,6 @@ module decision_level
     assign dhi = upper + HI_OFFSET + upper_offset + HI_SLOPE * (upper - HI_LEVEL);
     assign dlo = lower + LO_OFFSET + lower_offset + LO_SLOPE * (lower - LO_LEVEL);
     assign thr = dlo + DIVIDER * (dhi - dlo);
+    assign tap = dlo + TAP * (dhi - dlo);
 
 endmodule

@@ -9,13 +9,13 @@ module lazzaro_array
     output real           v
 );
     localparam int STEPS = 32;
-    localparam int CELLS = 9;
+    localparam int CELLS = 8;
     localparam int DARK = 8;
 
     // threshold shifts in volts, each 64 bits of a real: T of cells 0 to 7, then their cascodes, then their T*,
-    // then T, cascode and T* of the dark cell. Icarus takes no unpacked array as a function argument, and a
-    // continuous assignment does not see what a function reads outside its arguments, so the shifts travel as
-    // one vector.
+    // then T and cascode of the dark sense and a slot that no device reads. Icarus takes no unpacked array as a
+    // function argument, and a continuous assignment does not see what a function reads outside its arguments,
+    // so the shifts travel as one vector.
     function automatic real shift_of(input logic [1727:0] bits, input int index);
         return $bitstoreal(bits[64 * index +: 64]);
     endfunction
@@ -29,7 +29,7 @@ module lazzaro_array
     endfunction
 
     function automatic real s_shift_of(input logic [1727:0] bits, input int place);
-        return shift_of(bits, place == DARK ? 26 : 16 + place);
+        return shift_of(bits, 16 + place);
     endfunction
 
     // equation numbers follow section 3 of "Designing a Winner-Loser Gap for WTA in Subthreshold.
@@ -105,7 +105,7 @@ module lazzaro_array
 
     // equations 19 and 20 with I_C(V) from the fixed tail and the diode: G(V) falls with V and
     // I_C(V) rises, so bisect for G(V) = I_C(V)
-    function automatic real common_node(input real c0, c1, c2, c3, c4, c5, c6, c7, c8,
+    function automatic real common_node(input real c0, c1, c2, c3, c4, c5, c6, c7,
                                         input logic [1727:0] bits);
         real low, high, middle, drive;
         real current [0:CELLS - 1];
@@ -113,7 +113,7 @@ module lazzaro_array
         real k_shift [0:CELLS - 1];
         real s_shift [0:CELLS - 1];
         current[0] = c0; current[1] = c1; current[2] = c2; current[3] = c3;
-        current[4] = c4; current[5] = c5; current[6] = c6; current[7] = c7; current[DARK] = c8;
+        current[4] = c4; current[5] = c5; current[6] = c6; current[7] = c7;
         for (int k = 0; k < CELLS; k++) begin
             t_shift[k] = t_shift_of(bits, k);
             k_shift[k] = k_shift_of(bits, k);
@@ -125,7 +125,7 @@ module lazzaro_array
             middle = 0.5 * (low + high);
             drive = 0.0;
 
-            // a cell with no input, as the replicas' ninth, is left out: its u sits at ground and its T* is off
+            // a cell with no input is left out: its u sits at ground and its T* is off
             for (int k = 0; k < CELLS; k++)
                 if (current[k] > 0.0)
                     drive += star_current(level(current[k], middle, t_shift[k], k_shift[k]) - s_shift[k], middle);
@@ -137,7 +137,7 @@ module lazzaro_array
         return 0.5 * (low + high);
     endfunction
 
-    assign v     = common_node(i0, i1, i2, i3, i4, i5, i6, i7, idark, shifts);
+    assign v     = common_node(i0, i1, i2, i3, i4, i5, i6, i7, shifts);
     assign u0    = level(i0, v, t_shift_of(shifts, 0), k_shift_of(shifts, 0));
     assign u1    = level(i1, v, t_shift_of(shifts, 1), k_shift_of(shifts, 1));
     assign u2    = level(i2, v, t_shift_of(shifts, 2), k_shift_of(shifts, 2));
@@ -146,6 +146,8 @@ module lazzaro_array
     assign u5    = level(i5, v, t_shift_of(shifts, 5), k_shift_of(shifts, 5));
     assign u6    = level(i6, v, t_shift_of(shifts, 6), k_shift_of(shifts, 6));
     assign u7    = level(i7, v, t_shift_of(shifts, 7), k_shift_of(shifts, 7));
+    // the dark sense's T and cascode against the dark reference; VDD when they cannot sink it, where the
+    // transistors' catch holds udark a pfet's gate-source voltage above thr
     assign udark = level(idark, v, t_shift_of(shifts, DARK), k_shift_of(shifts, DARK));
 
 endmodule

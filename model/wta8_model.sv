@@ -16,7 +16,7 @@ module wta8_model (
     localparam real SUPPLY_HIGH = 1.98;
 
     // mismatch, 93 reals of 64 bits, all zero for the nominal block: threshold shifts of the main array (27, see
-    // lazzaro_array), of replica a and of replica b (24 each, the replicas having no dark cell), the relative
+    // lazzaro_array), of replica a and of replica b (24 each, the replicas having no dark sense), the relative
     // error of each replica source (a0 to a7, b0 to b7), and the offsets of the upper and lower level paths in volts
     localparam int MAIN = 0;
     localparam int REPLICA_A = 27;
@@ -34,7 +34,7 @@ module wta8_model (
 
     real ua0, ua1, ua2, ua3, ua4, ua5, ua6, ua7, ua_dark, vca;
     real ub0, ub1, ub2, ub3, ub4, ub5, ub6, ub7, ub_dark, vcb;
-    real vc;
+    real vc, sensed, tap;
     logic powered;
     logic [7:0] comp;
     logic dark;
@@ -42,7 +42,7 @@ module wta8_model (
     // supply in range and not powered down
     assign powered = pd_n === 1'b1 && vdd - vss >= SUPPLY_LOW && vdd - vss <= SUPPLY_HIGH;
 
-    // main array, every pin and the dark cell with its pedestal; the package's names are written out in port
+    // main array, every pin and the dark reference with their pedestals; the package's names are written out in port
     // connections, where Icarus does not see an import
     lazzaro_array main (
         .i0(in0 + wta8_params::PEDESTAL), .i1(in1 + wta8_params::PEDESTAL), .i2(in2 + wta8_params::PEDESTAL),
@@ -50,10 +50,13 @@ module wta8_model (
         .i6(in6 + wta8_params::PEDESTAL), .i7(in7 + wta8_params::PEDESTAL),
         .idark(wta8_params::DARK_CURRENT + wta8_params::PEDESTAL),
         .shifts(mismatch[64 * MAIN +: 64 * 27]),
-        .u0(u0), .u1(u1), .u2(u2), .u3(u3), .u4(u4), .u5(u5), .u6(u6), .u7(u7), .udark(udark), .v(vc)
+        .u0(u0), .u1(u1), .u2(u2), .u3(u3), .u4(u4), .u5(u5), .u6(u6), .u7(u7), .udark(sensed), .v(vc)
     );
 
-    // replicas, fed with the characteristic list as built; their ninth cell has no input
+    // the dark reference's catch holds a dark udark at most CATCH_V above the divider's tap
+    assign udark = sensed < tap + wta8_params::CATCH_V ? sensed : tap + wta8_params::CATCH_V;
+
+    // replicas, fed with the characteristic list as built; they have no dark sense
     lazzaro_array replica_a (
         .i0(source(wta8_params::REPLICA_A0, mismatch, 0)), .i1(source(wta8_params::REPLICA_A1, mismatch, 1)),
         .i2(source(wta8_params::REPLICA_A2, mismatch, 2)), .i3(source(wta8_params::REPLICA_A3, mismatch, 3)),
@@ -78,7 +81,7 @@ module wta8_model (
         .a0(ua0), .a1(ua1), .a2(ua2), .a3(ua3), .a4(ua4), .a5(ua5), .a6(ua6), .a7(ua7),
         .b1(ub1), .b2(ub2), .b3(ub3), .b4(ub4), .b5(ub5), .b6(ub6), .b7(ub7),
         .upper_offset(draw(mismatch, PATHS)), .lower_offset(draw(mismatch, PATHS + 1)),
-        .dhi(dhi), .dlo(dlo), .thr(thr)
+        .dhi(dhi), .dlo(dlo), .thr(thr), .tap(tap)
     );
 
     comparator_row comparators (

@@ -103,7 +103,7 @@ def table(records, sigma_pct, sigma_where, lists, seed, command):
         "one input's trip point against another's. The same sigma is used at every corner. The model's",
         "parameters come from the model bench's block simulations at the same corner. A list counts as wrong",
         "when valid is set with another code, and as invalid when valid is clear. The margins are the model's",
-        "worst over the record, and the dark cell (half of iref) counts among the losers.",
+        "worst over the record, and udark counts among the losers.",
         "",
         f"Run on {today} with ``{command}``, seed {seed}.",
         "",

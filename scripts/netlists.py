@@ -47,6 +47,15 @@ def cell(tag, node, common, k, cap, first, star_gate=None):
     return lines
 
 
+def dark_sense(common):
+    """T and its cascode alone, which sink the winner's current from udark against the dark reference."""
+    return ["* dark sense",
+            mos("Tdark", "xdark", common, "vss", "vss", "nfet", *T_SIZE,
+                "copy of t, sinks the winner's current; with no t* it takes no part in the array"),
+            mos("Kdark", "udark", "vcn", "xdark", "vss", "nfet", *CASCODE_SIZE,
+                "no capacitor on udark, whose swing paces the dark flag")]
+
+
 def damping_diode(tag, common):
     lines = []
     for finger in range(DIODE_FINGERS):
@@ -72,8 +81,7 @@ def wta_array():
         for k in range(cells):
             lines += cell(tag, f"{prefix}{k}", common, k, cap, first=k == 0)
         if not tag:
-            lines.append("* dark cell, a main cell fed with half of iref; it wins while every input is darker")
-            lines += cell(tag, "udark", common, "dark", cap, first=False)
+            lines += dark_sense(common)
         lines += damping_diode(tag, common)
     lines.append(".ends wta_array\n")
     return "\n".join(lines)

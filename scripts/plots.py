@@ -115,7 +115,7 @@ def plot_lists(args):
     axes.legend(loc="center left", bbox_to_anchor=(1.01, 0.5), fontsize=8, frameon=False)
     caption(figure, args, ["Nominal, without mismatch.", EXTRACTED,
                            "Dashed lines mark the list changes, and the ticks at the bottom the strobes (clk falling). "
-                           "udark is the dark cell, which holds valid low when it is above thr. Listed steps are "
+                           "udark is the dark sense, which holds valid low when it is above thr. Listed steps are "
                            "judged by no row."])
     save(figure, args, f"Lists bench at {corner['name']}.")
     print(f"plots: {args.png}, {len(spans)} lists, {len(strobes)} strobes at {corner['text']}")
@@ -148,7 +148,7 @@ def plot_levels(args):
                                              ("thr", "thr", "#000000", "s", "-"),
                                              ("dlo", "dlo", "#000000", "v", ":"),
                                              ("loser", "highest loser", "#d62728", "o", "-"),
-                                             ("dark", "dark cell, every\ninput dark", "#2ca02c", "D", "-")):
+                                             ("dark", "udark, every\ninput dark", "#2ca02c", "D", "-")):
         axes.plot(places, [summary[key] for _, summary in rows], color=color, marker=marker, linestyle=style,
                   linewidth=1.0, markersize=5, label=label)
     for place, (_, summary) in zip(places, rows):
@@ -163,20 +163,20 @@ def plot_levels(args):
     axes.set_xlim(-0.5, len(rows) - 0.5)
     axes.set_ylim(0, 1.1 * max(summary["dhi"] for _, summary in rows))
     axes.set_ylabel("V")
-    axes.set_title("Levels bench at each corner: decision levels, the main array's u nodes and the dark cell")
+    axes.set_title("Levels bench at each corner: decision levels, the main array's u nodes and udark")
     axes.legend(loc="center left", bbox_to_anchor=(1.01, 0.5), fontsize=8, frameon=False)
     spread = max(summary[f"{level}_spread"] for _, summary in rows for level in ("dhi", "thr", "dlo"))
     caption(figure, args, [
         "Nominal, without mismatch. Levels at the end of the upper, lower, permuted and dim lists. The winner is "
-        "the worst and the loser the highest over the four lists, the dark cell counted as a loser, and dhi, thr "
-        f"and dlo are their means over the lists, which differ by at most {1000 * spread:.1f} mV. The dark cell "
+        "the worst and the loser the highest over the four lists, udark counted as a loser, and dhi, thr "
+        f"and dlo are their means over the lists, which differ by at most {1000 * spread:.1f} mV. udark "
         "is shown at the end of the dark list, where it must lie above thr to hold valid low. The numbers give "
-        "the winner's and the dark cell's margins above thr and the loser's below it.", EXTRACTED])
+        "the winner's and udark's margins above thr and the loser's below it.", EXTRACTED])
     save(figure, args, f"Levels bench at {args.corners}.")
     for corner, summary in rows:
         print(f"plots: {corner['name']} worst winner {summary['winner']:.4f} V, dhi {summary['dhi']:.4f} V, "
               f"thr {summary['thr']:.4f} V, dlo {summary['dlo']:.4f} V, highest loser {summary['loser']:.4f} V, "
-              f"dark cell {summary['dark']:.4f} V")
+              f"udark {summary['dark']:.4f} V")
 
 
 def plot_offset(args):

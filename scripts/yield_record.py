@@ -182,11 +182,11 @@ def kit_sigmas():
 
 def draw_die(generator, sigmas):
     """One die's 93 draws in the model's order: T, cascode and T* shifts in volts of the main array's eight cells
-    and then of its dark cell, the same of each replica's eight cells, the replica sources' relative errors, and
+    and then of its dark sense, the same of each replica's eight cells, the replica sources' relative errors, and
     the upper and lower path offsets in volts.
 
-    The dark cell's three shifts are drawn last, so a die's other draws are those that it had before the dark
-    cell was added.
+    The dark sense's three shifts are drawn last, so a die's other draws are those that it had before the dark
+    sense was added. It has no T*, so its third shift is drawn and not read.
     """
     arrays = []
     for _ in range(ARRAYS):
@@ -211,7 +211,7 @@ def write_draws(path, first, dies, generator, sigmas):
 
 def parse_run(text, dies):
     """The yield bench's lines for the given dies: every list, dark list and near-loser line of every die, and the
-    count. A dark list comes back as a row of its own list, with the dark cell as its winner."""
+    count. A dark list comes back as a row of its own list, with udark as its winner."""
     rows, dark, near, counted = [], [], [], None
     for line in text.splitlines():
         line = line.strip()
@@ -485,21 +485,23 @@ def document(records, bench, command, seed, dies, today, trial=False):
         "The yield record runs the characteristic lists on the real-number model of many dies, each with the",
         "mismatch sources listed below drawn. Every die runs the upper list (one input at 10 nA, the other seven",
         "at 9 nA) and the dim list (one input at 1 nA, the rest dark), each with the lit input on every cell in",
-        "turn, and the dark list (every input dark), so a die gives 17 lists. In the dark list the dark cell",
-        "(half of iref and the pedestal) must win, so valid must stay low.",
+        "turn, and the dark list (every input dark), so a die gives 17 lists. In the dark list the dark sense",
+        "must find the winner's current below the dark reference (half of iref and the pedestal), so valid",
+        "must stay low.",
         "",
         f"A list counts as low when its winner margin or its loser margin is under {MARGIN_MV:.0f} mV. A list of the",
         "upper or dim family counts as invalid when valid is low and as wrong when valid is high with another",
-        "code, and a dark list counts as wrong when valid is high. In the dark list the winner margin is udark",
-        "above thr and the loser margin is thr above the highest input's u node. The dark cell is a loser in the",
+        "code, and a dark list counts as wrong when valid is high. In the dark list udark alone holds valid low,",
+        "whatever the inputs' u nodes, so both of its margins are udark above thr. udark counts as a loser in the",
         "other lists. The comparators of the model are ideal, so the margins are those at the comparator inputs.",
-        "The model's parameters, the dark cell's current among them, come from the model bench at the same",
-        "corner (extracted core, schematic level path and dark reference).",
+        "The model's parameters, the dark reference's current and its catch among them, come from the model",
+        "bench at the same corner (extracted core, schematic level path and dark reference).",
         "",
         "A die draws these sources of mismatch:",
         "",
-        "* a threshold shift of T, of T* (its four units as one) and of the cascode in each of the 25 cells, which",
-        "  are the main array's eight cells and its dark cell and the eight cells of each replica,",
+        "* a threshold shift of T, of T* (its four units as one) and of the cascode in each of the 24 cells, which",
+        "  are the main array's eight cells and the eight cells of each replica, and of T and the cascode of the",
+        "  dark sense,",
         "* a relative error of each of the 16 replica sources, with a part that all 16 share and a part of each",
         "  input's own,",
         "* an offset of the upper level path (shifter and follower) and of the lower level path (lower maximum and",
@@ -512,7 +514,7 @@ def document(records, bench, command, seed, dies, today, trial=False):
         "* the damping diode of each array,",
         "* the cascode-gate bias (vcn and vcas),",
         "* the input cascodes and the pedestals,",
-        "* the dark reference's mirror, which sets the dark cell's current,",
+        "* the dark reference's mirror and catch,",
         "* the divider.",
         "",
         f"Run on {today} with ``{command}``: {dies} dies a corner, seed {seed}. The tables of every list are",
@@ -574,8 +576,8 @@ def document(records, bench, command, seed, dies, today, trial=False):
               "(schematic level path) gives the offsets of the two level paths as the spread of dhi_error_mv and",
               "dlo_error_mv. The kit's combined library varies vth0 alone, by "
               f"{NFET_PELGROM_MV_UM} mV um over the square root", "of the gate area for nfet_01v8, which gives "
-              "the last column as a cross-check. The dark cell's devices are those of a main cell, so it draws",
-              "with the same sigmas.", ""]
+              "the last column as a cross-check. The dark sense's T and cascode are those of a main cell, so they",
+              "draw with the same sigmas.", ""]
     rows = []
     names = [("t", "T threshold (mV)", True), ("cascode", "cascode threshold (mV)", True),
              ("star", "T* threshold, four units (mV)", True), ("shared", "replica sources, shared (%)", False),

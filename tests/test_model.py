@@ -91,12 +91,14 @@ POWER_TEXT = "\n".join([f"power {step} {when} 0 0 000000000" for step in model.P
                                                          "power restored later 2 1 000000100"]) + "\n"
 
 
-def bias_output(vcn=0.8037, tail=(-5.5e-8, -5.72e-8), dark=6.1e-10):
+def bias_output(vcn=0.8037, tail=(-5.5e-8, -5.72e-8), dark=6.1e-10, caught=1.23):
     lines = [f"i(vua{k}) = {1.0e-08 if k == 0 else 9.0e-09:.6e}" for k in range(8)]
     lines += [f"i(vub{k}) = {1.0e-08 if k == 0 else 9.0e-09:.6e}" for k in range(8)]
     lines += ["i(vu0) = 1.097e-10", f"v(vcn) = {vcn}"]
     if dark is not None:
         lines.append(f"i(vudark) = {dark}")
+    if caught is not None:
+        lines.append(f"v(udarkopen) = {caught}")
     lines += [f"i(vvc) = {tail[0]}", "i(vvca) = -5.5e-08", "i(vvcb) = -5.5e-08", f"i(vvc) = {tail[1]}",
               "i(vvca) = -5.7e-08", "i(vvcb) = -5.7e-08"]
     return "\n".join(lines) + "\n"
@@ -203,14 +205,23 @@ class Bias(unittest.TestCase):
         self.assertAlmostEqual(doubled["DARK_CURRENT"] / params["DARK_CURRENT"], 2, places=9)
 
     def test_stand_in_without_the_dark_reference(self):
-        params = model.bias_params(bias_output(dark=None), (0.3, 0.5), VDD, dark=False)
+        params = model.bias_params(bias_output(dark=None, caught=None), (0.3, 0.5), VDD, dark=False)
         self.assertEqual(params["DARK_CURRENT"], model.STAND_IN_DARK_CURRENT)
         self.assertEqual(model.STAND_IN_DARK_CURRENT, 0.5e-9)
+        self.assertEqual(params["CATCH_V"], model.STAND_IN_CATCH_V)
+
+    def test_catch_is_udark_above_the_gate(self):
+        params = model.bias_params(bias_output(caught=1.23), (0.3, 0.5), VDD)
+        self.assertAlmostEqual(params["CATCH_V"], 1.23 - model.CATCH_GATE_V, places=9)
+        self.assertEqual(model.CATCH_GATE_V, 0.5)
+        higher = model.bias_params(bias_output(caught=1.33), (0.3, 0.5), VDD)
+        self.assertAlmostEqual(higher["CATCH_V"] - params["CATCH_V"], 0.1, places=9)
 
     def test_missing_or_garbled_output_fails(self):
         cases = (bias_output().replace("v(vcn)", "v(vcx)"), bias_output(vcn=2.1), bias_output(tail=(-5.5e-8, "nan?")),
                  bias_output(tail=(5.5e-8, 5.7e-8)), "\n".join(bias_output().splitlines()[:-3]),
-                 bias_output(dark=None), bias_output(dark=-6.1e-10), bias_output(dark="6.1e-10x"))
+                 bias_output(dark=None), bias_output(dark=-6.1e-10), bias_output(dark="6.1e-10x"),
+                 bias_output(caught=None), bias_output(caught=0.4), bias_output(caught=VDD + 0.1))
         for output in cases:
             with self.assertRaises(model.ModelError):
                 model.bias_params(output, (0.3, 0.5), VDD)
@@ -230,8 +241,10 @@ class DarkReference(unittest.TestCase):
     def test_bias_deck_holds_the_reference_only_when_found(self):
         env = {"header": "corner.spice", "netlist": "cells.spice"}
         with_reference = model.bias_deck(env, VDD, (0.3, 0.5))
-        self.assertIn("Xdark vref vcas vped 0 udark vdd 0 dark_reference", with_reference)
+        self.assertIn("Xdark vref vcas vped 0 vdd udark vdd 0 dark_reference", with_reference)
         self.assertIn("i(Vudark)", with_reference)
+        self.assertIn("Xcatch vref vcas vped 0 gate udarkopen vdd 0 dark_reference", with_reference)
+        self.assertIn("v(udarkopen)", with_reference)
         without = model.bias_deck(env, VDD, (0.3, 0.5), dark=False)
         self.assertNotIn("dark_reference", without)
         self.assertNotIn("udark", without)
@@ -258,21 +271,27 @@ class LevelPath(unittest.TestCase):
 
     def test_offsets_and_divider(self):
         upper, lower = (0.9, 1.05), (0.09, 0.17)
-        points = [(0.9012, 0.0915, 0.49635), (1.0510, 0.0915, 0.5712), (0.9012, 0.1700, 0.5356)]
+        points = [(0.9012, 0.0915, 0.49635, 0.2939), (1.0510, 0.0915, 0.5712, 0.3313), (0.9012, 0.1700, 0.5356, 0.3528)]
         params = model.path_params(points, upper, lower)
         self.assertAlmostEqual(params["HI_OFFSET"], 0.0012, places=9)
         self.assertAlmostEqual(params["HI_SLOPE"], (0.0010 - 0.0012) / 0.15, places=9)
         self.assertAlmostEqual(params["LO_OFFSET"], 0.0015, places=9)
         self.assertAlmostEqual(params["LO_SLOPE"], (0.0 - 0.0015) / 0.08, places=9)
         self.assertAlmostEqual(params["DIVIDER"], (0.49635 - 0.0915) / (0.9012 - 0.0915), places=9)
+        self.assertAlmostEqual(params["TAP"], (0.2939 - 0.0915) / (0.9012 - 0.0915), places=9)
 
     def test_false_operating_point_fails(self):
-        points = [(300.0, 0.09, 150.0), (1.05, 0.09, 0.57), (0.9, 0.17, 0.53)]
+        points = [(300.0, 0.09, 150.0, 75.0), (1.05, 0.09, 0.57, 0.33), (0.9, 0.17, 0.53, 0.35)]
+        with self.assertRaises(model.ModelError):
+            model.path_params(points, (0.9, 1.05), (0.09, 0.17))
+        # a tap above thr, as with the divider's ports swapped
+        points = [(0.9, 0.09, 0.49, 0.7), (1.05, 0.09, 0.57, 0.8), (0.9, 0.17, 0.53, 0.72)]
         with self.assertRaises(model.ModelError):
             model.path_params(points, (0.9, 1.05), (0.09, 0.17))
 
     def test_missing_op_fails(self):
-        output = "v(dhi) = 9.0e-01\nv(dlo) = 9.0e-02\nv(thr) = 4.9e-01\nv(dhi) = 1.05\nv(dlo) = 0.09\n"
+        output = ("v(dhi) = 9.0e-01\nv(dlo) = 9.0e-02\nv(thr) = 4.9e-01\nv(tap) = 2.9e-01\nv(dhi) = 1.05\n"
+                  "v(dlo) = 0.09\nv(thr) = 0.57\n")
         with self.assertRaises(model.ModelError):
             model.op_points(output, 2)
 
@@ -382,14 +401,14 @@ class Power(unittest.TestCase):
                 model.check_power(text)
 
 
-# parameters of the model bench at tt on the schematic core, with the stand-in dark current
+# parameters of the model bench at tt on the schematic core, with the stand-in dark current and catch
 TT_PARAMS = {
     "VT": 0.0258649, "VDD": 1.8, "REPLICA_A0": 1.04873e-08, "REPLICA_B0": 1.04873e-08, "PEDESTAL": 1.09741e-10,
-    "DARK_CURRENT": 5e-10, "FIXED_TAIL_I": 2.75307e-08, "FIXED_TAIL_G": 5.6555e-09, "FIXED_TAIL_V": 0.3,
+    "DARK_CURRENT": 5e-10, "CATCH_V": 0.6, "FIXED_TAIL_I": 2.75307e-08, "FIXED_TAIL_G": 5.6555e-09, "FIXED_TAIL_V": 0.3,
     "VCN": 0.811035, "T_I0": 2.61856e-13, "T_KAPPA": 0.657612, "T_ETA": 0.00187125, "K_I0": 1.06044e-13,
     "K_KAPPA": 0.697323, "K_ETA": 0.00560866, "D_I0": 6.59219e-12, "D_KAPPA": 0.68202, "S_I0": 5.03749e-13,
     "S_KAPPA": 0.757976, "HI_OFFSET": 0.0002761, "HI_SLOPE": -0.000387333, "HI_LEVEL": 0.9, "LO_OFFSET": 0.00129469,
-    "LO_SLOPE": -0.0112082, "LO_LEVEL": 0.04, "DIVIDER": 0.500057,
+    "LO_SLOPE": -0.0112082, "LO_LEVEL": 0.04, "DIVIDER": 0.500057, "TAP": 0.25,
     **{f"REPLICA_{side}{k}": 9.4603e-09 for side in "AB" for k in range(1, 8)}}
 
 
@@ -423,6 +442,13 @@ class ModelRun(unittest.TestCase):
             for level in ("thr", "dhi", "dlo"):
                 self.assertEqual(half[name][level], double[name][level], msg=f"{name} {level}")
         self.assertGreater(double["dim"]["udark"], half["dim"]["udark"])
+
+    def test_catch_holds_a_dark_udark_above_thr(self):
+        half = {entry["name"]: entry for entry in model.model_lists(self.runs["half"])}
+        for name in ("dark", "quarter"):
+            tap = half[name]["dlo"] + TT_PARAMS["TAP"] * (half[name]["dhi"] - half[name]["dlo"])
+            self.assertAlmostEqual(half[name]["udark"] - tap, TT_PARAMS["CATCH_V"], places=3)
+        self.assertLess(half["dim"]["udark"], 0.2)
 
 
 class Package(unittest.TestCase):

@@ -195,7 +195,7 @@ class Statistics(unittest.TestCase):
         self.assertAlmostEqual(kit["star"], 3.356 / math.sqrt(8))
 
     def test_draws_follow_the_model_order(self):
-        # the main array's 24 shifts and its dark cell's 3, each replica's 24, 16 sources, 2 paths
+        # the main array's 24 shifts and its dark sense's 3, each replica's 24, 16 sources, 2 paths
         zero = {"t": 0.0, "cascode": 0.0, "star": 0.0, "shared": 0.0, "ten": 0.0, "nine": 0.0, "upper": 0.0,
                 "lower": 0.0}
         self.assertEqual(yield_record.DRAWS, 93)
@@ -211,7 +211,7 @@ class Statistics(unittest.TestCase):
         self.assertLess(max(abs(value) for value in values), 0.01)
 
     def test_dark_cell_is_drawn_last(self):
-        # every draw but the dark cell's three is the one that the die had before the dark cell
+        # every draw but the dark sense's three is the one that the die had before the dark sense
         sigmas = {"t": 0.5, "cascode": 2.5, "star": 1.4, "shared": 0.011, "ten": 0.01, "nine": 0.01, "upper": 2.8,
                   "lower": 2.0}
         values = yield_record.draw_die(random.Random(4), sigmas)
