@@ -3,7 +3,7 @@ Crossing runs
 
 This file is written by ``make crossings`` (scripts/crossings.py). Do not edit it by hand.
 
-Run on 25 December 2026, on the project as committed, with the drawn core extracted. Each block's shortest bench was run once, nominal (no mismatch samples), at each crossing: ss_hot (ss, 1.62 V, 70 C, high passives), ff_hot_low (ff, 1.62 V, 70 C, low passives), sf_cold_low (sf, 1.62 V, 0 C, typical passives), ss_low_passives (ss, 1.62 V, 0 C, low passives), ff_high_passives (ff, 1.98 V, 70 C, high passives).
+Run on 26 December 2026, on the project as committed, with the drawn core extracted. Each block's shortest bench was run once, nominal (no mismatch samples), at each crossing: ss_hot (ss, 1.62 V, 70 C, high passives), ff_hot_low (ff, 1.62 V, 70 C, low passives), sf_cold_low (sf, 1.62 V, 0 C, typical passives), ss_low_passives (ss, 1.62 V, 0 C, low passives), ff_high_passives (ff, 1.98 V, 70 C, high passives).
 The crossings fs, 1.62 V, 70 C with high passives and ff, 1.98 V, 0 C with low passives are corners of the configuration and are run by CI.
 
 Each run is ``signoff sim signoff/wta8.toml BENCH --corner CROSSING --samples 0`` in a copy of the project whose configuration holds the crossings as corners.
@@ -18,43 +18,43 @@ Each run is ``signoff sim signoff/wta8.toml BENCH --corner CROSSING --samples 0`
    * - levels
      - ss_hot
      - pass
-     - winner_margin met 247.446 mV; loser_margin met 451.836 mV; upper_tracking met 0.287775 mV; lower_tracking met 1.33424 mV; upper_match met 0.939313 mV; lower_match met 0.313188 mV; pin_headroom met 205.484 mV; dark_frame met 207.498 mV
+     - winner_margin met 247.442 mV; loser_margin met 451.837 mV; upper_tracking met 0.287759 mV; lower_tracking met 1.33404 mV; upper_match met 0.938918 mV; lower_match met 0.312799 mV; pin_headroom met 205.485 mV; dark_frame met 342.732 mV
    * - levels
      - ff_hot_low
      - pass
-     - winner_margin met 209.655 mV; loser_margin met 415.436 mV; upper_tracking met 0.215661 mV; lower_tracking met 1.36379 mV; upper_match met 1.50165 mV; lower_match met 0.343008 mV; pin_headroom met 176.249 mV; dark_frame met 169.583 mV
+     - winner_margin met 209.652 mV; loser_margin met 415.435 mV; upper_tracking met 0.215662 mV; lower_tracking met 1.36399 mV; upper_match met 1.50201 mV; lower_match met 0.342564 mV; pin_headroom met 176.249 mV; dark_frame met 334.414 mV
    * - levels
      - sf_cold_low
      - pass
-     - winner_margin met 310.639 mV; loser_margin met 475.035 mV; upper_tracking met 0.223876 mV; lower_tracking met 0.902652 mV; upper_match met 0.299948 mV; lower_match met 0.376723 mV; pin_headroom met 163.615 mV; dark_frame met 278.474 mV
+     - winner_margin met 310.638 mV; loser_margin met 475.035 mV; upper_tracking met 0.223853 mV; lower_tracking met 0.90203 mV; upper_match met 0.298612 mV; lower_match met 0.37506 mV; pin_headroom met 163.616 mV; dark_frame met 510.679 mV
    * - levels
      - ss_low_passives
      - pass
-     - winner_margin met 361.649 mV; loser_margin met 524.412 mV; upper_tracking met 0.180829 mV; lower_tracking met 0.967087 mV; upper_match met 0.590491 mV; lower_match met 0.440126 mV; pin_headroom met 186.774 mV; dark_frame met 329.713 mV
+     - winner_margin met 361.647 mV; loser_margin met 524.413 mV; upper_tracking met 0.180789 mV; lower_tracking met 0.966701 mV; upper_match met 0.581294 mV; lower_match met 0.440147 mV; pin_headroom met 186.783 mV; dark_frame met 464.018 mV
    * - levels
      - ff_high_passives
      - pass
-     - winner_margin met 207.659 mV; loser_margin met 416.19 mV; upper_tracking met 0.302858 mV; lower_tracking met 1.31419 mV; upper_match met 5.20812 mV; lower_match met 0.295854 mV; pin_headroom met 180.655 mV; dark_frame met 169.396 mV
+     - winner_margin met 207.653 mV; loser_margin met 416.19 mV; upper_tracking met 0.302859 mV; lower_tracking met 1.31408 mV; upper_match met 5.20852 mV; lower_match met 0.295851 mV; pin_headroom met 180.656 mV; dark_frame met 334.943 mV
    * - winner
      - ss_hot
      - pass
-     - winner_loop_margin met 57.2084 deg; level_ripple met 0.000115671 mV
+     - winner_loop_margin met 57.243 deg; level_ripple met 0.000115011 mV
    * - winner
      - ff_hot_low
      - pass
-     - winner_loop_margin met 53.6426 deg; level_ripple met 0.000114019 mV
+     - winner_loop_margin met 53.6779 deg; level_ripple met 0.000114363 mV
    * - winner
      - sf_cold_low
      - pass
-     - winner_loop_margin met 54.6706 deg; level_ripple met 0.000129706 mV
+     - winner_loop_margin met 54.7067 deg; level_ripple met 0.000130259 mV
    * - winner
      - ss_low_passives
      - pass
-     - winner_loop_margin met 51.8605 deg; level_ripple met 0.000141138 mV
+     - winner_loop_margin met 51.9038 deg; level_ripple met 0.000142189 mV
    * - winner
      - ff_high_passives
      - pass
-     - winner_loop_margin met 57.5954 deg; level_ripple met 0.000119149 mV
+     - winner_loop_margin met 57.6274 deg; level_ripple met 0.000118377 mV
    * - near_loser
      - ss_hot
      - pass
@@ -138,22 +138,22 @@ Each run is ``signoff sim signoff/wta8.toml BENCH --corner CROSSING --samples 0`
    * - powerdown
      - ss_hot
      - pass
-     - powerdown_supply met 2.82973 nA; boost_end_dark met 379.583 µs; dark_start met 190.532 mV
+     - powerdown_supply met 2.81902 nA; boost_end_dark met 379.409 µs; dark_start met 329.6 mV
    * - powerdown
      - ff_hot_low
      - pass
-     - powerdown_supply met 3.14123 nA; boost_end_dark met 271.948 µs; dark_start met 158.705 mV
+     - powerdown_supply met 3.1259 nA; boost_end_dark met 272.38 µs; dark_start met 326.003 mV
    * - powerdown
      - sf_cold_low
      - pass
-     - powerdown_supply met 2.03189 nA; boost_end_dark met 187.271 µs; dark_start met 187.117 mV
+     - powerdown_supply met 2.02528 nA; boost_end_dark met 187.168 µs; dark_start met 461.775 mV
    * - powerdown
      - ss_low_passives
      - pass
-     - powerdown_supply met 2.10214 nA; boost_end_dark met 141.382 µs; dark_start met 235.697 mV
+     - powerdown_supply met 2.09563 nA; boost_end_dark met 141.389 µs; dark_start met 391.623 mV
    * - powerdown
      - ff_high_passives
      - pass
-     - powerdown_supply met 3.5112 nA; boost_end_dark met 386.836 µs; dark_start met 163.694 mV
+     - powerdown_supply met 3.49406 nA; boost_end_dark met 386.84 µs; dark_start met 329.931 mV
 
 35 runs, 0 with a row missed or no result.

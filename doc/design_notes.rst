@@ -606,7 +606,10 @@ divider.
 The record was rerun on 25 December 2026 on the circuit with the dark cell and power-down, at tt, ss and ff,
 with the dark list added on every die and the sources drawn and not drawn named in doc/yield.rst: 17,000
 lists a corner, none below 100 mV, none invalid or wrong, and valid low on every dark list, the lowest
-margins being 175.7 mV (dim winner) and 140.6 mV (dark cell above thr) at ff.
+margins being 175.7 mV (dim winner) and 140.6 mV (dark cell above thr) at ff. On 26 December 2026 it was
+run again with the dark sense, which the model leaves out of the common node: again none of 17,000 lists a
+corner below 100 mV, invalid or wrong, with 175.7 mV (dim winner) and 341.9 mV (udark in the dark list) at
+ff.
 
 Lower maximum at three corners
 ------------------------------
@@ -621,8 +624,8 @@ Dark flag
 ---------
 
 With every input dark, the array still has a winner, and in all eight mismatch samples of the fourth review
-at ss and ff one dark pin ended above thr, so valid was high with a dark pixel's code. The main array now
-has a ninth cell, the dark cell, fed with half of iref (two iref units in series) through an input's cascode
+at ss and ff one dark pin ended above thr, so valid was high with a dark pixel's code. The main array then
+got a ninth cell, the dark cell, fed with half of iref (two iref units in series) through an input's cascode
 and pedestal, so it ties with a pixel at Δ/2. It wins while every input is below that, its u node goes to a
 ninth StrongARM, and the logic holds valid low while that comparator is high. A comparator on the common node
 against a bias copy of T at Δ/2 was not used, because a 1 nA winner and Δ/2 differ there by only
@@ -633,7 +636,8 @@ The dark cell adds one T gate to the main common node. Its level with every inpu
 0.65 V at ff, 264 mV and 171 mV above thr, and it is 512 mV (tt) and 450 mV (ff) below thr beside the dim
 list's 1 nA winner (levels bench, schematic core, before the layout). In the lists bench a dark frame after
 the permuted list drops valid 148 µs after the step at tt: the old winner's pixel node keeps charging its u
-node, and valid falls once the dark cell rises above thr.
+node, and valid falls once the dark cell rises above thr. The dark cell was later replaced by the dark
+sense, under "Settling out of a dark frame".
 
 Power-down
 ----------
@@ -747,35 +751,107 @@ unit, which the model bench reads from the dark reference's own simulation (mode
 patch is caught by the dark_frame row on the transistors. replica_sources' own configuration keeps its
 layout fault, caught by LVS.
 
+Settling out of a dark frame
+----------------------------
+
+The lists bench was made to start from a settled dark frame and light in0 to 1 nA at 20 µs with the rest
+dark. In the dark frame in7 leaks 20 pA, so that one dark pixel wins the array as on a die whose pedestals
+differ. With the dark cell the lit frame was not right within its 260 µs at ss, and the dark step after it
+failed too (``signoff sim`` of the lists bench at ss, extracted core, 26 December 2026).
+
+The dark cell held the common node at its own current, I_dark = 0.65 nA with its pedestal (operating point at
+ss). The lit pixel's u node rose from about 60 mV with the difference of the two currents, and udark then
+fell with the same difference:
+
+   t = C_u (dV_u + dV_dark) / (I_w - I_dark) = 125 fF (0.85 V + 0.33 V) / (1.1 nA - 0.65 nA) = 330 µs
+
+with C_u read from the slope of u0 (4 mV/µs at 0.5 nA). A dark frame is entered the other way round: the dark
+cell takes the array from the old winner's pedestal with I_dark - 0.1 nA. Exit and entry thus go as
+1 / (Δ - I_dark) and 1 / I_dark, and no fraction of iref serves both.
+
+The dark sense replaces the dark cell. It is T and its cascode alone, with no T* and no capacitor, so it
+takes no part in the array. It sinks a copy of the winner's current from udark against the dark reference,
+so udark sits near ground beside a lit winner and rises once the winner's current falls below half of iref.
+The array alone now sets how fast a lit pixel takes over from a dark one, and the flag follows:
+
+   t = t_array + C_udark V_catch / (I_w - I_dark)
+
+with C_udark about 31 fF (20 fF of wire and the devices on udark, from its slope), I_w - I_dark = 0.45 nA
+at ss and V_catch the height of a dark udark above thr. Without a catch udark rises to the supply
+(V_catch = 1.03 V at ss). A pfet from udark to vss, in a well of its own on udark, catches it at its
+gate-source voltage above the pfet's gate, 0.72 V at ss and 0.54 V at ff with the gate on thr. The same
+catch shortens a winner change between two dim inputs. While the new winner's u node charges, the old
+winner holds the common node at its pedestal, the copy falls below the reference and udark rises, and it
+must fall again once the new winner takes over.
+
+Attempts at ss, nominal devices. The scratch deck repeats the lists bench's first 540 µs and a dark frame
+with in7 leaking again (not kept); "lit" is the lit dark frame, "step" the dark step and "entry" the dark
+frame after it, all in µs.
+
+====================================================  ================================================
+Change                                                Result
+====================================================  ================================================
+dark cell, half of iref (as it was)                   lit frame not right in 260 µs (lists bench,
+                                                      extracted core)
+dark sense, no catch                                  lit 209 (scratch deck, schematic core)
+catch on thr, well on vdd                             lit 169 (schematic core)
+catch on thr, well of its own                         lit 159, entry 99 (schematic core); lit 179,
+                                                      step 199, dark frame 109 (lists bench, extracted)
+reference at a third of iref, catch on thr            lit 149, entry 129 (schematic core)
+reference at a quarter of iref, catch on thr          lit 149, entry 169 (schematic core)
+catch gate on the divider, 6 pieces below thr         lit 149, step 179, but udark only 138 mV above thr
+                                                      at fs_hot_low (extracted core)
+catch gate 8 pieces below thr, on dlo                 lit 149, step 179, udark 197 mV above thr at ss
+                                                      (extracted core)
+catch gate 4 pieces below thr (built)                 lit 159, step 179, entry 99 (extracted core);
+                                                      udark 260 to 464 mV above thr at the five corners
+====================================================  ================================================
+
+A lower reference speeds the lit frame but slows the entry, so the reference stays at half of iref. With
+every input at 0 nA the built catch holds udark 0.27 V (fs_hot_low) to 0.46 V (ss) above thr (levels
+bench, clean-clone CI run of 26 December 2026). The lists bench at ss then
+gives 159 µs for the lit dark frame, 179 µs for the dark step and 109 µs for the dark frame, and 179 µs
+at worst over its lists (``signoff sim`` of the lists bench at ss, extracted core, 26 December 2026). The
+removed T* of the dark cell left the winner loops as they were (52.4 deg at ff_cold, winner bench), and the
+dark_frame row rose from 169.4 mV to 271.5 mV at its worst corner, fs_hot_low (levels bench, nominal).
+The planted dark-reference fault (one whole iref unit) still fails dark_frame, at -316 mV at tt on the
+transistors, and on the model it leaves udark 371 mV above thr beside the dim list's winner, one invalid
+code at ff (``signoff sim`` of the levels and model benches on patched copies, 26 December 2026).
+
 Open items
 ----------
 
-The last clean-clone CI run (25 December 2026, 30 min 33 s) lost 3 of 30 levels samples at ss to the kit's
-poly resistor model: sample 4 stopped on an overflow of its voltage term ("out of range for ^"), and samples 7
-and 30 ended on false states of dhi, dlo or thr, after the levels bench's steps had grown to 20 µs past its
-first 0.5 ms. The other 87 samples at tt, ss and ff meet the four mismatch rows (worst 194.8 mV winner,
-400.8 mV loser, 154.9 mV dark flag, 5.5 mV dlo tracking), and the four rows stand on the pending list. Short
-steps over the whole run would avoid the false states but cost the CI time that the other benches were cut
-to save, so the remedy is still to be chosen. The same run found that the cascode fault's patch no longer
-applied to the top level after the dark cell's port was added; the patch was made again on the current
-netlist.
+The clean-clone CI run of 25 December 2026 lost 3 of 30 levels samples at ss to the kit's poly resistor
+model: sample 4 stopped on an overflow of its voltage term ("out of range for ^"), and samples 7 and 30 ended
+on false states of dhi, dlo or thr, after the levels bench's steps had grown to 20 µs past its first 0.5 ms.
+In the clean-clone CI run of 26 December 2026 every one of the 90 samples at tt, ss and ff gave a value and
+met the four mismatch rows (worst 195.0 mV winner, 402.9 mV loser, 320.3 mV dark flag, 4.37 mV dlo
+tracking), so the rows left the pending list. The dark sense changed the extracted core's device list, so
+each sample drew its shifts anew, and the same false states can still void a sample of another draw. Short
+steps over the whole power-up would avoid them, at a cost in CI time.
+
+That run took 69 min from ``make clean`` to the end of ``make test``, against 30 min 33 s for the run of
+25 December 2026. Its run folders add up to 484 min of simulation, about twice the 17,000 s that the
+earlier runs gave. The offset and levels benches at tt took 185 s before the dark sense and 196 s after it,
+run side by side on the same machine on 26 December 2026, so the circuit explains little of the difference.
+The lists bench's lit dark frame adds 260 µs to every corner's run.
 
 After a supply dropout of 50 µs the timer node keeps its charge, so the boost does not run again: the wake
 bench's second ramp reports the boost ended 5 µs after the ramp at ss. The reference line has kept its
-charge too, and the first right decision still comes 113 µs after the ramp (wake bench at ss, 25 December
-2026). A dropout long enough to discharge the line but not the timer node has not been simulated, and a
+charge too, and the first right decision still comes 113 µs after the ramp (wake bench at ss, clean-clone
+CI run of 26 December 2026). A dropout long enough to discharge the line but not the timer node has not been simulated, and a
 supply monitor that clears the timer node would close this case.
 
-
-The offset sigma is 1.71% of I_M in 30 samples at tt (offset bench, clean-clone CI run of 25 December 2026,
-extracted core), within the 2% row and above the 1.4% stretch row. T was cut from 60 to 51 um2 for the
+The offset sigma is 1.48% of I_M in 30 samples at tt (offset bench, clean-clone CI run of 26 December 2026,
+extracted core; 1.71% on the draw before the dark sense), within the 2% row and above the 1.4% stretch row. T was cut from 60 to 51 um2 for the
 winner loops, and a larger T takes damping from them, as the attempts above show. With the cascode the
 offset no longer sets the loser margin of a list whose two largest inputs are 1 nA apart.
 
 The yield record leaves the comparator offset, the tails, the damping diodes, the cascode-gate bias, the
 input cascodes and the divider undrawn.
 
-The crossing runs (35 runs, none failed) and the yield record were rerun on the circuits as they stand.
+The crossing runs (35 runs, none failed) and the yield record were run again on 26 December 2026 on the
+circuits as they stand.
 
 The near-loser row is read from operating points, one for each loser current. No transient with short steps
 has been run at the 100 mV point, where the array's gain is highest, so a slow drift or a second state there

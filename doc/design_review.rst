@@ -26,7 +26,7 @@ Findings on the plan
      - The premise does not hold for the library that the sign-off simulates (finding F7), so the area rule
        was dropped. T is 6/8.5 um (51 um2), outside the 4 to 8 um bin, a size set by the winner loop's
        damping (findings F2 and G1).
-     - offset bench, 30 samples at tt (offset row): sigma 1.71% of I_M, met against 2%. The stretch row
+     - offset bench, 30 samples at tt (offset row): sigma 1.48% of I_M, met against 2%. The stretch row
        (1.4%) is missed and listed.
    * - R2
      - The winner level at 1.62 V lies above the pfet pair's input range, so dhi's follower has no gain.
@@ -52,9 +52,9 @@ Findings on the plan
      - serious
      - A fixed tail of 25 nA and a damping diode in each array, 40 fF on every main u node and 150 fF on
        every replica u node, and a T of 51 um2 (findings F2, F7 and G1).
-     - winner bench: phase margin 52.3 deg at worst for the main array against 45
+     - winner bench: phase margin 52.4 deg at worst for the main array against 45
        (winner_loop_margin, met), ripple 0.00 mV at most after a bump (level_ripple, met). Lists bench:
-       5 of 5 lists, settle 189 us at ss. Supply 2.449 uA at tt.
+       6 of 6 lists, settle 179 µs at ss. Supply 2.448 µA at tt.
    * - R6
      - Kickback of a 0.5 um2 input pfet on a 60 fF node is 40 to 100 mV against a 20 mV budget.
      - minor
@@ -130,8 +130,8 @@ simulation and the crossings run outside CI. Every finding has its repair and th
        389 us at ss.
      - serious
      - A pedestal of about 0.1 nA into each of the 24 pins, mirrored from iref, keeps every cascode on.
-     - lists bench with the dark step as its first list (in0 lit from the start, then in1): 4 of 4 lists
-       at every corner, settle 179 us at ss (settle row, met).
+     - lists bench with the dark step after the lit dark frame (in0 lit, then in1): 6 of 6 lists at every
+       corner, dark step right after 179 µs at ss (settle row, met).
    * - F2
      - Replica B's winner loop ran into a limit cycle of about 185 kHz, moving dlo by 50 to 90 mV.
      - serious
@@ -174,7 +174,7 @@ simulation and the crossings run outside CI. Every finding has its repair and th
      - The T area rule was dropped. The offset row holds with the combined library, which varies vth0
        alone; the discrete library's voff term would raise the offset, and the datasheet gives that as an
        estimate.
-     - offset row, 1.71% of I_M in 30 samples at tt, met.
+     - offset row, 1.48% of I_M in 30 samples at tt, met.
    * - F8
      - upper_match_mv prints below 1 mV at some corners and read as a unit slip.
      - minor
@@ -187,7 +187,7 @@ Third review, and the review of the revised plan
 The block as it stood after the second review was read again on the extracted core, and the plan for the cell
 rework was then checked by arithmetic. Findings G1 to G5 come from the first reading and P2 to P4 from the
 second. P1 and P5 concern the 32-input version and stand with it. Results come from the clean-clone CI run of
-25 December 2026 unless another run is named.
+26 December 2026 unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -208,10 +208,10 @@ second. P1 and P5 concern the 32-input version and stand with it. Results come f
        um), adds to the common node's conductance without adding to X and carries about 365 nA that follows
        the winner's current. One fixed 25 nA unit stays in each tail. T was cut to 6/8.5 um, and every replica
        u node carries about 150 fF. The attempts are in the design notes.
-     - winner bench, the worse of the ac and the step figure. Main array 52.7 (ff_cold) to 57.4 deg, replica A
-       77.5 to 79.6 deg, replica B 71.2 to 75.3 deg and the dim list's winner 54.5 to 60.9 deg at the five
+     - winner bench, the worse of the ac and the step figure. Main array 52.4 (ff_cold) to 57.1 deg, replica A
+       77.6 to 79.7 deg, replica B 71.2 to 75.4 deg and the dim list's winner 54.2 to 60.7 deg at the five
        corners, the ac figure being the worse throughout. A 5 nA step moves the main winner the wrong way by
-       21 to 25%, with under 1% overshoot. The arrays-alone bench gives 46.6 deg (tt) and 47.8 deg (ss) for
+       20 to 24%, with at most 1.4% overshoot. The arrays-alone bench gives 46.6 deg (tt) and 47.8 deg (ss) for
        one array of 32 cells.
    * - G2
      - A near loser's level rode on T's barrier lowering (80 mV per 1% of current). A 9.6 nA loser beside the
@@ -219,22 +219,22 @@ second. P1 and P5 concern the 32-input version and stand with it. Results come f
      - serious
      - An nfet cascode of 2/1 um on T's drain in every cell, with its gate vcn from copies of T and the
        cascode at a quarter of a winner's density.
-     - near-loser bench, the loser current at which the loser margin falls to 100 mV: 9.9931 nA (ss) to 9.9942
-       nA at the five corners against 9.8 nA, and a 9.5 nA loser keeps 394 to 485 mV. The yield record
-       (``make yield``, real-number model, 25 December 2026) covers G2 with the mismatch sources that it
+     - near-loser bench, the loser current at which the loser margin falls to 100 mV: 9.9925 nA (ss) to 9.9936
+       nA at the five corners against 9.8 nA, and a 9.5 nA loser keeps 392 to 484 mV. The yield record
+       (``make yield``, real-number model, 26 December 2026) covers G2 with the mismatch sources that it
        names drawn: 17,000 lists a corner at tt, ss and ff, none below 100 mV and none invalid or wrong,
        lowest loser margins 437.3 mV (tt), 461.8 mV (ss) and 380.2 mV (ff).
    * - G3
      - The lower maximum lost headroom at ss when dlo was high, and lower_tracking_mismatch ran at tt alone.
      - moderate
      - The cascode keeps dlo at 57 to 61 mV at the five corners, so no change of the lower maximum was needed.
-     - levels bench, lower_tracking_mismatch in 30 samples at tt, ss and ff: 4.66, 4.65 and 4.81 mV at worst
+     - levels bench, lower_tracking_mismatch in 30 samples at tt, ss and ff: 4.19, 4.10 and 4.37 mV at worst
        against 10 mV.
    * - G4
      - dlo spread from 0.10 to 0.63 V over 30 samples of the offset bench, which is G2 seen in replica B.
      - part of G2
      - as G2
-     - offset bench, 30 samples at tt: dlo 54 to 121 mV at the trip point, dhi 0.999 to 1.023 V.
+     - offset bench, 30 samples at tt: dlo 52 to 123 mV at the trip point, dhi 1.004 to 1.023 V.
    * - G5
      - CI hung in the model bench's transistor run, on a lost wakeup in ngspice's Icarus shim, in 7 of 30
        corner runs on the review machine.
@@ -249,15 +249,15 @@ second. P1 and P5 concern the 32-input version and stand with it. Results come f
      - serious
      - The cascode (G2) takes the loser margin off the offset. T was cut to 51 um2 for the loops, within the
        2% offset row.
-     - offset row, 1.71% of I_M in 30 samples at tt against 2%, and the near-loser row as G2.
+     - offset row, 1.48% of I_M in 30 samples at tt against 2%, and the near-loser row as G2.
    * - P3
      - A tail that grows with the winner's current makes a dim winner invalid on a bad die.
      - serious
      - The diode's share of the tail follows the winner, but one fixed unit stays. A dim list (one 1 nA input,
        the rest dark) joins the levels bench, its nominal rows and its mismatch rows.
-     - levels bench: the dim list's winner sets the worst winner margin, 207.0 mV (ff) to 361.5 mV (ss)
-       nominal, and 267.1 (tt), 300.9 (ss) and 192.0 mV (ff) at worst over 30 samples, against 100 mV. The
-       yield record's dim lists give 258.9 mV (tt) and 274.6 mV (ss) at worst over 8,000 lists each.
+     - levels bench: the dim list's winner sets the worst winner margin, 207.7 mV (ff) to 361.6 mV (ss)
+       nominal, and 271.1 (tt), 303.2 (ss) and 195.0 mV (ff) at worst over 30 samples, against 100 mV. The
+       yield record's dim lists give 257.0 mV (tt) and 280.2 mV (ss) at worst over 8,000 lists each (``make yield``, 26 December 2026).
    * - P4
      - A stacked T or a cascode does not shrink X, and the damping formula overstates the C_u lever.
      - serious
@@ -285,13 +285,14 @@ their fixes and the benches that now cover them follow.
        mismatch samples at ss and ff, and after a 3 ms dark power-up one dark node sat 239 to 245 mV above
        thr at ss.
      - serious
-     - A ninth main-array cell fed with half of iref through a cascode and pedestal of its own, with its own
-       comparator; the logic holds valid low while it is high.
-     - levels bench: the dark cell sits 169.2 (ff) to 329.7 mV (ss) above thr with every input dark and 449.6
-       to 561.7 mV below it beside the dim list's 1 nA winner (dark_frame row, 169.4 mV at worst;
-       154.9 mV in 87 of 90 samples (pending) at worst over 30 samples at tt, ss and ff). Lists bench: the dark frame after the
-       permuted list is one of the spans of the settle row, 189 us at ss. Yield record: the dark list on every
-       die, H5.
+     - A dark flag with its own comparator; the logic holds valid low while it is high. It was first a
+       ninth main-array cell fed with half of iref, and is now the dark sense (J1): a copy of T and its
+       cascode that sinks the winner's current from udark against half of iref and a pedestal.
+     - levels bench: udark sits 271.5 (fs_hot_low) to 464.0 mV (ss) above thr with every input dark and
+       449.7 to 561.7 mV below it beside the dim list's 1 nA winner (dark_frame row); 320.3 mV at worst over
+       30 samples at tt, ss and ff (dark_frame_mismatch). Lists bench: the dark frame after the permuted
+       list drops valid after 109 µs at ss. Clean-clone CI run of 26 December 2026. Yield record: the dark
+       list on every die, H5.
    * - H2
      - Settling grows as the winner's gap over the next input shrinks, and the datasheet gave 200 µs without its condition.
        in3 from 10.5 to 9.8 nA beside in2 at 10 nA took about 715 µs at ss, and a step to a 0.5 nA winner did
@@ -299,8 +300,8 @@ their fixes and the benches that now cover them follow.
      - minor
      - The datasheet states the settling for steps within the family, and the lists bench runs both steps
        as listed cases with no row.
-     - lists bench at ss and fs_hot_low: in3 from 10.5 to 9.8 nA is right after 729 and 679 µs; the 0.5 nA
-       winner ties with the dark cell and valid stays low. The datasheet gives 200 µs for the family only.
+     - lists bench at ss and fs_hot_low: in3 from 10.5 to 9.8 nA is right after 729 and 679 µs; beside the
+       0.5 nA winner udark holds valid low from 109 µs on. The datasheet gives 200 µs for the family only.
    * - H3
      - An over-range winner lowers the pin headroom and raises the supply: a 50 nA winner left 110 to 133 mV
        of headroom, and the supply rose to about 4 µA at tt.
@@ -314,15 +315,35 @@ their fixes and the benches that now cover them follow.
      - minor
      - The datasheet names the worst over both, with its run.
      - winner bench and ``make crossings``: the worst winner-loop margin over the five corners and the five
-       crossings is 51.9 deg at ss, 1.62 V, 0 C with low passives (crossing runs of 25 December 2026), against
-       52.3 deg at ff_cold, the worst corner. The datasheet's winner-loop section gives both.
+       crossings is 51.9 deg at ss, 1.62 V, 0 C with low passives (crossing runs of 26 December 2026), against
+       52.4 deg at ff_cold, the worst corner. The datasheet's winner-loop section gives both.
    * - H5
      - The yield record skipped ff, where the dim winner's margin is lowest, and claimed every mismatch
        source as drawn.
      - minor
      - ``make yield`` runs tt, ss and ff with the dark list added, and doc/yield.rst names the sources that
        are drawn and those that are not.
-     - ``make yield`` of 25 December 2026 on the real-number model: 17,000 lists a corner at tt, ss and ff
+     - ``make yield`` of 26 December 2026 on the real-number model: 17,000 lists a corner at tt, ss and ff
        (upper and dim lists on every cell and the dark list, 1000 dies), none below 100 mV, none invalid or
-       wrong, no dark list valid; the lowest margins are 175.7 mV (dim winner) and 140.6 mV (dark cell) at
-       ff. doc/yield.rst lists the sources drawn and the seven that are not.
+       wrong, no dark list valid; the lowest margins are 175.7 mV (dim winner) and 341.9 mV (udark in the
+       dark list) at ff. doc/yield.rst lists the sources drawn and the seven that are not.
+
+Fifth review, dark frames and settling
+--------------------------------------
+
+A finding on the block with the dark flag and power-down, on the extracted core at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering bench and result
+   * - J1
+     - A settled dark frame lit by one 1 nA input took 324 µs at ss; the dark cell held the common node.
+     - serious
+     - A dark sense outside the array, with a catch on udark.
+     - lists bench at ss: 159 µs (settle_dark_lit).

@@ -17,7 +17,7 @@ from measure import MeasureError  # noqa: E402
 I_M_NA = 10.0
 WIDTH_IN, DPI = 8.0, 100
 LARGEST_BYTES = 150_000
-MAKER = "Made by make plots (scripts/plots.py)."
+MAKER = "Drawn by scripts/plots.py."
 EXTRACTED = ("The core (wta_array) is extracted from its layout and the other blocks are simulated from their "
              "schematics (signoff/wta8.toml).")
 CASE_LABELS = {"main": "main array (u2)", "a": "replica A (ua0)", "b": "replica B (ub0)",
@@ -152,11 +152,11 @@ def plot_levels(args):
         axes.plot(places, [summary[key] for _, summary in rows], color=color, marker=marker, linestyle=style,
                   linewidth=1.0, markersize=5, label=label)
     for place, (_, summary) in zip(places, rows):
-        axes.annotate(f"{1000 * summary['winner_margin']:.0f} mV", (place, summary["winner"]), xytext=(0, 8),
+        axes.annotate(f"{1000 * summary['winner_margin']:.0f} mV", (place, summary["winner"]), xytext=(0, -16),
                       textcoords="offset points", ha="center", fontsize=7.5, color="#1f77b4")
         axes.annotate(f"{1000 * summary['loser_margin']:.0f} mV", (place, summary["loser"]), xytext=(0, 10),
                       textcoords="offset points", ha="center", fontsize=7.5, color="#d62728")
-        axes.annotate(f"{1000 * summary['dark_margin']:.0f} mV", (place, summary["dark"]), xytext=(0, -16),
+        axes.annotate(f"{1000 * summary['dark_margin']:.0f} mV", (place, summary["dark"]), xytext=(0, 8),
                       textcoords="offset points", ha="center", fontsize=7.5, color="#2ca02c")
     axes.set_xticks(list(places))
     axes.set_xticklabels([corner_label(corner) for corner, _ in rows], fontsize=7.5)
