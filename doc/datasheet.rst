@@ -286,12 +286,13 @@ input comparator is high and the dark sense's comparator is low, and, when it is
 comparator as code. A code is therefore read half a period after the strobe that made it. While rst_n or
 pd_n is low, code is 0 and valid is low.
 
-When the inputs change within the family (a winner of at least 1 nA that leads every other input by at least
-Δ), and when such a winner lights a settled dark frame, code and valid are right again within 200 µs, the
-settling that the 200 fF pixel nodes allow at nanoamp currents. Settling grows as the gap between the two
-largest inputs shrinks, because the old winner's pixel node must discharge through its own u node. Steps
-outside the family are not covered by that figure, and the lists bench prints three of them (Settling,
-below).
+On a die without mismatch, code and valid are right again within 200 µs when the inputs change within the
+family (a winner of at least 1 nA that leads every other input by at least Δ), and when such a winner lights
+a settled dark frame. That is the settling that the 200 fF pixel nodes allow at nanoamp currents. Settling
+grows as the gap between the two largest inputs shrinks, because the old winner's pixel node must discharge
+through its own u node. An offset between the two largest inputs narrows their gap, so under mismatch some
+steps at ss take longer than 200 µs. Steps outside the family are not covered by that figure, and the lists
+bench prints three of them (Settling, below).
 
 Power-up and power-down
 ~~~~~~~~~~~~~~~~~~~~~~~

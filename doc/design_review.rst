@@ -331,7 +331,7 @@ their fixes and the benches that now cover them follow.
 Fifth review, dark frames and settling
 --------------------------------------
 
-A finding on the block with the dark flag and power-down, on the extracted core at ss.
+Two findings on the block with the dark flag and power-down, on the extracted core at ss.
 
 .. list-table::
    :header-rows: 1
@@ -347,3 +347,8 @@ A finding on the block with the dark flag and power-down, on the extracted core 
      - serious
      - A dark sense outside the array, with a catch on udark.
      - lists bench at ss: 159 µs (settle_dark_lit).
+   * - J2
+     - The datasheet's 200 µs settling read as true of every die; under mismatch some steps at ss take longer.
+     - minor
+     - The Operation section names nominal devices and the mismatch case.
+     - none; the datasheet alone.
