@@ -1103,13 +1103,13 @@ winner, so udark stays 371 mV above thr and the model codes the dim list invalid
 counts udark, falls to -371 mV at ff (``signoff sim`` of the model bench on a patched copy, 26 December
 2026).
 
-The long record (``make model-record``, doc/model_record.rst) runs 10,000 random lists of the family at
-each corner on the model, with the offset bench's sigma drawn on every input. The record in doc/ was run on
-the cell before the cascode, and its figures below are that cell's. No list gave a wrong or invalid code at any corner, so
-the rate of wrong or invalid codes is below 3 in 10,000 with 95% confidence. The worst winner margin over the
-record is 325.0 mV (ff). The worst loser margin falls to 69.4 mV (ss) and 74.8 mV (ff_cold), below that of
-the test lists, because an offset can bring the two largest inputs closer than Δ and the loser level rises
-steeply as their ratio approaches 1.
+The long record (``make model-record``, doc/model_record.rst, 26 December 2026) runs 10,000 random lists of
+the family at each corner on the model, with the offset bench's sigma of 1.48% of I_M drawn on every input.
+No list gave a wrong or invalid code at any corner, so the rate of wrong or invalid codes is below 3 in
+10,000 with 95% confidence. The worst winner margin over the record is 314.3 mV and the worst loser margin
+393.0 mV, both at ff. An offset can bring the two largest inputs closer than Δ, but with the cascode a
+loser's level stays low until it is within about 0.07% of the winner, so the record's loser margins stay
+near those of the test lists.
 
 Estimates
 ---------

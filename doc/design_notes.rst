@@ -850,8 +850,8 @@ offset no longer sets the loser margin of a list whose two largest inputs are 1 
 The yield record leaves the comparator offset, the tails, the damping diodes, the cascode-gate bias, the
 input cascodes and the divider undrawn.
 
-The crossing runs (35 runs, none failed) and the yield record were run again on 26 December 2026 on the
-circuits as they stand.
+The crossing runs (35 runs, none failed), the yield record and the model record were run again on
+26 December 2026 on the circuits as they stand.
 
 The near-loser row is read from operating points, one for each loser current. No transient with short steps
 has been run at the 100 mV point, where the array's gain is highest, so a slow drift or a second state there

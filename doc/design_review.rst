@@ -331,7 +331,7 @@ their fixes and the benches that now cover them follow.
 Fifth review, dark frames and settling
 --------------------------------------
 
-Two findings on the block with the dark flag and power-down, on the extracted core at ss.
+Two findings on the block with the dark flag and power-down.
 
 .. list-table::
    :header-rows: 1
