@@ -834,7 +834,9 @@ That run took 69 min from ``make clean`` to the end of ``make test``, against 30
 25 December 2026. Its run folders add up to 484 min of simulation, about twice the 17,000 s that the
 earlier runs gave. The offset and levels benches at tt took 185 s before the dark sense and 196 s after it,
 run side by side on the same machine on 26 December 2026, so the circuit explains little of the difference.
-The lists bench's lit dark frame adds 260 µs to every corner's run.
+The lists bench's lit dark frame adds 260 µs to every corner's run. A second clean-clone run, after the
+pending rows were removed and the documents brought up to date, passed all three configurations with the
+same figures and took 59 min 37 s.
 
 After a supply dropout of 50 µs the timer node keeps its charge, so the boost does not run again: the wake
 bench's second ramp reports the boost ended 5 µs after the ramp at ss. The reference line has kept its

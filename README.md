@@ -104,7 +104,11 @@ yield record (`make yield`) are tabled with their date and commands; all are und
 | `make plots` | runs the benches behind the datasheet's plots and draws them into doc/ (installs python3-matplotlib if it is missing) |
 | `make plots-yield` | draws the datasheet's histogram of the yield record's margins at ss, after `make yield` |
 
-CI is `.ci/run`, which calls `make test` and prints signoff/pending. The last whole run on a clean clone (25 December 2026) took 30 min 33 s on 8 cores and failed: one planted fault's patch no longer applied to the top level (mended since), and three levels samples at ss were voided by the kit's poly resistor model, which signoff/pending now lists. No clean-clone run of the final commit was made.
+CI is `.ci/run`, which calls `make test` and prints signoff/pending. The last whole run on a clean clone (26
+December 2026, on the circuits, benches and model as they stand) passed, with SIGNOFF PASS for wta_array,
+replica_sources and wta8, and took 59 min 37 s on 8 cores, twice the 30 minutes aimed at. An earlier run the
+same day took 69 min and failed only because four rows on signoff/pending no longer failed; they were
+removed. The design notes give what the time is made of.
 
 The project needs `signoff`, the sign-off tool of the machine image, along with ngspice 45 with d_cosim, Icarus
 Verilog 13, the SKY130 PDK under $PDK_ROOT, a Python with KLayout's module named by $PYTHON_EXE, and
